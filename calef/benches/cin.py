@@ -1,0 +1,123 @@
+"""Input pin capacitance by charge (architecture, Section 6, cin).
+
+Cin = |integral of i(pin) dt| / VDD over the edge, with a ramp of the grid's middle slew and
+the output loaded by one copy of the cell; rise and fall separately, for every side state.
+Everything that needs a pin's Cin reads it through lookup(), keyed by (cell, pin) (design
+review, D12).
+"""
+import csv
+from pathlib import Path
+
+from .. import config, kit, netlists, spice
+from . import common, nldm
+
+FIELDS = ["cell", "pin", "input_edge", "state", "kind", "slew", "figure", "value", "unit"]
+
+
+class CinError(Exception):
+    pass
+
+
+def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points):
+    oedge = common.out_edge(in_edge, state["sense"])
+    th = common.thresholds(hdr, corner, in_edge, oedge)
+    v0, v1 = common.rails(in_edge, corner["vdd"])
+    full = config.full_name(cfg, cell)
+    ports = netlists.ports(netlists.read(kind, cell))
+    dut, load, sides = {pin: "in", out: "out"}, {pin: "out", out: "out_load"}, []
+    for p, v in state["state"].items():
+        dut[p] = load[p] = f"side_{p.lower()}"
+        sides.append(f"v{p.lower()} side_{p.lower()} 0 {corner['vdd'] if v else 0}")
+    return spice.render(
+        "cin.sp", cell=full, related_pin=pin, in_edge=in_edge, when=state["when"], kind=kind,
+        header=spice.model_header(cfg, corner), netlist=common.netlist_include(kind, cell),
+        slew0="1e-10", vdd=corner["vdd"], sides="\n".join(sides), v0=v0, v1=v1,
+        t0=f"{cfg['sim']['ramp_start_ns']}n", ramp_per_slew=f"{th['ramp_per_slew']:.8g}",
+        ports=common.port_nodes(cfg, ports, dut), load_ports=common.port_nodes(cfg, ports, load),
+        subckt=full, v_settle=common.settle_level(cfg, corner, oedge), out_cross=oedge,
+        control=spice.control(points))
+
+
+def middle_slew(kitcell):
+    idx = kitcell["timing"][0]["tables"]["cell_rise"]["index_1"]
+    return idx[len(idx) // 2]
+
+
+def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
+    data = kit.load(build / "kit" / f"{corner['name']}.json")
+    hdr = nldm._header_in_seconds(data["header"])
+    jobs, rows = [], []
+    for cell in cells:
+        kc = data["cells"][cell]
+        arcs, inputs = nldm.arcs_of(cfg, kc, cell, netlists.ports(netlists.read(kind, cell)))
+        slew = middle_slew(kc) * hdr["time_s"]
+        seen = set()
+        for a in arcs:
+            for st in a.states:
+                key = (a.related, st["when"], a.in_edge)
+                if key in seen:
+                    continue
+                seen.add(key)
+                th = common.thresholds(hdr, corner, a.in_edge, a.out_edge)
+                stop, step = common.window(cfg, slew, th["ramp_per_slew"], 0.0)
+                pt = [spice.Point({"slew": slew}, stop, step)]
+                name = f"{cell}.{a.related}.{st['when'] or 'all'}.{a.in_edge}".replace("&", "_").replace("!", "n")
+                d = build / "runs" / "cin" / name
+
+                def job(cell=cell, a=a, st=st, pt=pt, d=d):
+                    res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, cell, a.related, a.pin, st,
+                                                                a.in_edge, kind, p), pt, d, ["charge"])
+                    return res[0]["charge"]
+                jobs.append((name, job))
+                rows.append((name, dict(cell=cell, pin=a.related, input_edge=a.in_edge, state=st["when"],
+                                        kind=kind, slew=slew / hdr["time_s"], figure="cin", unit="pF")))
+    n_tr = max(netlists.transistors(netlists.read(kind, c)) for c in cells)
+    out = common.pool(jobs, spice.workers(workers, n_tr, cfg), "cin")
+    table = []
+    for name, row in rows:
+        q = out[name]
+        cin = abs(q) / corner["vdd"] / hdr["cap_f"]
+        if cin <= 0:
+            raise CinError(f"{build / 'runs' / 'cin' / name / 'deck.sp'}: zero input charge")
+        table.append(dict(row, value=float(f"{cin:.7g}")))
+    write(build / "data" / "cin.csv", table, cells)
+
+
+def write(path, table, cells):
+    """Merge this run's rows for these cells into cin.csv; other cells' rows stay."""
+    path = Path(path)
+    old = [r for r in read(path) if r["cell"] not in cells] if path.is_file() else []
+    rows = sorted(old + table, key=lambda r: (r["cell"], r["pin"], r["input_edge"], r["state"]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=FIELDS)
+        w.writeheader()
+        w.writerows(rows)
+    tmp.replace(path)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CinError(f"{path}: not found; run the cin stage")
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    for r in rows:
+        try:
+            r["value"] = float(r["value"])
+        except (KeyError, ValueError):
+            raise CinError(f"{path}: garbled row {r}") from None
+        if r["value"] <= 0:
+            raise CinError(f"{path}: capacitance {r['value']} of {r['cell']}.{r['pin']} is not positive")
+    return rows
+
+
+def lookup(rows, cell, pin):
+    """The one (cell, pin) Cin record: rise and fall (pF, the largest over side states) and their mean."""
+    rise = [r["value"] for r in rows if r["cell"] == cell and r["pin"] == pin and r["input_edge"] == "rise"]
+    fall = [r["value"] for r in rows if r["cell"] == cell and r["pin"] == pin and r["input_edge"] == "fall"]
+    if not rise or not fall:
+        raise CinError(f"cin.csv: no rise and fall record for {cell}.{pin}")
+    r, f = max(rise), max(fall)
+    return {"rise_capacitance": r, "fall_capacitance": f, "capacitance": (r + f) / 2}

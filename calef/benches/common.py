@@ -1,0 +1,115 @@
+"""What the benches share: edges and thresholds from the kit header, the bench's ports,
+windows by load, and runs of point lists with their windows doubled where an edge has
+not finished (architecture, Section 5)."""
+import concurrent.futures as cf
+import sys
+from dataclasses import replace
+
+from .. import config, netlists, spice
+
+RISE, FALL = "rise", "fall"
+
+
+def other(edge):
+    return FALL if edge == RISE else RISE
+
+
+def out_edge(in_edge, sense):
+    return other(in_edge) if sense == "negative_unate" else in_edge
+
+
+def thresholds(hdr, corner, in_edge, oedge):
+    """Voltages of the measures, all from the shipped header (never typed)."""
+    t, vdd = hdr["thresholds"], corner["vdd"]
+    lo, hi = t[f"slew_lower_threshold_pct_{oedge}"], t[f"slew_upper_threshold_pct_{oedge}"]
+    ilo, ihi = t[f"slew_lower_threshold_pct_{in_edge}"], t[f"slew_upper_threshold_pct_{in_edge}"]
+    first, second = (lo, hi) if oedge == RISE else (hi, lo)
+    return {
+        "vin_th": vdd * t[f"input_threshold_pct_{in_edge}"] / 100,
+        "vout_th": vdd * t[f"output_threshold_pct_{oedge}"] / 100,
+        "vs_first": vdd * first / 100,
+        "vs_second": vdd * second / 100,
+        # full ramp time a unit of table slew: derate x slew is the threshold-to-threshold time
+        "ramp_per_slew": t["slew_derate_from_library"] * 100.0 / (ihi - ilo),
+        "derate": t["slew_derate_from_library"],
+        "in_cross": in_edge, "out_cross": oedge,
+    }
+
+
+def settle_level(cfg, corner, oedge):
+    share = cfg["sim"]["settled_pct"] / 100
+    return corner["vdd"] * ((1 - share) if oedge == RISE else share)
+
+
+def rails(in_edge, vdd):
+    return (0.0, vdd) if in_edge == RISE else (vdd, 0.0)
+
+
+def port_nodes(cfg, subckt_ports, pin_nodes):
+    """Nodes for the subcircuit's ports, in its order: supplies from config, signals as given."""
+    supplies = cfg["kit"]["supplies"]
+    nodes = []
+    for p in subckt_ports:
+        if p in supplies:
+            nodes.append(supplies[p])
+        elif p in pin_nodes:
+            nodes.append(pin_nodes[p])
+        else:
+            raise spice.RunError(f"port {p} of the cell has no node in the bench")
+    return " ".join(nodes)
+
+
+def window(cfg, slew_s, ramp_per_slew, load_f):
+    """Stop time and step of one point, estimated from its slew and load (seconds)."""
+    s = cfg["sim"]
+    ramp = slew_s * ramp_per_slew
+    stop = (s["ramp_start_ns"] + s["margin_ns"]) * 1e-9 + ramp \
+        + s["settle_rc"] * s["window_ohms"] * (load_f + s["self_cap_pf"] * 1e-12)
+    step = min(stop / s["points_per_window"], max(ramp, 1e-12) / s["ramp_points"])
+    return stop, step
+
+
+def run_points(cfg, deck_of, points, folder, names, settle="settle"):
+    """Run a deck's points; re-run, with the window doubled, any point whose edge has not
+    finished (at most cfg sim.window_doublings times); any other failed measure fails the job."""
+    results = [None] * len(points)
+    todo = list(range(len(points)))
+    for attempt in range(cfg["sim"]["window_doublings"] + 1):
+        pts = [points[i] for i in todo]
+        sub = folder if attempt == 0 else folder / f"doubled{attempt}"
+        log = spice.run(deck_of(pts), sub)
+        got = spice.parse(log, sub / "deck.sp", len(pts), list(names) + [settle])
+        again = []
+        for i, m in zip(todo, got):
+            if m[settle] is None:
+                again.append(i)
+                continue
+            missing = [n for n in names if m[n] is None]
+            if missing:
+                raise spice.RunError(f"{sub / 'deck.sp'}: run {pts.index(points[i])}: "
+                                     f"measure {', '.join(missing)} failed on a finished edge")
+            results[i] = m
+        if not again:
+            return results
+        for i in again:
+            p = points[i]
+            points[i] = replace(p, stop=2 * p.stop, step=2 * p.step)
+        todo = again
+    raise spice.RunError(f"{folder / 'deck.sp'}: the edge of {len(todo)} point(s) had not finished "
+                         f"after {cfg['sim']['window_doublings']} doublings of the window")
+
+
+def pool(jobs, workers, label):
+    """Run (name, callable) jobs on a pool of workers; a progress line a job; results by name."""
+    out = {}
+    with cf.ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(fn): name for name, fn in jobs}
+        for k, fut in enumerate(cf.as_completed(futs), 1):
+            name = futs[fut]
+            out[name] = fut.result()
+            print(f"[{label}] {k}/{len(jobs)} {name}", file=sys.stderr, flush=True)
+    return out
+
+
+def netlist_include(kind, cell):
+    return str(netlists.path(kind, cell))

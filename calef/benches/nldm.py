@@ -1,0 +1,263 @@
+"""NLDM delay and transition of every arc on its own grid (architecture, Section 6, nldm).
+
+The grid starts at the kit's own index of the arc's table (an index is a fact, not a table).
+Direct runs at the centre of each grid cell are set against the bilinear reading of the grid;
+where one misses by more than refine_share of the arc bound (5 % or 2 ps, the larger), the
+cell's two intervals are split and the new rows and columns are simulated. Each output edge of
+each arc keeps its own index_1 and index_2 (design review, D10). Grid points of the kit index
+take every side state; added points and centres take the state slowest on the kit grid, and
+that choice is confirmed at a fixed sample of centres.
+"""
+import csv
+import itertools
+from pathlib import Path
+
+from .. import config, interp, kit, logic, netlists, spice
+from . import common
+
+FIGURES = ("delay", "transition")
+
+
+class Arc:
+    """One timing arc and input edge: the states that sensitise it and the grid it grows."""
+
+    def __init__(self, cell, pin, related, sense, when, states, in_edge, idx1, idx2):
+        self.cell, self.pin, self.related, self.sense, self.when = cell, pin, related, sense, when
+        self.states, self.in_edge = states, in_edge
+        self.out_edge = common.out_edge(in_edge, sense)
+        self.idx1, self.idx2 = list(idx1), list(idx2)
+        self.runs = {}        # (state when, slew s, load F) -> {"delay": s, "transition": s}
+        self.checked = set()  # grid cells (x0, x1, y0, y1) whose centre was run
+        self.slowest = None
+        self.probes = []      # (centre (slew, load), run, round)
+        self.misses = []
+
+    @property
+    def name(self):
+        w = f"[{self.when}]" if self.when else ""
+        return f"{self.cell}.{self.related}{w}.{self.in_edge}"
+
+    def table(self, figure):
+        """Per entry, the slowest simulated state."""
+        return [[max(r[figure] for (w, s, c), r in self.runs.items() if s == x and c == y)
+                 for y in self.idx2] for x in self.idx1]
+
+
+def arcs_of(cfg, kitcell, cell, subckt_ports):
+    supplies = cfg["kit"]["supplies"]
+    signals = [p for p in subckt_ports if p not in supplies]
+    outputs = [p for p, f in kitcell["pins"].items() if f["direction"] == "output"]
+    inputs = [p for p in signals if p not in outputs]
+    arcs = []
+    for out in outputs:
+        fn = kitcell["pins"][out]["function"]
+        for pin in inputs:
+            states = logic.side_states(fn, pin, inputs)
+            for sense in ("negative_unate", "positive_unate"):
+                group = [s for s in states if s["sense"] == sense]
+                if not group:
+                    continue
+                when = group[0]["when"] if len(group) < len(states) and len(group) == 1 else None
+                if len(group) < len(states) and len(group) > 1:
+                    raise logic.LogicError(fn, f"pin {pin}: a {sense} arc of several states needs a when")
+                for in_edge in (common.RISE, common.FALL):
+                    oedge = common.out_edge(in_edge, sense)
+                    i1, i2 = kit_index(kitcell, out, pin, when, f"cell_{oedge}")
+                    arcs.append(Arc(cell, out, pin, sense, when, group, in_edge, i1, i2))
+    return arcs, inputs
+
+
+def kit_index(kitcell, out, related, when, table):
+    for t in kitcell["timing"]:
+        if t["pin"] == out and t["related_pin"] == related and (when is None or t["when"] == when):
+            tab = t["tables"][table]
+            return tab["index_1"], tab["index_2"]
+    raise kit.KitError(f"kit has no {table} table for {out} from {related} (when {when})")
+
+
+def deck(cfg, corner, hdr, arc, state, inputs, points):
+    th = common.thresholds(hdr, corner, arc.in_edge, arc.out_edge)
+    v0, v1 = common.rails(arc.in_edge, corner["vdd"])
+    full = config.full_name(cfg, arc.cell)
+    pins = {arc.related: "in", arc.pin: "out"}
+    sides = []
+    for p, v in state["state"].items():
+        pins[p] = f"side_{p.lower()}"
+        sides.append(f"v{p.lower()} side_{p.lower()} 0 {corner['vdd'] if v else 0}")
+    ports = netlists.ports(netlists.read("extracted", arc.cell))
+    return spice.render(
+        "nldm.sp", cell=full, related_pin=arc.related, pin=arc.pin, in_edge=arc.in_edge,
+        out_edge=arc.out_edge, when=state["when"], kind="extracted",
+        header=spice.model_header(cfg, corner), netlist=common.netlist_include("extracted", arc.cell),
+        slew0="1e-10", cload0="1e-14", vdd=corner["vdd"], sides="\n".join(sides),
+        v0=v0, v1=v1, t0=f"{cfg['sim']['ramp_start_ns']}n",
+        ramp_per_slew=f"{th['ramp_per_slew']:.8g}", ports=common.port_nodes(cfg, ports, pins),
+        subckt=full, vin_th=th["vin_th"], vout_th=th["vout_th"], in_cross=th["in_cross"],
+        out_cross=th["out_cross"], vs_first=th["vs_first"], vs_second=th["vs_second"],
+        v_settle=common.settle_level(cfg, corner, arc.out_edge), control=spice.control(points))
+
+
+def point(cfg, hdr, arc, slew, load):
+    th = common.thresholds(hdr, {"vdd": 1.0}, arc.in_edge, arc.out_edge)
+    stop, step = common.window(cfg, slew, th["ramp_per_slew"], load)
+    return spice.Point({"slew": slew, "cload": load}, stop, step)
+
+
+def simulate(cfg, corner, hdr, requests, inputs_of, folder, workers, label):
+    """requests: {(arc, state when): [(slew, load), ...]} -> runs stored on each arc."""
+    jobs, index = [], {}
+    for n, ((arc, when), sl) in enumerate(sorted(requests.items(), key=lambda kv: (kv[0][0].name, kv[0][1]))):
+        state = next(s for s in arc.states if s["when"] == when)
+        pts = [point(cfg, hdr, arc, s, c) for s, c in sl]
+        d = folder / f"{arc.name}.{when or 'all'}".replace("[", "_").replace("]", "_").replace("&", "_").replace("!", "n")
+        index[d.name] = (arc, when, sl)
+
+        def job(arc=arc, state=state, pts=pts, d=d):
+            scale = hdr["thresholds"]["slew_derate_from_library"]
+            res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, arc, state, inputs_of[arc.cell], p),
+                                    pts, d, FIGURES)
+            # a library transition is the measured threshold-to-threshold time over the derate
+            return [{"delay": r["delay"], "transition": r["transition"] / scale} for r in res]
+        jobs.append((d.name, job))
+    out = common.pool(jobs, workers, label)
+    for name, res in out.items():
+        arc, when, sl = index[name]
+        for (s, c), r in zip(sl, res):
+            arc.runs[(when, s, c)] = r
+
+
+def unchecked(arc):
+    return [(x0, x1, y0, y1) for x0, x1 in zip(arc.idx1, arc.idx1[1:])
+            for y0, y1 in zip(arc.idx2, arc.idx2[1:]) if (x0, x1, y0, y1) not in arc.checked]
+
+
+def between(arc, cfg):
+    """Each direct run off the final grid against the bilinear reading, in units of the arc bound."""
+    lim, out = cfg["limits"], []
+    tabs = {fig: arc.table(fig) for fig in FIGURES}
+    for (w, x, y), r in arc.runs.items():
+        if w != arc.slowest or (x in arc.idx1 and y in arc.idx2):
+            continue
+        for fig in FIGURES:
+            est = interp.bilinear(arc.idx1, arc.idx2, tabs[fig], x, y)
+            bound = max(lim["arc_error_pct"] / 100 * abs(r[fig]), lim["arc_error_ps"] * 1e-12)
+            out.append((abs(est - r[fig]) / bound, fig, x, y, est, r[fig]))
+    return sorted(out, reverse=True)
+
+
+def centre_misses(cfg, arc, probe_runs):
+    """Centres whose bilinear reading misses the direct run by more than the refine share."""
+    lim = cfg["limits"]
+    misses = []
+    for cellbox, (x, y), r in probe_runs:
+        for fig in FIGURES:
+            tab = arc.table(fig)
+            est = interp.bilinear(arc.idx1, arc.idx2, tab, x, y)
+            bound = max(lim["arc_error_pct"] / 100 * abs(r[fig]), lim["arc_error_ps"] * 1e-12)
+            err = abs(est - r[fig]) / bound
+            if err > cfg["nldm"]["refine_share"]:
+                misses.append((cellbox, fig, x, y, est, r[fig], err))
+    return misses
+
+
+def run(cfg, corner, cells, workers=None, build=config.BUILD):
+    hdr_all = kit.load(build / "kit" / f"{corner['name']}.json")
+    hdr = _header_in_seconds(hdr_all["header"])
+    cfg["limits"] = limits(cfg)
+    arcs, inputs_of = [], {}
+    for cell in cells:
+        kc = hdr_all["cells"][cell]
+        ports = netlists.ports(netlists.read("extracted", cell))
+        a, ins = arcs_of(cfg, kc, cell, ports)
+        for x in a:
+            x.idx1 = [v * hdr["time_s"] for v in x.idx1]
+            x.idx2 = [v * hdr["cap_f"] for v in x.idx2]
+        arcs += a
+        inputs_of[cell] = ins
+    n_tr = max(netlists.transistors(netlists.read("extracted", c)) for c in cells)
+    workers = spice.workers(workers, n_tr, cfg)
+    folder = build / "runs" / "nldm"
+    # the kit grid, every state
+    req = {(a, s["when"]): list(itertools.product(a.idx1, a.idx2)) for a in arcs for s in a.states}
+    simulate(cfg, corner, hdr, req, inputs_of, folder / "r0", workers, "nldm grid")
+    for a in arcs:
+        a.slowest = max(a.states, key=lambda s: sum(
+            r["delay"] for (w, _, _), r in a.runs.items() if w == s["when"]))["when"]
+    for k in range(1, cfg["nldm"]["refine_rounds"] + 2):
+        # direct runs at the centre of every grid cell not yet checked
+        probes = {a: [(b, ((b[0] + b[1]) / 2, (b[2] + b[3]) / 2)) for b in unchecked(a)] for a in arcs}
+        req = {(a, a.slowest): [c for _, c in pr] for a, pr in probes.items() if pr}
+        if not req:
+            break
+        simulate(cfg, corner, hdr, req, inputs_of, folder / f"c{k}", workers, f"nldm centres {k}")
+        req = {}
+        for a, pr in probes.items():
+            runs = [(b, c, a.runs[(a.slowest,) + c]) for b, c in pr]
+            a.checked.update(b for b, _ in pr)
+            a.probes += [(c, r, k) for _, c, r in runs]
+            m = centre_misses(cfg, a, runs)
+            if not m:
+                continue
+            if k > cfg["nldm"]["refine_rounds"]:
+                a.misses = m
+                continue
+            # split both intervals of each missed cell; a centre run becomes a grid point
+            a.idx1 = sorted(set(a.idx1) | {(b[0] + b[1]) / 2 for b, *_ in m})
+            a.idx2 = sorted(set(a.idx2) | {(b[2] + b[3]) / 2 for b, *_ in m})
+            todo = [(x, y) for x in a.idx1 for y in a.idx2 if not any(
+                (w, x, y) in a.runs for w in (s["when"] for s in a.states))]
+            if todo:
+                req[(a, a.slowest)] = todo
+        if req:
+            simulate(cfg, corner, hdr, req, inputs_of, folder / f"g{k}", workers, f"nldm grid {k}")
+    write(build, arcs, hdr)
+    return arcs
+
+
+def limits(cfg):
+    import tomllib
+    p = config.ROOT / "signoff" / "calef.limits.toml"
+    if not p.is_file():
+        raise config.ConfigError(f"{p}: locked limits not found")
+    with open(p, "rb") as f:
+        return tomllib.load(f)["limits"]
+
+
+def _header_in_seconds(h):
+    return {"thresholds": h["thresholds"], "time_s": h["units"]["time_s"], "cap_f": h["units"]["cap_f"]}
+
+
+def write(build, arcs, hdr):
+    """build/data/nldm/CELL.csv: one row a figure of a run, in library units (ns, pF)."""
+    by_cell = {}
+    for a in arcs:
+        by_cell.setdefault(a.cell, []).append(a)
+    for cell, cell_arcs in by_cell.items():
+        rows = []
+        for a in cell_arcs:
+            base = dict(cell=cell, pin=a.pin, related_pin=a.related, timing_sense=a.sense,
+                        when=a.when or "", input_edge=a.in_edge, output_edge=a.out_edge, kind="extracted")
+            for (w, s, c), r in a.runs.items():
+                on_grid = s in a.idx1 and c in a.idx2
+                for fig in FIGURES:
+                    rows.append(dict(base, state=w, role="grid" if on_grid else "centre",
+                                     slew=_ns(s, hdr), load=_pf(c, hdr), figure=fig,
+                                     value=_ns(r[fig], hdr), unit="ns"))
+        rows.sort(key=lambda r: tuple(str(r[k]) for k in ("pin", "related_pin", "when", "input_edge",
+                                                          "role", "state", "figure")) + (r["slew"], r["load"]))
+        out = Path(build) / "data" / "nldm" / f"{cell}.csv"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(".tmp")
+        with open(tmp, "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=list(rows[0].keys()))
+            w.writeheader()
+            w.writerows(rows)
+        tmp.replace(out)
+
+
+def _ns(v, hdr):
+    return float(f"{v / hdr['time_s']:.7g}")
+
+
+def _pf(v, hdr):
+    return float(f"{v / hdr['cap_f']:.7g}")

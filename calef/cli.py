@@ -1,0 +1,82 @@
+"""`python -m calef STAGE [-j N]`: thin job control, one stage a call (architecture, Section 3)."""
+import argparse
+import sys
+import time
+
+from . import config
+
+
+def cells_of(cfg, which):
+    if which == "ci":
+        return cfg["ci"]["cells"]
+    if which == "built":
+        return cfg["cells"]["built"]
+    return which.split(",")
+
+
+def stage_kit(cfg, corner, cells, args):
+    from . import kit
+    path = config.expand(cfg["kit"]["liberty"], lib_corner=corner["lib_corner"])
+    kit.build(path, cfg["cells"]["mission"], config.BUILD / "kit" / f"{corner['name']}.json",
+              prefix=cfg["kit"]["prefix"])
+
+
+def stage_extract(cfg, corner, cells, args):
+    from . import netlists
+    for c in cells:
+        a = netlists.extract(cfg, c)
+        print(f"[extract] {c}: area {a:.4f} um^2", file=sys.stderr)
+
+
+def stage_cin(cfg, corner, cells, args):
+    from .benches import cin
+    cin.run(cfg, corner, cells, args.jobs)
+
+
+def stage_nldm(cfg, corner, cells, args):
+    from .benches import nldm
+    nldm.run(cfg, corner, cells, args.jobs)
+
+
+def stage_fanout(cfg, corner, cells, args):
+    from .benches import fanout
+    fanout.run(cfg, corner, cells, args.jobs)
+
+
+def stage_liberty(cfg, corner, cells, args):
+    from .liberty import writer
+    for c in cells:
+        print(f"[liberty] {writer.write_cell(cfg, corner, c)}", file=sys.stderr)
+
+
+def stage_merge(cfg, corner, cells, args):
+    from .liberty import merge
+    print(f"[merge] {merge.merge(cfg, corner, cells)}", file=sys.stderr)
+
+
+def stage_report(cfg, corner, cells, args):
+    from .report import tables
+    tables.run(cfg, corner, cells)
+
+
+STAGES = {name[6:]: fn for name, fn in globals().items() if name.startswith("stage_")}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m calef")
+    ap.add_argument("stage", choices=sorted(STAGES))
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
+    ap.add_argument("--cells", default="built", help="'built', 'ci' or a comma list")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--config", default=str(config.DEFAULT))
+    args = ap.parse_args(argv)
+    t = time.time()
+    try:
+        cfg = config.load(args.config)
+        corner = config.corner(cfg, args.corner)
+        STAGES[args.stage](cfg, corner, cells_of(cfg, args.cells), args)
+    except Exception as e:  # every stage error names its file and reason
+        print(f"calef {args.stage}: error: {e}", file=sys.stderr)
+        return 1
+    print(f"[{args.stage}] done in {time.time() - t:.1f} s", file=sys.stderr)
+    return 0

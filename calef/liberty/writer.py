@@ -1,0 +1,233 @@
+"""One Liberty file a cell, from the project's own runs (architecture, Section 6, liberty).
+
+The header takes the shipped header's units, thresholds, slew_derate_from_library, nom_* and
+operating conditions (build/kit/CORNER.json); pins, capacitances and tables come from
+build/data (cin.csv, nldm/CELL.csv). No value is taken from a shipped table. Each table
+carries its own index_1 and index_2; max_transition and max_capacitance are the last index
+values that all of a pin's own tables share, so STA flags use past the characterised range.
+"""
+import csv
+from collections import defaultdict
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from .. import config, kit, netlists
+from ..benches import cin
+
+GENERATOR = "calef.liberty.writer"
+TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+          ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _q(s):
+    return EscapedString(s)
+
+
+def _nums(values):
+    return ", ".join(f"{v:.7g}" for v in values)
+
+
+def header(hdr, corner, name):
+    """The library group with the shipped header's units, thresholds and conditions."""
+    u, t, oc = hdr["units"], hdr["thresholds"], hdr["operating_conditions"]
+    lib = Group("library", [name])
+    for k in ("delay_model",):
+        lib.attributes.append(Attribute(k, "table_lookup"))
+    for k in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        lib.attributes.append(Attribute(k, _q(u[k])))
+    lib.attributes.append(Attribute("capacitive_load_unit", [u["capacitive_load_unit"][0],
+                                                             _q(u["capacitive_load_unit"][1])]))
+    for k in sorted(t):
+        lib.attributes.append(Attribute(k, t[k]))
+    for k in ("nom_process", "nom_temperature", "nom_voltage"):
+        lib.attributes.append(Attribute(k, hdr["nom"][k]))
+    lib.attributes.append(Attribute("default_operating_conditions", _q(oc["name"])))
+    for name_, volts in sorted(hdr["voltage_map"].items()):
+        if name_ in ("VPWR", "VGND", "VPB", "VNB"):
+            lib.attributes.append(Attribute("voltage_map", [_q(name_), volts]))
+    ocg = Group("operating_conditions", [_q(oc["name"])])
+    for k in ("voltage", "process", "temperature"):
+        ocg.attributes.append(Attribute(k, oc[k]))
+    if oc.get("tree_type"):
+        ocg.attributes.append(Attribute("tree_type", _q(oc["tree_type"])))
+    lib.groups.append(ocg)
+    return lib
+
+
+def template_name(n1, n2):
+    return f"calef_{n1}x{n2}"
+
+
+def template(n1, n2):
+    g = Group("lu_table_template", [template_name(n1, n2)])
+    g.attributes += [Attribute("variable_1", "input_net_transition"),
+                     Attribute("variable_2", "total_output_net_capacitance"),
+                     Attribute("index_1", [_q(_nums(range(1, n1 + 1)))]),
+                     Attribute("index_2", [_q(_nums(range(1, n2 + 1)))])]
+    return g
+
+
+def read_nldm(path):
+    """Grid rows of a cell's NLDM CSV -> {(pin, related, sense, when, input_edge): {figure: (i1, i2, v)}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: not found; run the nldm stage")
+    acc = defaultdict(dict)
+    with open(path, newline="") as f:
+        for r in csv.DictReader(f):
+            if r["role"] != "grid":
+                continue
+            try:
+                key = (r["pin"], r["related_pin"], r["timing_sense"], r["when"], r["input_edge"])
+                point = (float(r["slew"]), float(r["load"]))
+                v = float(r["value"])
+            except (KeyError, ValueError):
+                raise LibertyError(f"{path}: garbled row {r}") from None
+            d = acc[key].setdefault(r["figure"], {})
+            d[point] = max(v, d.get(point, v))   # per entry, the slowest side state
+    out = {}
+    for key, figs in acc.items():
+        out[key] = {}
+        for fig, pts in figs.items():
+            i1 = sorted({s for s, _ in pts})
+            i2 = sorted({c for _, c in pts})
+            if len(i1) < 2 or len(i2) < 2:
+                raise LibertyError(f"{path}: {key} {fig}: a grid needs two points an axis")
+            try:
+                vals = [[pts[(s, c)] for c in i2] for s in i1]
+            except KeyError as e:
+                raise LibertyError(f"{path}: {key} {fig}: grid point {e} missing") from None
+            out[key][fig] = (i1, i2, vals)
+    return out
+
+
+def table(kind, i1, i2, vals):
+    g = Group(kind, [template_name(len(i1), len(i2))])
+    g.attributes += [Attribute("index_1", [_q(_nums(i1))]), Attribute("index_2", [_q(_nums(i2))]),
+                     Attribute("values", [_q(_nums(row)) for row in vals])]
+    return g
+
+
+def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
+    """The cell: area, pg_pins, pins with capacitance and limits, timing groups."""
+    c = Group("cell", [_q(full)])
+    c.attributes.append(Attribute("area", round(area, 6)))
+    for pg, facts in sorted(kitcell["pg_pins"].items()):
+        g = Group("pg_pin", [_q(pg)])
+        g.attributes += [Attribute("pg_type", _q(facts["pg_type"])), Attribute("voltage_name", _q(pg))]
+        c.groups.append(g)
+    by_out = defaultdict(list)
+    for key, figs in sorted(tables.items()):
+        by_out[key[0]].append((key, figs))
+    max_tr = {}   # an input: the last slew index that all its tables share
+    max_cap = {}  # an output: the last load index that all its tables share
+    for key, figs in tables.items():
+        for i1, i2, _ in figs.values():
+            max_tr[key[1]] = min(max_tr.get(key[1], i1[-1]), i1[-1])
+            max_cap[key[0]] = min(max_cap.get(key[0], i2[-1]), i2[-1])
+    for pin, facts in kitcell["pins"].items():
+        if facts["direction"] != "input":
+            continue
+        g = Group("pin", [_q(pin)])
+        capv = cin.lookup(cin_rows, short, pin)
+        g.attributes += [Attribute("direction", _q("input")),
+                         Attribute("capacitance", float(f"{capv['capacitance']:.7g}")),
+                         Attribute("rise_capacitance", float(f"{capv['rise_capacitance']:.7g}")),
+                         Attribute("fall_capacitance", float(f"{capv['fall_capacitance']:.7g}"))]
+        if pin not in max_tr:
+            raise LibertyError(f"{full}: input {pin} has no table")
+        g.attributes += [Attribute("max_transition", max_tr[pin]),
+                         Attribute("related_power_pin", _q("VPWR")),
+                         Attribute("related_ground_pin", _q("VGND"))]
+        c.groups.append(g)
+    for pin, facts in kitcell["pins"].items():
+        if facts["direction"] != "output":
+            continue
+        g = Group("pin", [_q(pin)])
+        g.attributes += [Attribute("direction", _q("output")), Attribute("function", _q(facts["function"])),
+                         Attribute("max_capacitance", max_cap[pin]),
+                         Attribute("related_power_pin", _q("VPWR")),
+                         Attribute("related_ground_pin", _q("VGND"))]
+        arcs = defaultdict(dict)
+        for (out, rel, sense, when, in_edge), figs in by_out[pin]:
+            oedge = in_edge if sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
+            for fig, t in figs.items():
+                arcs[(rel, sense, when)][TABLES[(oedge, fig)]] = t
+        for (rel, sense, when), tabs in sorted(arcs.items()):
+            tg = Group("timing", [])
+            tg.attributes.append(Attribute("related_pin", _q(rel)))
+            tg.attributes.append(Attribute("timing_sense", sense))
+            tg.attributes.append(Attribute("timing_type", "combinational"))
+            if when:
+                tg.attributes.append(Attribute("when", _q(when)))
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind not in tabs:
+                    raise LibertyError(f"{full}: {pin} from {rel}: no {kind} table")
+                tg.groups.append(table(kind, *tabs[kind]))
+            g.groups.append(tg)
+        c.groups.append(g)
+    return c
+
+
+def sizes(cellg):
+    out = set()
+    for g in _walk(cellg):
+        if g.group_name in TABLES.values():
+            i1 = g["index_1"]
+            i2 = g["index_2"]
+            out.add((len(str(i1[0]).split(",")), len(str(i2[0]).split(","))))
+    return out
+
+
+def _walk(g):
+    yield g
+    for s in g.groups:
+        yield from _walk(s)
+
+
+def banner(corner, cells):
+    return (f"/* Generated by {GENERATOR} (make liberty): CALEF's own ngspice runs, corner "
+            f"{corner['name']}, cells {', '.join(cells)}. Do not edit; rebuild. */\n")
+
+
+def library_text(lib_group, corner, cells):
+    return banner(corner, cells) + str(lib_group) + "\n"
+
+
+def write_cell(cfg, corner, cell, build=config.BUILD):
+    data = kit.load(build / "kit" / f"{corner['name']}.json")
+    full = config.full_name(cfg, cell)
+    kc = data["cells"][cell]
+    tables = read_nldm(build / "data" / "nldm" / f"{cell}.csv")
+    left_out = omitted(build, cell)
+    tables = {k: v for k, v in tables.items() if arc_key(cell, k) not in left_out}
+    cg = cell_group(cfg, full, kc, netlists.area(cell, build), cin.read(build / "data" / "cin.csv"),
+                    tables, cell)
+    lib = header(data["header"], corner, f"calef_{cfg['kit']['name']}_{corner['name']}")
+    for n1, n2 in sorted(sizes(cg)):
+        lib.groups.append(template(n1, n2))
+    lib.groups.append(cg)
+    out = Path(build) / "lib" / "cells" / f"{cell}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(library_text(lib, corner, [cell]))
+    tmp.replace(out)
+    return out
+
+
+def arc_key(cell, key):
+    pin, rel, sense, when, in_edge = key
+    return f"{cell}.{rel}{'[' + when + ']' if when else ''}.{in_edge}"
+
+
+def omitted(build, cell):
+    """Arcs whose model misses a gate (build/data/nldm/CELL.misses): left out of the library."""
+    p = Path(build) / "data" / "nldm" / f"{cell}.misses"
+    if not p.is_file():
+        return set()
+    return {line.split()[0] for line in p.read_text().splitlines() if line.strip() and not line.startswith("#")}
