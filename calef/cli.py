@@ -55,8 +55,10 @@ def stage_merge(cfg, corner, cells, args):
 
 
 def stage_report(cfg, corner, cells, args):
-    from .report import tables
+    from .benches import nldm as nldm_bench
+    from .report import nldm, tables
     tables.run(cfg, corner, cells)
+    nldm.run(cfg, cells, nldm_bench.limits(cfg))
 
 
 STAGES = {name[6:]: fn for name, fn in globals().items() if name.startswith("stage_")}

@@ -70,7 +70,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
                     return res[0]["charge"]
                 jobs.append((name, job))
                 rows.append((name, dict(cell=cell, pin=a.related, input_edge=a.in_edge, state=st["when"],
-                                        kind=kind, slew=slew / hdr["time_s"], figure="cin", unit="pF")))
+                                        kind=kind, slew=float(f"{slew / hdr['time_s']:.7g}"), figure="cin", unit="pF")))
     n_tr = max(netlists.transistors(netlists.read(kind, c)) for c in cells)
     out = common.pool(jobs, spice.workers(workers, n_tr, cfg), "cin")
     table = []

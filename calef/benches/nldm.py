@@ -62,17 +62,18 @@ def arcs_of(cfg, kitcell, cell, subckt_ports):
                     raise logic.LogicError(fn, f"pin {pin}: a {sense} arc of several states needs a when")
                 for in_edge in (common.RISE, common.FALL):
                     oedge = common.out_edge(in_edge, sense)
-                    i1, i2 = kit_index(kitcell, out, pin, when, f"cell_{oedge}")
+                    i1, i2 = kit_index(kitcell, out, pin, sense, f"cell_{oedge}")
                     arcs.append(Arc(cell, out, pin, sense, when, group, in_edge, i1, i2))
     return arcs, inputs
 
 
-def kit_index(kitcell, out, related, when, table):
+def kit_index(kitcell, out, related, sense, table):
+    """The kit's own index of an arc's table (the kit tells mux2i_1's S arcs apart by sense)."""
     for t in kitcell["timing"]:
-        if t["pin"] == out and t["related_pin"] == related and (when is None or t["when"] == when):
+        if t["pin"] == out and t["related_pin"] == related and t["timing_sense"] in (sense, "non_unate"):
             tab = t["tables"][table]
             return tab["index_1"], tab["index_2"]
-    raise kit.KitError(f"kit has no {table} table for {out} from {related} (when {when})")
+    raise kit.KitError(f"kit has no {table} table for {out} from {related} ({sense})")
 
 
 def deck(cfg, corner, hdr, arc, state, inputs, points):
@@ -199,7 +200,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
             if not m:
                 continue
             if k > cfg["nldm"]["refine_rounds"]:
-                a.misses = m
+                a.misses = [x for x in m if x[-1] > 1.0]   # past the arc bound itself
                 continue
             # split both intervals of each missed cell; a centre run becomes a grid point
             a.idx1 = sorted(set(a.idx1) | {(b[0] + b[1]) / 2 for b, *_ in m})
@@ -253,6 +254,10 @@ def write(build, arcs, hdr):
             w.writeheader()
             w.writerows(rows)
         tmp.replace(out)
+        misses = Path(build) / "data" / "nldm" / f"{cell}.misses"
+        lines = [f"{a.name} {max(m[-1] for m in a.misses):.3f}" for a in cell_arcs if a.misses]
+        misses.write_text("# arcs whose direct runs between points still miss the arc bound after the last "
+                          "round: name, worst error in units of the bound\n" + "".join(l + "\n" for l in lines))
 
 
 def _ns(v, hdr):

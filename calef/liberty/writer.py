@@ -205,7 +205,9 @@ def write_cell(cfg, corner, cell, build=config.BUILD):
     kc = data["cells"][cell]
     tables = read_nldm(build / "data" / "nldm" / f"{cell}.csv")
     left_out = omitted(build, cell)
-    tables = {k: v for k, v in tables.items() if arc_key(cell, k) not in left_out}
+    # a timing group whose either edge misses is left out whole (it stands in signoff/pending)
+    tables = {k: v for k, v in tables.items()
+              if not any(arc_key(cell, k[:4] + (e,)) in left_out for e in ("rise", "fall"))}
     cg = cell_group(cfg, full, kc, netlists.area(cell, build), cin.read(build / "data" / "cin.csv"),
                     tables, cell)
     lib = header(data["header"], corner, f"calef_{cfg['kit']['name']}_{corner['name']}")

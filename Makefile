@@ -1,0 +1,73 @@
+# CALEF: `make` runs the main job; `make test` builds the fixed CI sample, runs
+# `signoff run signoff/calef.toml` and pytest. `make STAGE` runs one stage.
+# J=N sets the workers (default: the cores). Each stage's wall and CPU time is appended
+# to build/times.txt (stage, wall s, user s, sys s), which .ci/run prints as core-minutes.
+
+PYTHON ?= python3
+PY := .venv/bin/python
+CALEF = $(PY) -m calef $(if $(J),-j $(J)) --cells $(CELLS)
+CELLS ?= built
+CORNER ?= tt
+LIB := build/lib/calef_sky130hd_$(CORNER).lib
+TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %S"
+TIMED = $(call TIME_AS,$@)
+SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
+
+.PHONY: all test kit extract cin nldm fanout liberty merge report signoff pytest commit-lib clean
+all: $(LIB) reports/fanout.md
+
+.venv/stamp: pyproject.toml
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e .
+	touch $@
+
+build/kit/$(CORNER).json: .venv/stamp calef/kit.py config/sky130hd.toml
+	$(TIMED) $(CALEF) kit --corner $(CORNER)
+
+build/stamps/extract: .venv/stamp build/kit/$(CORNER).json decks/extract.tcl calef/netlists.py
+	$(TIMED) $(CALEF) extract && mkdir -p build/stamps && touch $@
+
+build/stamps/cin: build/stamps/extract decks/cin.sp $(SRC)
+	$(TIMED) $(CALEF) cin --corner $(CORNER) && touch $@
+
+build/stamps/nldm: build/stamps/extract decks/nldm.sp $(SRC)
+	$(TIMED) $(CALEF) nldm --corner $(CORNER) && touch $@
+
+build/stamps/fanout: build/stamps/cin decks/fanout.sp $(SRC)
+	$(TIMED) $(CALEF) fanout --corner $(CORNER) && touch $@
+
+build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
+	$(TIMED) $(CALEF) liberty --corner $(CORNER) && touch $@
+
+$(LIB): build/stamps/liberty
+	$(TIMED) $(CALEF) merge --corner $(CORNER)
+
+reports/fanout.md: build/stamps/fanout build/stamps/nldm
+	$(TIMED) $(CALEF) report --corner $(CORNER)
+
+kit: build/kit/$(CORNER).json
+extract: build/stamps/extract
+cin: build/stamps/cin
+nldm: build/stamps/nldm
+fanout: build/stamps/fanout
+liberty: build/stamps/liberty
+merge: $(LIB)
+report: reports/fanout.md
+
+# The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
+test: CELLS = ci
+test:
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fanout
+	$(call TIME_AS,signoff) signoff run signoff/calef.toml
+	$(call TIME_AS,pytest) $(PY) -m pytest -q
+
+signoff: $(LIB)
+	signoff run signoff/calef.toml
+
+# Refresh the committed Liberty sample from the build (signoff's [[rebuilt]] compares them).
+commit-lib: $(LIB)
+	cp $(LIB) liberty/
+
+clean:
+	rm -rf build

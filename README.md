@@ -1,0 +1,61 @@
+# CALEF
+
+CALEF checks the sky130_fd_sc_hd library against its own layout-extracted transistor netlists,
+through logical effort, for a shuttle team whose silicon carries ring oscillators. It
+re-extracts each cell with Magic, simulates it with ngspice, writes NLDM Liberty that OpenSTA
+and Yosys read, and reports where the shipped tables disagree, so that the team knows, stage by
+stage, whether the library predicts what they will measure.
+
+Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
+nor3_1, a22oi_1, o21ai_2 and mux2i_1. Built so far: inv_2 and nand2_4 (extraction, Cin,
+fan-out benches FO1 to FO8 on three netlist kinds, NLDM tables, Liberty). Everything not built
+yet, and every figure not met, stands in `signoff/pending`, one row each, with its reason.
+
+## Commands
+
+On a fresh clone, with `PDK_ROOT` pointing at the kits:
+
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, Liberty, reports
+    make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
+
+Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, liberty, merge, report); `J=N` sets the
+workers. `make commit-lib` copies the built Liberty to `liberty/`, the committed sample.
+`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and the
+core-minutes of each stage.
+
+## Tools it needs
+
+| tool | version here | use |
+|---|---|---|
+| ngspice | 45 | every number, batch mode, one thread a run |
+| Magic | 8.3 | C-only extraction of each cell from the kit's .mag |
+| OpenSTA (`sta`) | 3.1 | reads the written Liberty; limit checks in tests |
+| Yosys | 0.69 | reads the written Liberty (through signoff) |
+| signoff | 1.6 | the project's sign-off: it judges what was built and builds nothing |
+| Python | 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, spicelib, pytest (from PyPI, installed by `make`) |
+| sky130A kit | in `$PDK_ROOT` | the shipped Liberty, .mag, spice and the combined ngspice models, read where they lie |
+
+`signoff run signoff/calef.toml` is the project's sign-off. Its last line decides: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`; it is not a sign-off.
+
+## Where things are
+
+    config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
+    calef/                 the stages, one module each (python -m calef STAGE)
+    decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl
+    signoff/               calef.toml, the locked calef.limits.toml, and pending
+    liberty/               the committed Liberty sample (generated; its first line names the generator)
+    reports/               short reports, each naming its run
+    docs/review.md         the review table: each design-review finding, its fix and the test or run that shows it
+    tests/                 pytest; tests/cases holds inputs written here
+
+## Figures
+
+The figures below name the run that made them; `reports/` holds the rest.
+
+- Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
+  see `reports/fanout.md`, which prints it from the last `signoff run signoff/calef.toml`.
+- Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs) and signoff's
+  `arcs` check.
