@@ -113,6 +113,10 @@ def parse(log, deck_path, n_runs, names):
     wanted = {n.lower() for n in names}
     for line in log.splitlines():
         s = line.strip()
+        # ngspice writes errors to stderr, which may reach the log out of place: an error other
+        # than a failed measure fails the deck wherever it stands
+        if _ERROR.match(s) and not _MEAS_FAIL.match(s):
+            raise RunError(f"{deck_path}: {s}")
         if s.startswith(BEGIN):
             current, block, in_meas = int(s.split()[1]), {}, False
             continue
@@ -133,8 +137,6 @@ def parse(log, deck_path, n_runs, names):
             continue
         if s.startswith(".measure") and s.endswith("failed!"):
             continue
-        if _ERROR.match(s):
-            raise RunError(f"{deck_path}: run {current}: {s}")
         if in_meas and s:
             m = _MEAS.match(s)
             if not m or m.group(1).lower() not in wanted:

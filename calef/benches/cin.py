@@ -6,6 +6,7 @@ Everything that needs a pin's Cin reads it through lookup(), keyed by (cell, pin
 review, D12).
 """
 import csv
+import math
 from pathlib import Path
 
 from .. import config, kit, netlists, spice
@@ -86,7 +87,8 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
 def write(path, table, cells):
     """Merge this run's rows for these cells into cin.csv; other cells' rows stay."""
     path = Path(path)
-    old = [r for r in read(path) if r["cell"] not in cells] if path.is_file() else []
+    kinds = {r["kind"] for r in table}
+    old = [r for r in read(path) if not (r["cell"] in cells and r["kind"] in kinds)] if path.is_file() else []
     rows = sorted(old + table, key=lambda r: (r["cell"], r["pin"], r["input_edge"], r["state"]))
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
@@ -106,18 +108,21 @@ def read(path):
     for r in rows:
         try:
             r["value"] = float(r["value"])
-        except (KeyError, ValueError):
+        except (KeyError, TypeError, ValueError):
             raise CinError(f"{path}: garbled row {r}") from None
-        if r["value"] <= 0:
+        if None in r.values() or None in r:
+            raise CinError(f"{path}: row with a wrong number of fields: {r}")
+        if not math.isfinite(r["value"]) or r["value"] <= 0:
             raise CinError(f"{path}: capacitance {r['value']} of {r['cell']}.{r['pin']} is not positive")
     return rows
 
 
-def lookup(rows, cell, pin):
+def lookup(rows, cell, pin, kind="extracted"):
     """The one (cell, pin) Cin record: rise and fall (pF, the largest over side states) and their mean."""
-    rise = [r["value"] for r in rows if r["cell"] == cell and r["pin"] == pin and r["input_edge"] == "rise"]
-    fall = [r["value"] for r in rows if r["cell"] == cell and r["pin"] == pin and r["input_edge"] == "fall"]
+    mine = [r for r in rows if r["cell"] == cell and r["pin"] == pin and r["kind"] == kind]
+    rise = [r["value"] for r in mine if r["input_edge"] == "rise"]
+    fall = [r["value"] for r in mine if r["input_edge"] == "fall"]
     if not rise or not fall:
-        raise CinError(f"cin.csv: no rise and fall record for {cell}.{pin}")
+        raise CinError(f"cin.csv: no rise and fall record for {cell}.{pin} ({kind})")
     r, f = max(rise), max(fall)
     return {"rise_capacitance": r, "fall_capacitance": f, "capacitance": (r + f) / 2}

@@ -80,13 +80,13 @@ def run_points(cfg, deck_of, points, folder, names, settle="settle"):
         log = spice.run(deck_of(pts), sub)
         got = spice.parse(log, sub / "deck.sp", len(pts), list(names) + [settle])
         again = []
-        for i, m in zip(todo, got):
+        for k, (i, m) in enumerate(zip(todo, got)):
             if m[settle] is None:
                 again.append(i)
                 continue
             missing = [n for n in names if m[n] is None]
             if missing:
-                raise spice.RunError(f"{sub / 'deck.sp'}: run {pts.index(points[i])}: "
+                raise spice.RunError(f"{sub / 'deck.sp'}: run {k}: "
                                      f"measure {', '.join(missing)} failed on a finished edge")
             results[i] = m
         if not again:

@@ -149,8 +149,10 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
         if facts["direction"] != "output":
             continue
         g = Group("pin", [_q(pin)])
+        # an output may drive no slower an edge than the cell's own inputs are characterised for
         g.attributes += [Attribute("direction", _q("output")), Attribute("function", _q(facts["function"])),
                          Attribute("max_capacitance", max_cap[pin]),
+                         Attribute("max_transition", min(max_tr.values())),
                          Attribute("related_power_pin", _q("VPWR")),
                          Attribute("related_ground_pin", _q("VGND"))]
         arcs = defaultdict(dict)

@@ -1,0 +1,286 @@
+"""Cin: the record check (design review, D12), cin.read and lookup, and a hand calculation.
+
+The record check holds each input pin's capacitance, rise_capacitance and fall_capacitance in
+the written Liberty to that pin's own bench record within config [cin] record_tolerance_pct.
+"""
+import csv
+import re
+from pathlib import Path
+
+import pytest
+
+from calef import checks, config, kit
+from calef.benches import cin
+
+CASE = Path(__file__).parent / "cases" / "cin_a22oi_like.lib"
+CELLS = {"a22oi_1": "test__a22oi_1"}
+TOL = 0.1  # config [cin] record_tolerance_pct; the build test reads it from config
+
+
+def need(path, stage):
+    path = Path(path)
+    if not path.is_file():
+        pytest.fail(f"{path}: not found; this test needs the build (python -m calef {stage})",
+                    pytrace=False)
+    return path
+
+
+def row(cell, pin, edge, state, value):
+    return {"cell": cell, "pin": pin, "input_edge": edge, "state": state, "kind": "extracted",
+            "slew": 0.1224740, "figure": "cin", "value": value, "unit": "pF"}
+
+
+# The case's bench record: a22oi_1-like A1 and A2 (pF), three side states an edge.
+ROWS = [
+    row("a22oi_1", "A1", "rise", "A2&!B1&!B2", 0.002360),
+    row("a22oi_1", "A1", "rise", "A2&!B1&B2", 0.002355),
+    row("a22oi_1", "A1", "rise", "A2&B1&!B2", 0.002349),
+    row("a22oi_1", "A1", "fall", "A2&!B1&!B2", 0.002336),
+    row("a22oi_1", "A1", "fall", "A2&!B1&B2", 0.002341),
+    row("a22oi_1", "A1", "fall", "A2&B1&!B2", 0.002338),
+    row("a22oi_1", "A2", "rise", "A1&!B1&!B2", 0.002371),
+    row("a22oi_1", "A2", "rise", "A1&!B1&B2", 0.002377),
+    row("a22oi_1", "A2", "fall", "A1&!B1&!B2", 0.002366),
+    row("a22oi_1", "A2", "fall", "A1&B1&!B2", 0.002359),
+]
+A1 = {"capacitance": 0.0023505, "rise_capacitance": 0.002360, "fall_capacitance": 0.002341}
+A2 = {"capacitance": 0.0023715, "rise_capacitance": 0.002377, "fall_capacitance": 0.002366}
+
+
+def with_pin(tmp_path, pin, values):
+    """The case Liberty with `pin`'s attributes set to `values` (None removes one)."""
+    text = CASE.read_text()
+    start = text.index(f'pin ("{pin}")')
+    end = text.index("}", start)
+    block = text[start:end]
+    for attr, v in values.items():
+        line = re.compile(rf"^\s*{attr}\s*:.*;\n", re.M)
+        block, n = line.subn("" if v is None else f"            {attr} : {v};\n", block)
+        assert n == 1
+    out = tmp_path / "variant.lib"
+    out.write_text(text[:start] + block + text[end:])
+    return out
+
+
+def check_error(path, rows=ROWS, cells=CELLS):
+    with pytest.raises(checks.CheckError) as err:
+        checks.record_check(path, rows, cells, TOL)
+    assert str(path) in str(err.value)
+    return str(err.value)
+
+
+# --- record_check on the case -----------------------------------------------------------
+
+def test_case_holds_its_record():
+    got = checks.record_check(CASE, ROWS, CELLS, TOL)
+    assert len(got) == 6
+    assert all(abs(d) < 1e-9 for *_, d in got)
+
+
+@pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
+@pytest.mark.parametrize("factor", [1.00101, 0.99899])
+def test_just_past_tolerance_fails(tmp_path, attr, factor):
+    path = with_pin(tmp_path, "A1", {attr: f"{A1[attr] * factor:.9g}"})
+    message = check_error(path)
+    assert f"A1 {attr} " in message
+
+
+@pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
+@pytest.mark.parametrize("factor", [1.00099, 0.99901])
+def test_just_inside_tolerance_passes(tmp_path, attr, factor):
+    path = with_pin(tmp_path, "A1", {attr: f"{A1[attr] * factor:.9g}"})
+    checks.record_check(path, ROWS, CELLS, TOL)
+
+
+@pytest.mark.parametrize("pin, neighbour", [("A1", A2), ("A2", A1)])
+def test_neighbouring_pin_fails(tmp_path, pin, neighbour):
+    # The wrong-pin fault: a pin written with its neighbour's Cin, 0.72 % apart (2.360 against
+    # 2.377 fF rise), in both directions.
+    message = check_error(with_pin(tmp_path, pin, neighbour))
+    for attr in neighbour:
+        assert f"{pin} {attr} " in message
+
+
+def test_missing_pin_fails(tmp_path):
+    text = CASE.read_text()
+    start = text.index('pin ("A2")')
+    path = tmp_path / "no_a2.lib"
+    path.write_text(text[:start] + text[text.index("}", start) + 1:])
+    assert "input pin A2 of the Cin record is missing" in check_error(path)
+
+
+def test_pin_without_record_fails():
+    rows = [r for r in ROWS if r["pin"] != "A2"]
+    assert "no rise and fall Cin record for a22oi_1.A2" in check_error(CASE, rows)
+
+
+def test_missing_attribute_fails(tmp_path):
+    message = check_error(with_pin(tmp_path, "A1", {"fall_capacitance": None}))
+    assert "pin A1 attribute fall_capacitance: missing" in message
+
+
+@pytest.mark.parametrize("value", ["0.0023505x", "abc", '"0.0023505"'])
+def test_garbled_capacitance_fails(tmp_path, value):
+    message = check_error(with_pin(tmp_path, "A1", {"capacitance": value}))
+    assert "pin A1 attribute capacitance" in message and "not a number" in message
+
+
+def test_missing_cell_fails():
+    assert "cell test__a22oi_2 not in the library" in check_error(CASE, cells={"a22oi_1": "test__a22oi_2"})
+
+
+def test_garbled_or_missing_liberty_fails(tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_text(CASE.read_text()[:-40])
+    check_error(cut)
+    check_error(tmp_path / "none.lib")
+
+
+# --- the written Liberty against build/data/cin.csv --------------------------------------
+
+def test_written_liberty_holds_cin_records():
+    cfg = config.load()
+    lib = need(config.BUILD / "lib" / "calef_sky130hd_tt.lib", "merge")
+    rows = cin.read(need(config.BUILD / "data" / "cin.csv", "cin"))
+    tol = cfg["cin"]["record_tolerance_pct"]
+    cells = {c: config.full_name(cfg, c) for c in cfg["cells"]["built"]}
+    got = checks.record_check(lib, rows, cells, tol)
+    assert {(c, p) for c, p, *_ in got} == {(r["cell"], r["pin"]) for r in rows if r["cell"] in cells}
+    for cell, pin, attr, have, record, _ in got:
+        # the one lookup the benches use answers with the pin's own record
+        used = cin.lookup(rows, cell, pin)[attr]
+        assert used == pytest.approx(record, rel=1e-12)
+        assert abs(have - used) <= tol / 100 * used, (cell, pin, attr, have, used)
+
+
+# --- cin.read and lookup -----------------------------------------------------------------
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=cin.FIELDS)
+        w.writeheader()
+        w.writerows(rows)
+    return path
+
+
+def test_read_keeps_values(tmp_path):
+    path = write_csv(tmp_path / "cin.csv", ROWS[:2])
+    assert [r["value"] for r in cin.read(path)] == [0.002360, 0.002355]
+
+
+@pytest.mark.parametrize("value", ["abc", "", "nan", "inf"])
+def test_read_garbled_value_fails(tmp_path, value):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value)])
+    with pytest.raises(cin.CinError, match=re.escape(str(path))):
+        cin.read(path)
+
+
+def test_read_short_row_fails(tmp_path):
+    path = write_csv(tmp_path / "cin.csv", ROWS[:1])
+    with open(path, "a") as f:
+        f.write("inv_2,A,fall\n")
+    with pytest.raises(cin.CinError, match=re.escape(str(path))):
+        cin.read(path)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.0, -1e-7])
+def test_read_zero_or_negative_fails(tmp_path, value):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value)])
+    with pytest.raises(cin.CinError, match=re.escape(str(path)) + ".*not positive"):
+        cin.read(path)
+
+
+def test_read_just_positive_passes(tmp_path):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 1e-7)])
+    assert cin.read(path)[0]["value"] == 1e-7
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(cin.CinError, match="cin.csv: not found"):
+        cin.read(tmp_path / "cin.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lookup_takes_largest_state(order):
+    rows = [row("nand2_4", "A", "rise", "B", 0.009403), row("nand2_4", "A", "rise", "C", 0.009491),
+            row("nand2_4", "A", "fall", "B", 0.009337), row("nand2_4", "A", "fall", "C", 0.009303)]
+    rows = rows[::order]
+    got = cin.lookup(rows, "nand2_4", "A")
+    assert got["rise_capacitance"] == 0.009491
+    assert got["fall_capacitance"] == 0.009337
+    assert got["capacitance"] == pytest.approx((0.009491 + 0.009337) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lookup_keeps_to_its_pin(order):
+    got = cin.lookup(ROWS[::order], "a22oi_1", "A1")
+    assert got == pytest.approx(A1, rel=1e-12)
+    assert cin.lookup(ROWS[::order], "a22oi_1", "A2") == pytest.approx(A2, rel=1e-12)
+
+
+def test_lookup_without_both_edges_fails():
+    rows = [r for r in ROWS if not (r["pin"] == "A1" and r["input_edge"] == "fall")]
+    with pytest.raises(cin.CinError, match="a22oi_1.A1"):
+        cin.lookup(rows, "a22oi_1", "A1")
+
+
+# --- a hand calculation: Cin of inv_2 against Cox x W x L ---------------------------------
+
+EPS_OX = 3.9 * 8.854e-12  # F/m
+
+
+def toxe(models, subckt):
+    """The one toxe (m) of every bin of a model subcircuit."""
+    text = models.read_text()
+    start = text.index(f".subckt  {subckt} ")
+    block = text[start:text.index(".ends", start)]
+    values = {float(v) for v in re.findall(r"\btoxe\s*=\s*([0-9.eE+-]+)", block)}
+    assert len(values) == 1, f"{models}: {subckt} has toxe {sorted(values)}"
+    return values.pop()
+
+
+def gates(netlist, pin):
+    """(model, W um, L um) of each device whose gate is `pin` (ngspice scale 1e-6)."""
+    out = []
+    for line in netlist.read_text().splitlines():
+        w = line.split()
+        if w[:1] and w[0][0] in "Xx" and w[2] == pin:
+            p = dict(kv.split("=") for kv in w[6:])
+            out.append((w[5], float(p["w"]), float(p["l"])))
+    return out
+
+
+def test_inv2_cin_against_gate_area():
+    cfg = config.load()
+    netlist = need(config.BUILD / "extracted" / "inv_2.spice", "extract")
+    rows = cin.read(need(config.BUILD / "data" / "cin.csv", "cin"))
+    try:
+        models = Path(config.expand(cfg["kit"]["models"])) / "continuous" / "models_fet.spice"
+    except config.ConfigError as e:
+        pytest.fail(str(e), pytrace=False)
+    need(models, "kit")
+    devices = gates(netlist, "A")
+    assert sorted(m for m, _, _ in devices) == ["sky130_fd_pr__nfet_01v8"] * 2 + ["sky130_fd_pr__pfet_01v8_hvt"] * 2
+    # toxe read from the sky130A models (libs.tech/combined/continuous/models_fet.spice), one
+    # value in all bins of each: nfet_01v8 4.148e-9 m, pfet_01v8_hvt 4.23e-9 m, so
+    # Cox = 8.325 and 8.163 fF/um^2. Gate areas: nfet 2 x 0.65 x 0.15 = 0.195 um^2 (1.623 fF),
+    # pfet 2 x 1.00 x 0.15 = 0.300 um^2 (2.449 fF): estimate 4.072 fF.
+    estimate = sum(EPS_OX / toxe(models, m) * w * l * 1e-12 for m, w, l in devices)
+    assert estimate == pytest.approx(4.072e-15, rel=1e-3)
+    measured = cin.lookup(rows, "inv_2", "A")["capacitance"] * 1e-12  # pF -> F, the cin run
+    ratio = measured / estimate
+    # Expected ratio, from the models' own figures for these bins and the extracted netlist:
+    # - channel: over a rail-to-rail edge the gate charge moves by less than Cox W L VDD (below
+    #   threshold only depletion charge moves; the nfet's dlc of 9.9 nm shortens its charge
+    #   length by 13 %): about 0.70 to 0.85 of the estimate;
+    # - overlap: cgso = cgdo = 0.245 fF/um (nfet), 0.059 fF/um (pfet); the drain side sees Y
+    #   swing the other way, so it counts twice (Miller): 3 x (0.245 x 1.3 + 0.059 x 2.0) =
+    #   1.31 fF, +0.32; fringe (cf) is below 0.01 fF a device;
+    # - wiring on A in the extracted netlist: 0.50 fF, 0.59 fF with the A-Y card counted
+    #   twice, +0.14.
+    # So 1.15 to 1.3; the cin run gives 4.701 fF, 1.154. The bounds 0.8 and 1.6 leave room for
+    # bias dependence not integrated here, and still catch a factor of 2 either way (2.31,
+    # 0.58) or a bench that lost one device type's charge (the nfets' share alone would give
+    # about 0.46, the pfets' about 0.69).
+    assert 0.8 <= ratio <= 1.6, f"Cin of inv_2 A {measured * 1e15:.3f} fF, Cox W L " \
+                                f"{estimate * 1e15:.3f} fF, ratio {ratio:.3f}"

@@ -22,4 +22,4 @@ it; that part stands in signoff/pending.
 | R1 | timed-path, solver and Elmore limits lie outside the lock, and the plan lets a bound be doubled with a reason | the project writes no wider bound: its [[spec]] rows will carry the specification's fixed limits (paths 10 %, solver worst abs(d)/max(3 %, 1 ps) at most 1, a stated Elmore figure) with a test that they stay so | tests/test_pending.py checks signoff/calef.toml adds no `wider` key and no `[limits]`; the rows are not built yet (part:spec-rows) |
 | R2 | CI gates four short rings, so most reported rings can miss 10 % and pass | CI will hold every row of the committed rings.csv to 10 % and fail on a missing row or on checksums that differ from the fresh build | not built yet (part:rings, its reason carries the rule) |
 | R3 | the written Liberty had no load or slew limits, so STA extrapolated without a violation | max_capacitance on each output and max_transition on each input, from the last index values the pin's own tables share | calef/liberty/writer.py; tests/test_sta_limits.py: OpenSTA flags a load and a slew 1 % past them, and nothing 1 % inside |
-| R4 | R_eq = VDD/(2 IDSAT) as a linear source resistance makes wire delays at least 31 % short, and the solver gate cannot see it | the ladder's source resistance is R_eq/ln 2; each edge's short-wire delay is compared with its transistor run within a bound that catches a factor of 2 or swapped R_n and R_p | not built yet (part:wires, its reason carries the rule) |
+| R4 | R_eq = VDD/(2 IDSAT) as a linear source resistance makes wire delays at least 31 % short, and the solver gate cannot see it | the ladder's source resistance is R_eq/ln 2; each edge's short-wire delay is compared with its transistor run within a bound that catches a factor of 2 or swapped R_n and R_p | the case holds: tests/test_review_cases.py runs inv_2 (extracted, tt): IDSAT of the pull-down 0.592 mA, R_n = 1.52 kOhm; into 0.1 pF from a 10 ps edge ngspice gives tPHL 172 ps, where 0.69 R_n C is 105 ps (39 % short) and R_n C 152 ps (12 % short) (run of 2026-12-19); the wires themselves are not built yet (part:wires, its reason carries the rule) |
