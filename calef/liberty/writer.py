@@ -149,10 +149,11 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
         if facts["direction"] != "output":
             continue
         g = Group("pin", [_q(pin)])
-        # an output may drive no slower an edge than the cell's own inputs are characterised for
+        # an output's slowest characterised edge: anything slower lies past the tables
+        slowest = max(v for key, figs in by_out[pin] for _, _, vals in [figs["transition"]] for row in vals for v in row)
         g.attributes += [Attribute("direction", _q("output")), Attribute("function", _q(facts["function"])),
                          Attribute("max_capacitance", max_cap[pin]),
-                         Attribute("max_transition", min(max_tr.values())),
+                         Attribute("max_transition", slowest),
                          Attribute("related_power_pin", _q("VPWR")),
                          Attribute("related_ground_pin", _q("VGND"))]
         arcs = defaultdict(dict)
