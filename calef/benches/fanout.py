@@ -4,7 +4,7 @@ For every input pin, on each netlist kind: an ideal ramp of the grid's middle sl
 shaping stage (the same cell at the same fan-out), which drives the cell under test, which
 drives n copies of itself on the same pin, each loaded by one copy. The eight benches of a pin
 have alike windows and stand side by side in one deck and one `.tran` (design review, D8); one
-pulse gives both edges. Recorded: tPLH, tPHL, their average (the fan-out paper, Section III,
+pulse gives both edges. Recorded: tPLH, tPHL, their average (the fan-out paper, Section II.A,
 equation 4), the input and output slews, and the load n x Cin. Every pin runs in the side state
 that is slowest at FO4 on the extracted netlist.
 """
@@ -60,9 +60,9 @@ def slowest(averages):
 
 
 def edges(sense):
-    """Edges of one pulse (rising, then falling): the cell's input first, and the output edge a
-    cell input edge gives."""
-    d_first = common.out_edge(common.RISE, sense)  # the shaping stage's output, the cell's input
+    """The first edges of the pulse (it rises, then falls) at the cell's input, which is the
+    shaping stage's output, and at the cell's output."""
+    d_first = common.out_edge(common.RISE, sense)
     return d_first, common.out_edge(d_first, sense)
 
 
@@ -100,15 +100,16 @@ def measures(hdr, corner, sense, n, d, y):
 
 
 def settle_source(corner, sense, n, d, y):
-    """The bench's worst distance from the rail its input and output settle at in each half."""
-    vdd = corner["vdd"]
+    """The bench's worst distance from the rails its input and output reach in each half."""
     d_first, y_first = edges(sense)
 
-    def dist(first):
-        return [f"max(abs(v({d})-{vdd if d_first == first else 0}), abs(v({y})-{vdd if y_first == first else 0}))"
-                for first in (common.RISE, common.FALL)]
-    half1, half2 = dist(common.RISE)
-    return f"bu{n} u{n} 0 v='time < tfall ? {half1} : {half2}'"
+    def rail(edge):
+        return corner["vdd"] if edge == common.RISE else 0
+
+    def dist(d_edge, y_edge):
+        return f"max(abs(v({d})-{rail(d_edge)}), abs(v({y})-{rail(y_edge)}))"
+    first, second = dist(d_first, y_first), dist(common.other(d_first), common.other(y_first))
+    return f"bu{n} u{n} 0 v='time < tfall ? {first} : {second}'"
 
 
 def nested_max(terms):
@@ -142,7 +143,7 @@ def point(cfg, hdr, corner, p, fanouts):
     load n x Cin (the estimate's resistance is deliberately high; an unfinished edge doubles it)."""
     rps = max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
     load = max(fanouts) * max(p.cin["rise_capacitance"], p.cin["fall_capacitance"]) * hdr["cap_f"]
-    stop, step = common.window(cfg, p.slew, rps, load)
+    stop, step = common.window(cfg, p.slew, rps, load, bench="fanout")
     return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, step)
 
 
@@ -160,7 +161,7 @@ def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder):
         f = {m: res[f"{m}{n}"] for m in MEASURED}
         # a library slew is the measured threshold-to-threshold time over the derate
         f.update({m: f[m] / derate for m in MEASURED if m.startswith("slew")})
-        f["tavg"] = (f["tplh"] + f["tphl"]) / 2  # the fan-out paper, Section III, equation 4
+        f["tavg"] = (f["tplh"] + f["tphl"]) / 2  # the fan-out paper, Section II.A, equation 4
         out[n] = f
     return out
 
@@ -191,6 +192,8 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
     hdr = nldm._header_in_seconds(data["header"])
     cins = cin.read(build / "data" / "cin.csv")
     fanouts, kinds = sorted(cfg["fanout"]["fanouts"]), cfg["fanout"]["kinds"]
+    if PICK_FANOUT not in fanouts or "extracted" not in kinds:
+        raise FanoutError(f"{cfg['_path']}: [fanout] needs FO{PICK_FANOUT} and the extracted kind (the side state pick)")
     pins = [p for c in cells for p in pins_of(cfg, data, hdr, cins, c)]
     n_tr = max(netlists.transistors(netlists.read(k, c)) for c in cells for k in kinds)
     w = spice.workers(workers, n_tr * sum(instances(n) for n in fanouts), cfg)
@@ -309,7 +312,7 @@ def _row(path, line, r):
         raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}") from None
     fig = r["figure"]
     bad = (fig not in FIGURES or r["unit"] != unit(fig) or r["kind"] not in netlists.KINDS
-           or n < 1 or not math.isfinite(value) or (fig != "tplh" and fig != "tphl" and fig != "tavg" and value <= 0))
+           or n < 1 or not math.isfinite(value) or (fig not in ("tplh", "tphl", "tavg") and value <= 0))
     if bad:
         raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}")
     return r["cell"], r["pin"], r["kind"], n, fig, value

@@ -41,11 +41,12 @@ def errors(rows, pct, ps):
 def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "nldm.md"):
     rev = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=config.ROOT,
                          capture_output=True, text=True).stdout.strip() or "unknown"
+    made = max((Path(build) / "data" / "nldm" / f"{c}.csv").stat().st_mtime for c in cells)
     lines = ["# NLDM grids and direct runs between points",
              "",
-             f"Made by `python -m calef report` from build/data/nldm/CELL.csv of the run at "
-             f"{time.strftime('%Y-%m-%d', time.gmtime())}, commit {rev}, cells {', '.join(cells)}, "
-             "extracted netlists, corner tt.",
+             f"Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of "
+             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(made))}, reported at commit {rev}, "
+             f"cells {', '.join(cells)}, extracted netlists, corner tt.",
              "Each table starts at the kit's index and gains rows and columns where a direct run at a",
              "grid cell's centre misses the bilinear reading by more than half the arc bound",
              f"(max({limits['arc_error_pct']} % of the run, {limits['arc_error_ps']} ps)). "

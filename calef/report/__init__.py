@@ -1,0 +1,1 @@
+"""Short committed reports under reports/, each naming the run that made it."""
