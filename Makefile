@@ -10,7 +10,7 @@ CELLS ?= built
 CORNER ?= tt
 LIB := build/lib/calef_sky130hd_$(CORNER).lib
 TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %S"
-TIMED = $(call TIME_AS,$@)
+TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
 .PHONY: all test kit extract cin nldm fanout liberty merge report signoff pytest commit-lib clean

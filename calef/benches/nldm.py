@@ -29,8 +29,7 @@ class Arc:
         self.runs = {}        # (state when, slew s, load F) -> {"delay": s, "transition": s}
         self.checked = set()  # grid cells (x0, x1, y0, y1) whose centre was run
         self.slowest = None
-        self.probes = []      # (centre (slew, load), run, round)
-        self.misses = []
+        self.misses = []      # (what, figure, slew, load, table or slowest, run, error in bound units)
 
     @property
     def name(self):
@@ -76,7 +75,7 @@ def kit_index(kitcell, out, related, sense, table):
     raise kit.KitError(f"kit has no {table} table for {out} from {related} ({sense})")
 
 
-def deck(cfg, corner, hdr, arc, state, inputs, points):
+def deck(cfg, corner, hdr, arc, state, points):
     th = common.thresholds(hdr, corner, arc.in_edge, arc.out_edge)
     v0, v1 = common.rails(arc.in_edge, corner["vdd"])
     full = config.full_name(cfg, arc.cell)
@@ -104,10 +103,10 @@ def point(cfg, hdr, arc, slew, load):
     return spice.Point({"slew": slew, "cload": load}, stop, step)
 
 
-def simulate(cfg, corner, hdr, requests, inputs_of, folder, workers, label):
+def simulate(cfg, corner, hdr, requests, folder, workers, label):
     """requests: {(arc, state when): [(slew, load), ...]} -> runs stored on each arc."""
     jobs, index = [], {}
-    for n, ((arc, when), sl) in enumerate(sorted(requests.items(), key=lambda kv: (kv[0][0].name, kv[0][1]))):
+    for (arc, when), sl in sorted(requests.items(), key=lambda kv: (kv[0][0].name, kv[0][1])):
         state = next(s for s in arc.states if s["when"] == when)
         pts = [point(cfg, hdr, arc, s, c) for s, c in sl]
         d = folder / f"{arc.name}.{when or 'all'}".replace("[", "_").replace("]", "_").replace("&", "_").replace("!", "n")
@@ -115,7 +114,7 @@ def simulate(cfg, corner, hdr, requests, inputs_of, folder, workers, label):
 
         def job(arc=arc, state=state, pts=pts, d=d):
             scale = hdr["thresholds"]["slew_derate_from_library"]
-            res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, arc, state, inputs_of[arc.cell], p),
+            res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, arc, state, p),
                                     pts, d, FIGURES)
             # a library transition is the measured threshold-to-threshold time over the derate
             return [{"delay": r["delay"], "transition": r["transition"] / scale} for r in res]
@@ -125,6 +124,30 @@ def simulate(cfg, corner, hdr, requests, inputs_of, folder, workers, label):
         arc, when, sl = index[name]
         for (s, c), r in zip(sl, res):
             arc.runs[(when, s, c)] = r
+
+
+def confirm_sample(probes, cfg):
+    """A fixed sample of the first round's centres: evenly spaced in their sorted order."""
+    n = cfg["nldm"]["confirm_points"]
+    pr = sorted(probes, key=lambda p: p[1])
+    return pr[:: max(1, len(pr) // n)][:n] if pr else []
+
+
+def unconfirmed(cfg, arc, points):
+    """Points where a state other than the slowest is slower by more than the arc bound."""
+    lim, out = cfg["limits"], []
+    for x, y in points:
+        mine = arc.runs[(arc.slowest, x, y)]
+        for st in arc.states:
+            other = arc.runs.get((st["when"], x, y))
+            if other is None or st["when"] == arc.slowest:
+                continue
+            for fig in FIGURES:
+                bound = max(lim["arc_error_pct"] / 100 * abs(other[fig]), lim["arc_error_ps"] * 1e-12)
+                if other[fig] - mine[fig] > bound:
+                    out.append((f"state {st['when']}", fig, x, y, mine[fig], other[fig],
+                                (other[fig] - mine[fig]) / bound))
+    return out
 
 
 def unchecked(arc):
@@ -162,45 +185,57 @@ def centre_misses(cfg, arc, probe_runs):
 
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD):
-    hdr_all = kit.load(build / "kit" / f"{corner['name']}.json")
-    hdr = _header_in_seconds(hdr_all["header"])
+    data = kit.load(build / "kit" / f"{corner['name']}.json")
+    hdr = _header_in_seconds(data["header"])
     cfg["limits"] = limits(cfg)
-    arcs, inputs_of = [], {}
+    arcs = []
     for cell in cells:
-        kc = hdr_all["cells"][cell]
-        ports = netlists.ports(netlists.read("extracted", cell))
-        a, ins = arcs_of(cfg, kc, cell, ports)
-        for x in a:
+        a, _ = arcs_of(cfg, data["cells"][cell], cell, netlists.ports(netlists.read("extracted", cell)))
+        for x in a:  # the kit's index in library units, the runs in seconds and farads
             x.idx1 = [v * hdr["time_s"] for v in x.idx1]
             x.idx2 = [v * hdr["cap_f"] for v in x.idx2]
         arcs += a
-        inputs_of[cell] = ins
     n_tr = max(netlists.transistors(netlists.read("extracted", c)) for c in cells)
     workers = spice.workers(workers, n_tr, cfg)
     folder = build / "runs" / "nldm"
     # the kit grid, every state
     req = {(a, s["when"]): list(itertools.product(a.idx1, a.idx2)) for a in arcs for s in a.states}
-    simulate(cfg, corner, hdr, req, inputs_of, folder / "r0", workers, "nldm grid")
+    simulate(cfg, corner, hdr, req, folder / "r0", workers, "nldm grid")
     for a in arcs:
         a.slowest = max(a.states, key=lambda s: sum(
             r["delay"] for (w, _, _), r in a.runs.items() if w == s["when"]))["when"]
+    refine(cfg, corner, hdr, arcs, folder, workers)
+    write(build, arcs, hdr)
+    return arcs
+
+
+def refine(cfg, corner, hdr, arcs, folder, workers):
+    """Centre runs, grid splits where they miss, for at most nldm.refine_rounds rounds."""
     for k in range(1, cfg["nldm"]["refine_rounds"] + 2):
         # direct runs at the centre of every grid cell not yet checked
         probes = {a: [(b, ((b[0] + b[1]) / 2, (b[2] + b[3]) / 2)) for b in unchecked(a)] for a in arcs}
         req = {(a, a.slowest): [c for _, c in pr] for a, pr in probes.items() if pr}
         if not req:
             break
-        simulate(cfg, corner, hdr, req, inputs_of, folder / f"c{k}", workers, f"nldm centres {k}")
+        if k == 1:
+            # the slowest state is confirmed at a fixed sample of centres: every state is run there
+            for a, pr in probes.items():
+                for st in a.states:
+                    if st["when"] != a.slowest:
+                        req[(a, st["when"])] = [c for _, c in confirm_sample(pr, cfg)]
+        simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}")
+        if k == 1:
+            for a, pr in probes.items():
+                a.misses += unconfirmed(cfg, a, [c for _, c in confirm_sample(pr, cfg)])
         req = {}
         for a, pr in probes.items():
             runs = [(b, c, a.runs[(a.slowest,) + c]) for b, c in pr]
             a.checked.update(b for b, _ in pr)
-            a.probes += [(c, r, k) for _, c, r in runs]
             m = centre_misses(cfg, a, runs)
             if not m:
                 continue
             if k > cfg["nldm"]["refine_rounds"]:
-                a.misses = [x for x in m if x[-1] > 1.0]   # past the arc bound itself
+                a.misses += [x for x in m if x[-1] > 1.0]   # past the arc bound itself
                 continue
             # split both intervals of each missed cell; a centre run becomes a grid point
             a.idx1 = sorted(set(a.idx1) | {(b[0] + b[1]) / 2 for b, *_ in m})
@@ -210,9 +245,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
             if todo:
                 req[(a, a.slowest)] = todo
         if req:
-            simulate(cfg, corner, hdr, req, inputs_of, folder / f"g{k}", workers, f"nldm grid {k}")
-    write(build, arcs, hdr)
-    return arcs
+            simulate(cfg, corner, hdr, req, folder / f"g{k}", workers, f"nldm grid {k}")
 
 
 def limits(cfg):
