@@ -56,6 +56,8 @@ core-minutes of each stage.
 The figures below name the run that made them; `reports/` holds the rest.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
-  see `reports/fanout.md`, which prints it from the last `signoff run signoff/calef.toml`.
+  4.27 % over 2138 table entries (kit_median_error_tt_extracted_pct), from `signoff run
+  signoff/calef.toml` on 2026-12-19 on the build of commit 5ae61b9 (inv_2 and nand2_4);
+  `reports/fanout.md` prints it again from the last sign-off run.
 - Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs) and signoff's
   `arcs` check.

@@ -1,6 +1,6 @@
 # Fan-out benches FO1 to FO8
 
-Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-19 20:44 UTC, `git describe --always --dirty` ff0e159-dirty; corner tt (1.8 V, 25 C).
+Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-19 20:54 UTC, `git describe --always --dirty` 5ae61b9-dirty; corner tt (1.8 V, 25 C).
 Run: inv_2, nand2_4, every input pin, both edges, FO1 to FO8, netlists extracted, plain, devices, input ramp of the kit grid's middle slew into a shaping stage at the same fan-out. Side state kept (the slowest FO4 average, extracted): inv_2.A {} (its only state); nand2_4.A {B} (its only state); nand2_4.B {A} (its only state).
 Not run: cells nor3_1, a22oi_1, o21ai_2, mux2i_1; side states other than the one kept, beyond FO4; OpenSTA on the extracted benches as timed paths (rings stage).
 
@@ -53,4 +53,4 @@ Plain: the kit's subcircuit (no junction capacitance); devices: the extracted de
 | nand2_4 | A | 115.7 | 97.7 | 100.4 | +18.5 % | +2.7 % | +15.7 % |
 | nand2_4 | B | 122.8 | 100.8 | 104.9 | +21.8 % | +4.1 % | +17.7 % |
 
-The kit median error, from the last `signoff run signoff/calef.toml` (2026-12-19 20:28 UTC): 4.27 % (extracted, tt).
+The kit median error, from the last `signoff run signoff/calef.toml` (2026-12-19 20:54 UTC): 4.27 % (extracted, tt).
