@@ -11,18 +11,13 @@ import pytest
 
 from calef import checks, config, kit
 from calef.benches import cin
+from conftest import need
 
 CASE = Path(__file__).parent / "cases" / "cin_a22oi_like.lib"
 CELLS = {"a22oi_1": "test__a22oi_1"}
 TOL = 0.1  # config [cin] record_tolerance_pct; the build test reads it from config
 
 
-def need(path, stage):
-    path = Path(path)
-    if not path.is_file():
-        pytest.fail(f"{path}: not found; this test needs the build (python -m calef {stage})",
-                    pytrace=False)
-    return path
 
 
 def row(cell, pin, edge, state, value):

@@ -12,6 +12,7 @@ import pytest
 
 from calef import config, kit, netlists, spice
 from calef.benches import common, nldm
+from conftest import need
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["delay", "transition", "settle"]
@@ -82,12 +83,6 @@ def test_error_line_fails(after):
 
 # --- runs of ngspice ---------------------------------------------------------------------
 
-def need(path, stage):
-    path = Path(path)
-    if not path.is_file():
-        pytest.fail(f"{path}: not found; this test needs the build (python -m calef {stage})",
-                    pytrace=False)
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -97,14 +92,14 @@ def inv2():
     corner = config.corner(cfg, "tt")
     data = kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))
     need(netlists.path("extracted", "inv_2"), "extract")
-    hdr = nldm._header_in_seconds(data["header"])
-    arcs, ins = nldm.arcs_of(cfg, data["cells"]["inv_2"], "inv_2",
+    hdr = common.header_si(data["header"])
+    arcs, _ = nldm.arcs_of(cfg, data["cells"]["inv_2"], "inv_2",
                              netlists.ports(netlists.read("extracted", "inv_2")))
     arc = next(a for a in arcs if a.in_edge == "rise")
 
     def deck(points):
         try:
-            return nldm.deck(cfg, corner, hdr, arc, arc.states[0], ins, points)
+            return nldm.deck(cfg, corner, hdr, arc, arc.states[0], points)
         except config.ConfigError as e:
             pytest.fail(str(e), pytrace=False)
     return cfg, hdr, arc, deck

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from calef import config, kit
+from conftest import need
 
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "decks" / "limits.tcl"
@@ -19,12 +20,6 @@ NETLIST = Path(__file__).parent / "cases" / "limits_inv.v"
 SLEW, CAP = "max slew", "max capacitance"
 
 
-def need(path):
-    path = Path(path)
-    if not path.is_file():
-        pytest.fail(f"{path}: not found; this test needs the build (python -m calef merge)",
-                    pytrace=False)
-    return path
 
 
 @pytest.fixture(scope="module")

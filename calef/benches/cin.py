@@ -46,7 +46,7 @@ def middle_slew(kitcell):
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
-    hdr = nldm._header_in_seconds(data["header"])
+    hdr = common.header_si(data["header"])
     jobs, rows = [], []
     for cell in cells:
         kc = data["cells"][cell]

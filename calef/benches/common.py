@@ -10,6 +10,11 @@ from .. import config, netlists, spice
 RISE, FALL = "rise", "fall"
 
 
+def header_si(h):
+    """The kit header's thresholds with its time and capacitance units in seconds and farads."""
+    return {"thresholds": h["thresholds"], "time_s": h["units"]["time_s"], "cap_f": h["units"]["cap_f"]}
+
+
 def other(edge):
     return FALL if edge == RISE else RISE
 

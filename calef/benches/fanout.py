@@ -189,7 +189,7 @@ def job_name(p, state, tail):
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
-    hdr = nldm._header_in_seconds(data["header"])
+    hdr = common.header_si(data["header"])
     cins = cin.read(build / "data" / "cin.csv")
     fanouts, kinds = sorted(cfg["fanout"]["fanouts"]), cfg["fanout"]["kinds"]
     if PICK_FANOUT not in fanouts or "extracted" not in kinds:

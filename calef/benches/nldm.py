@@ -186,7 +186,7 @@ def centre_misses(cfg, arc, probe_runs):
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
-    hdr = _header_in_seconds(data["header"])
+    hdr = common.header_si(data["header"])
     cfg["limits"] = limits(cfg)
     arcs = []
     for cell in cells:
@@ -255,10 +255,6 @@ def limits(cfg):
         raise config.ConfigError(f"{p}: locked limits not found")
     with open(p, "rb") as f:
         return tomllib.load(f)["limits"]
-
-
-def _header_in_seconds(h):
-    return {"thresholds": h["thresholds"], "time_s": h["units"]["time_s"], "cap_f": h["units"]["cap_f"]}
 
 
 def write(build, arcs, hdr):
