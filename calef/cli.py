@@ -30,7 +30,9 @@ def stage_extract(cfg, corner, cells, args):
 
 def stage_cin(cfg, corner, cells, args):
     from .benches import cin
-    cin.run(cfg, corner, cells, args.jobs)
+    # every kind the fan-out benches load with; the Liberty reads the extracted record
+    for kind in dict.fromkeys(["extracted"] + cfg["fanout"]["kinds"]):
+        cin.run(cfg, corner, cells, args.jobs, kind=kind)
 
 
 def stage_nldm(cfg, corner, cells, args):

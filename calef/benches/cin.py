@@ -62,7 +62,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
                 th = common.thresholds(hdr, corner, a.in_edge, a.out_edge)
                 stop, step = common.window(cfg, slew, th["ramp_per_slew"], 0.0)
                 pt = [spice.Point({"slew": slew}, stop, step)]
-                name = f"{cell}.{a.related}.{st['when'] or 'all'}.{a.in_edge}".replace("&", "_").replace("!", "n")
+                name = f"{cell}.{kind}.{a.related}.{st['when'] or 'all'}.{a.in_edge}".replace("&", "_").replace("!", "n")
                 d = build / "runs" / "cin" / name
 
                 def job(cell=cell, a=a, st=st, pt=pt, d=d):

@@ -117,5 +117,5 @@ def pool(jobs, workers, label):
     return out
 
 
-def netlist_include(kind, cell):
-    return str(netlists.path(kind, cell))
+def netlist_include(kind, cell, build=config.BUILD):
+    return str(netlists.path(kind, cell, build))

@@ -38,7 +38,7 @@ class Pin:
     out: str
     states: list
     slew: float      # s, the kit grid's middle slew
-    cin: dict        # pF, cin.lookup
+    cin: dict        # netlist kind -> its (cell, pin) record in pF, cin.lookup
     kept: dict = None
     fo4: dict = None  # state when -> FO4 average (s) on the extracted netlist
 
@@ -142,7 +142,8 @@ def point(cfg, hdr, corner, p, fanouts):
     """One tran: each half of the window holds one edge of the largest bench, sized from its
     load n x Cin (the estimate's resistance is deliberately high; an unfinished edge doubles it)."""
     rps = max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
-    load = max(fanouts) * max(p.cin["rise_capacitance"], p.cin["fall_capacitance"]) * hdr["cap_f"]
+    load = max(fanouts) * max(max(c["rise_capacitance"], c["fall_capacitance"]) for c in p.cin.values()) \
+        * hdr["cap_f"]
     stop, step = common.window(cfg, p.slew, rps, load, bench="fanout")
     return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, step)
 
@@ -179,7 +180,8 @@ def pins_of(cfg, data, hdr, cins, cell):
         for a in arcs:
             if a.related == pin:
                 states.update({s["when"]: s for s in a.states})
-        pins.append(Pin(cell, pin, outs[0], [states[w] for w in sorted(states)], slew, cin.lookup(cins, cell, pin)))
+        pins.append(Pin(cell, pin, outs[0], [states[w] for w in sorted(states)], slew,
+                        {k: cin.lookup(cins, cell, pin, k) for k in cfg["fanout"]["kinds"]}))
     return pins
 
 
@@ -227,8 +229,9 @@ def figures_of(p, kind, res, hdr):
     base = dict(cell=p.cell, pin=p.pin, state=p.kept["when"], kind=kind)
     for n, f in res.items():
         vals = {m: v / hdr["time_s"] for m, v in f.items()}
-        vals.update(load_rise=n * p.cin["rise_capacitance"], load_fall=n * p.cin["fall_capacitance"],
-                    load=n * p.cin["capacitance"])
+        c = p.cin[kind]  # the loads are this kind's own cells
+        vals.update(load_rise=n * c["rise_capacitance"], load_fall=n * c["fall_capacitance"],
+                    load=n * c["capacitance"])
         rows += [dict(base, fanout=n, figure=m, value=float(f"{v:.7g}"), unit=unit(m)) for m, v in vals.items()]
     return rows
 
