@@ -18,11 +18,12 @@ class CheckError(Exception):
     """A Liberty value off its record, or an input the check cannot read; names the file."""
 
 
-def own_record(rows, cell, pin, where):
-    """A pin's own bench record (pF): per input edge the largest over side states, and their mean."""
+def own_record(rows, cell, pin, where, kind="extracted"):
+    """A pin's own bench record (pF) on the netlist the Liberty is characterised on: per input
+    edge the largest over side states, and their mean."""
     edges = {"rise": [], "fall": []}
     for r in rows:
-        if r["cell"] == cell and r["pin"] == pin and r["input_edge"] in edges:
+        if r["cell"] == cell and r["pin"] == pin and r["kind"] == kind and r["input_edge"] in edges:
             edges[r["input_edge"]].append(r["value"])
     if not edges["rise"] or not edges["fall"]:
         raise CheckError(f"{where}: no rise and fall Cin record for {cell}.{pin}")

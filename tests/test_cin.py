@@ -279,3 +279,10 @@ def test_inv2_cin_against_gate_area():
     # about 0.46, the pfets' about 0.69).
     assert 0.8 <= ratio <= 1.6, f"Cin of inv_2 A {measured * 1e15:.3f} fF, Cox W L " \
                                 f"{estimate * 1e15:.3f} fF, ratio {ratio:.3f}"
+
+
+def test_record_is_the_extracted_kind_only():
+    # cin.csv also holds the plain and devices benches; the Liberty is characterised on the
+    # extracted netlist, so another kind's larger Cin must not enter the record
+    other = [dict(r, kind="plain", value=2 * r["value"]) for r in ROWS]
+    assert checks.record_check(CASE, ROWS + other, CELLS, TOL) == checks.record_check(CASE, ROWS, CELLS, TOL)

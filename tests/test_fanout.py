@@ -12,17 +12,19 @@ from calef.benches import fanout
 HAND = Path(__file__).parent / "cases" / "inv2_fo4_hand.sp"
 
 
-def test_hand_deck_matches_the_bench(tmp_path):
-    """The hand-written FO4 deck against the FO4 rows of the build (extracted), within 2 %."""
+@pytest.mark.parametrize("kind", netlists.KINDS)
+def test_hand_deck_matches_the_bench(tmp_path, kind):
+    """The hand-written FO4 deck against the FO4 rows of the build, within 2 %, on each netlist
+    kind: the pre-layout figure (extracted, plain, devices) rests on all three."""
     table = fanout.read(config.BUILD / "data" / "fanout.csv")  # fails, named, without the build
     cfg = config.load()
     deck = string.Template(HAND.read_text()).substitute(
         header=spice.model_header(cfg, config.corner(cfg, "tt")),
-        netlist=netlists.path("extracted", "inv_2"))
+        netlist=netlists.path(kind, "inv_2"))
     log = spice.run(deck, tmp_path / "hand")
     hand = spice.parse(log, tmp_path / "hand" / "deck.sp", 1, ["tplh", "tphl"])[0]
     for fig in ("tplh", "tphl"):
-        bench = table.get("inv_2", "A", "extracted", 4, fig)
+        bench = table.get("inv_2", "A", kind, 4, fig)
         assert hand[fig] * 1e9 == pytest.approx(bench, rel=0.02), fig
     # a swap of the edges would show: the two differ by far more than the tolerance
     assert abs(hand["tplh"] / hand["tphl"] - 1) > 0.05

@@ -85,18 +85,10 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
 
 
 def write(path, table, cells):
-    """Merge this run's rows for these cells into cin.csv; other cells' rows stay."""
-    path = Path(path)
+    """Merge this run's rows (its cells, its netlist kind) into cin.csv; other rows stay."""
     kinds = {r["kind"] for r in table}
-    old = [r for r in read(path) if not (r["cell"] in cells and r["kind"] in kinds)] if path.is_file() else []
-    rows = sorted(old + table, key=lambda r: (r["cell"], r["pin"], r["input_edge"], r["state"]))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    with open(tmp, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=FIELDS)
-        w.writeheader()
-        w.writerows(rows)
-    tmp.replace(path)
+    common.write_csv(path, table, FIELDS, key=lambda r: (r["cell"], r["pin"], r["input_edge"], r["state"], r["kind"]),
+                     replaced=lambda r: r["cell"] in cells and r["kind"] in kinds)
 
 
 def read(path):

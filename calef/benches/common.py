@@ -2,8 +2,10 @@
 windows by load, and runs of point lists with their windows doubled where an edge has
 not finished (architecture, Section 5)."""
 import concurrent.futures as cf
+import csv
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 from .. import config, netlists, spice
 
@@ -119,3 +121,20 @@ def pool(jobs, workers, label):
 
 def netlist_include(kind, cell, build=config.BUILD):
     return str(netlists.path(kind, cell, build))
+
+
+def write_csv(path, rows, fields, key, replaced=lambda r: True):
+    """Write a stage's table sorted (a rebuild is byte-identical), through a temporary file so a
+    failure loses nothing; rows already there stay unless `replaced` says this run renews them."""
+    path = Path(path)
+    old = []
+    if path.is_file():
+        with open(path, newline="") as f:
+            old = [r for r in csv.DictReader(f) if not replaced(r)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=fields)
+        w.writeheader()
+        w.writerows(sorted(old + list(rows), key=key))
+    tmp.replace(path)

@@ -245,19 +245,9 @@ def state_rows(pins, hdr):
 
 def write(path, rows, cells, fields):
     """Merge this run's rows for these cells into the table; other cells' rows stay. Sorted."""
-    path = Path(path)
-    old = []
-    if path.is_file():
-        with open(path, newline="") as f:
-            old = [r for r in csv.DictReader(f) if r["cell"] not in cells]
-    key = lambda r: (r["cell"], r["pin"], r["state"], r["kind"], int(r["fanout"]), r["figure"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    with open(tmp, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=fields)
-        w.writeheader()
-        w.writerows(sorted(old + rows, key=key))
-    tmp.replace(path)
+    common.write_csv(path, rows, fields,
+                     key=lambda r: (r["cell"], r["pin"], r["state"], r["kind"], int(r["fanout"]), r["figure"]),
+                     replaced=lambda r: r["cell"] in cells)
 
 
 @dataclass

@@ -8,7 +8,6 @@ each arc keeps its own index_1 and index_2 (design review, D10). Grid points of 
 take every side state; added points and centres take the state slowest on the kit grid, and
 that choice is confirmed at a fixed sample of centres.
 """
-import csv
 import itertools
 from pathlib import Path
 
@@ -273,16 +272,9 @@ def write(build, arcs, hdr):
                     rows.append(dict(base, state=w, role="grid" if on_grid else "centre",
                                      slew=_ns(s, hdr), load=_pf(c, hdr), figure=fig,
                                      value=_ns(r[fig], hdr), unit="ns"))
-        rows.sort(key=lambda r: tuple(str(r[k]) for k in ("pin", "related_pin", "when", "input_edge",
-                                                          "role", "state", "figure")) + (r["slew"], r["load"]))
-        out = Path(build) / "data" / "nldm" / f"{cell}.csv"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(".tmp")
-        with open(tmp, "w", newline="") as f:
-            w = csv.DictWriter(f, fieldnames=list(rows[0].keys()))
-            w.writeheader()
-            w.writerows(rows)
-        tmp.replace(out)
+        common.write_csv(Path(build) / "data" / "nldm" / f"{cell}.csv", rows, list(rows[0]),
+                         key=lambda r: tuple(str(r[k]) for k in ("pin", "related_pin", "when", "input_edge", "role",
+                                                                 "state", "figure")) + (r["slew"], r["load"]))
         misses = Path(build) / "data" / "nldm" / f"{cell}.misses"
         lines = [f"{a.name} {max(m[-1] for m in a.misses):.3f}" for a in cell_arcs if a.misses]
         misses.write_text("# arcs whose direct runs between points still miss the arc bound after the last "

@@ -150,7 +150,7 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
             continue
         g = Group("pin", [_q(pin)])
         # an output's slowest characterised edge: anything slower lies past the tables
-        slowest = max(v for key, figs in by_out[pin] for _, _, vals in [figs["transition"]] for row in vals for v in row)
+        slowest = max(v for _, figs in by_out[pin] for row in figs["transition"][2] for v in row)
         g.attributes += [Attribute("direction", _q("output")), Attribute("function", _q(facts["function"])),
                          Attribute("max_capacitance", max_cap[pin]),
                          Attribute("max_transition", slowest),

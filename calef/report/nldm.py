@@ -4,12 +4,11 @@ Every run off the final grid (a centre run) is set against the bilinear reading 
 written table at that point, in units of the arc bound, max(5 % of the run, 2 ps).
 """
 import csv
-import subprocess
-import time
 from collections import defaultdict
 from pathlib import Path
 
 from .. import config, interp
+from .tables import describe, stamp
 
 TABLE = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
          ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
@@ -39,13 +38,11 @@ def errors(rows, pct, ps):
 
 
 def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "nldm.md"):
-    rev = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=config.ROOT,
-                         capture_output=True, text=True).stdout.strip() or "unknown"
-    made = max((Path(build) / "data" / "nldm" / f"{c}.csv").stat().st_mtime for c in cells)
+    made = max((Path(build) / "data" / "nldm" / f"{c}.csv" for c in cells), key=lambda p: p.stat().st_mtime)
     lines = ["# NLDM grids and direct runs between points",
              "",
              f"Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of "
-             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(made))}, reported at commit {rev}, "
+             f"{stamp(made)}, reported at `git describe --always --dirty` {describe()}, "
              f"cells {', '.join(cells)}, extracted netlists, corner tt.",
              "Each table starts at the kit's index and gains rows and columns where a direct run at a",
              "grid cell's centre misses the bilinear reading by more than half the arc bound",

@@ -1,6 +1,6 @@
-* Test input written for CALEF: inv_2 (extracted) at FO4, a second simulation of the fan-out bench
+* Test input written for CALEF: inv_2 at FO4, a second simulation of the fan-out bench
 * Written by hand, apart from calef.benches.fanout; the test fills in the corner's model lines
-* and the path of build/extracted/inv_2.spice. tt: VDD 1.8 V; delays at 50 %.
+* and the path of inv_2's netlist of the kind under test. tt: VDD 1.8 V; delays at 50 %.
 * A straight ramp of 0.122474 ns from 20 % to 80 % lasts 0.204123 ns rail to rail.
 ${header}
 .include ${netlist}

@@ -1,6 +1,6 @@
 # Fan-out benches FO1 to FO8
 
-Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-19 21:07 UTC, `git describe --always --dirty` ffd5234-dirty; corner tt (1.8 V, 25 C).
+Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-19 21:14 UTC, `git describe --always --dirty` 3794997-dirty; corner tt (1.8 V, 25 C).
 Run: inv_2, nand2_4, every input pin, both edges, FO1 to FO8, netlists extracted, plain, devices, input ramp of the kit grid's middle slew into a shaping stage at the same fan-out. Side state kept (the slowest FO4 average, extracted): inv_2.A {} (its only state); nand2_4.A {B} (its only state); nand2_4.B {A} (its only state).
 Not run: cells nor3_1, a22oi_1, o21ai_2, mux2i_1; side states other than the one kept, beyond FO4; OpenSTA on the extracted benches as timed paths (rings stage).
 

@@ -1,6 +1,6 @@
 # NLDM grids and direct runs between points
 
-Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of 2026-12-19 20:53 UTC, reported at commit ffd5234-dirty, cells inv_2, nand2_4, extracted netlists, corner tt.
+Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of 2026-12-19 21:16 UTC, reported at `git describe --always --dirty` 3794997-dirty, cells inv_2, nand2_4, extracted netlists, corner tt.
 Each table starts at the kit's index and gains rows and columns where a direct run at a
 grid cell's centre misses the bilinear reading by more than half the arc bound
 (max(5 % of the run, 2 ps)). Error: the worst centre run against the written table, in units of that bound (1.0 is the bound).
