@@ -22,12 +22,14 @@ def test_hand_deck_matches_the_bench(tmp_path, kind):
         header=spice.model_header(cfg, config.corner(cfg, "tt")),
         netlist=netlists.path(kind, "inv_2"))
     log = spice.run(deck, tmp_path / "hand")
-    hand = spice.parse(log, tmp_path / "hand" / "deck.sp", 1, ["tplh", "tphl"])[0]
-    for fig in ("tplh", "tphl"):
+    figs = ["tplh", "tphl", "slew_out_rise", "slew_out_fall"]
+    hand = spice.parse(log, tmp_path / "hand" / "deck.sp", 1, figs)[0]
+    for fig in figs:
         bench = table.get("inv_2", "A", kind, 4, fig)
         assert hand[fig] * 1e9 == pytest.approx(bench, rel=0.02), fig
-    # a swap of the edges would show: the two differ by far more than the tolerance
+    # a swap of the edges would show: each pair differs by far more than the tolerance
     assert abs(hand["tplh"] / hand["tphl"] - 1) > 0.05
+    assert abs(hand["slew_out_rise"] / hand["slew_out_fall"] - 1) > 0.05
 
 
 def rows():

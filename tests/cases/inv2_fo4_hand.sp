@@ -30,6 +30,9 @@ xm4  l4 0 0 vdd vdd m4 sky130_fd_sc_hd__inv_2
 * the ramp rises first: d falls and y rises (tPLH), then the reverse (tPHL)
 .measure tran tplh trig v(d) val=0.9 fall=1 targ v(y) val=0.9 rise=1
 .measure tran tphl trig v(d) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+* output slews between 20 % and 80 % (0.36 V and 1.44 V)
+.measure tran slew_out_rise trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+.measure tran slew_out_fall trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
 
 .control
 echo "@@begin 0"
