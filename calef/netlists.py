@@ -1,10 +1,3 @@
-"""The three netlist kinds of a cell (architecture, Section 5).
-
-extracted: Magic 8.3 on the kit's .mag, C-only, flat, ports in the kit subcircuit's order.
-plain:     the kit's own subcircuit from libs.ref spice (no AD/AS/PD/PS, so no junction capacitance).
-devices:   the extracted netlist with its capacitor cards removed (the interconnect study's
-           pre-layout deck, Section IV).
-"""
 import os
 import re
 import shutil
@@ -14,6 +7,10 @@ from pathlib import Path
 from . import config
 
 KINDS = ("extracted", "plain", "devices")
+_CARD = re.compile(r"^[Cc]\S*\s")
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -21,6 +18,10 @@ class NetlistError(Exception):
 
 
 def path(kind, cell, build=config.BUILD):
+    """Where a kind is written. `extracted` is Magic 8.3's flat C-only extraction of the kit's
+    .mag with its ports in the kit subcircuit's order; `plain` is the kit's own subcircuit from
+    libs.ref (no AD/AS/PD/PS, so no junction capacitance); `devices` is the extracted netlist
+    without its capacitor cards, the pre-layout netlist of the interconnect study."""
     if kind not in KINDS:
         raise NetlistError(f"unknown netlist kind {kind!r}")
     return Path(build) / ("extracted" if kind == "extracted" else f"netlists/{kind}") / f"{cell}.spice"
@@ -65,7 +66,43 @@ def transistors(text):
 
 
 def drop_capacitors(text):
-    return "".join(l + "\n" for l in text.splitlines() if not re.match(r"^[Cc]\S*\s", l))
+    return "".join(l + "\n" for l in text.splitlines() if not _CARD.match(l))
+
+
+def farads(text):
+    """A SPICE value with an optional scale suffix, or None where it does not parse."""
+    m = _VALUE.match(text)
+    return float(m.group(1)) * _SCALE[(m.group(2) or "").lower()] if m else None
+
+
+def canonical(text, source):
+    """The netlist with its capacitor cards in one fixed form.
+
+    Magic's ext2spice orders and numbers the cards by heap address, so two extractions of a
+    cell differ in bytes though not in value. Each card's nodes are put in sorted order, the
+    cards sorted by node pair and value, placed where the first card stood and numbered again
+    from C0; values keep their text. Every other line stays where it is."""
+    lines, cards, at, after_card = [], [], None, False
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and after_card:
+            raise NetlistError(f"{source}: line {n}: capacitor card continued on a '+' line")
+        after_card = bool(_CARD.match(line))
+        if not after_card:
+            lines.append(line)
+            continue
+        words = line.split()
+        value = farads(words[3]) if len(words) == 4 else None
+        if value is None:
+            raise NetlistError(f"{source}: line {n}: garbled capacitor card '{line}' "
+                               "(expected: name, two nodes, a value)")
+        a, b = sorted(words[1:3])
+        cards.append((a, b, value, words[3]))
+        if at is None:
+            at = len(lines)
+    if at is not None:
+        cards.sort()
+        lines[at:at] = [f"C{k} {a} {b} {v}" for k, (a, b, _, v) in enumerate(cards)]
+    return "".join(l + "\n" for l in lines)
 
 
 def extract(cfg, cell, build=config.BUILD):
@@ -92,11 +129,12 @@ def extract(cfg, cell, build=config.BUILD):
     if proc.returncode != 0 or not out.is_file():
         raise NetlistError(f"{run / 'magic.log'}: Magic extraction of {full} failed")
     plain = kit_subckt(config.expand(kit["spice"]), full)
-    text = reorder_ports(out.read_text(), ports(plain), out)
+    text = canonical(reorder_ports(out.read_text(), ports(plain), out), out)
     if transistors(text) != transistors(plain):
         raise NetlistError(f"{out}: {transistors(text)} devices, the kit's netlist has {transistors(plain)}")
     header = f"* {full}: {{}}, written by calef.netlists from {{}}\n"
-    _write(path("extracted", cell, build), header.format("Magic C-only extraction", f"{full}.mag") + text)
+    _write(path("extracted", cell, build),
+           header.format("Magic C-only extraction, capacitor cards sorted", f"{full}.mag") + text)
     _write(path("devices", cell, build),
            header.format("extracted devices, capacitor cards removed", f"{full}.mag") + drop_capacitors(text))
     _write(path("plain", cell, build), header.format("the kit's subcircuit", kit["spice"]) + plain)

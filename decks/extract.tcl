@@ -1,7 +1,3 @@
-# Magic 8.3: C-only extraction of one kit cell from its .mag (architecture, Section 5).
-# Called as: magic -dnull -noconsole -rcfile $MAGICRC decks/extract.tcl
-# with CALEF_CELL (full cell name), CALEF_MAG (the kit's mag folder) and CALEF_OUT (output folder)
-# in the environment. Writes OUT/CELL.spice (flat, no resistance, cthresh 0) and OUT/CELL.bbox.
 set cell $::env(CALEF_CELL)
 set out $::env(CALEF_OUT)
 drc off
@@ -14,8 +10,10 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
+# magic writes the capacitor cards in heap-address order, which changes from run to run;
+# calef.netlists sorts them afterwards
 ext2spice -p $out -o $out/$cell.spice
-# The cell's boundary in microns, for its area.
+# the cell boundary in microns, for its area
 set bb [property FIXED_BBOX]
 set s [cif scale out]
 set f [open $out/$cell.bbox w]

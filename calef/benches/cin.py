@@ -1,9 +1,7 @@
-"""Input pin capacitance by charge (architecture, Section 6, cin).
-
-Cin = |integral of i(pin) dt| / VDD over the edge, with a ramp of the grid's middle slew and
-the output loaded by one copy of the cell; rise and fall separately, for every side state.
-Everything that needs a pin's Cin reads it through lookup(), keyed by (cell, pin) (design
-review, D12).
+"""Cin = |integral of i(pin) dt| / VDD, the pin current integrated over one input edge.
+The ramp has the middle slew of the kit grid and a copy of the cell loads the output. Rise and
+fall are run separately, in every side state. Every reader of a pin's Cin goes through lookup(),
+keyed by (cell, pin).
 """
 import csv
 import math
@@ -19,19 +17,19 @@ class CinError(Exception):
     pass
 
 
-def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points):
+def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points, build=config.BUILD):
     oedge = common.out_edge(in_edge, state["sense"])
     th = common.thresholds(hdr, corner, in_edge, oedge)
     v0, v1 = common.rails(in_edge, corner["vdd"])
     full = config.full_name(cfg, cell)
-    ports = netlists.ports(netlists.read(kind, cell))
+    ports = netlists.ports(netlists.read(kind, cell, build))
     dut, load, sides = {pin: "in", out: "out"}, {pin: "out", out: "out_load"}, []
     for p, v in state["state"].items():
         dut[p] = load[p] = f"side_{p.lower()}"
         sides.append(f"v{p.lower()} side_{p.lower()} 0 {corner['vdd'] if v else 0}")
     return spice.render(
         "cin.sp", cell=full, related_pin=pin, in_edge=in_edge, when=state["when"], kind=kind,
-        header=spice.model_header(cfg, corner), netlist=common.netlist_include(kind, cell),
+        header=spice.model_header(cfg, corner), netlist=common.netlist_include(kind, cell, build),
         slew0="1e-10", vdd=corner["vdd"], sides="\n".join(sides), v0=v0, v1=v1,
         t0=f"{cfg['sim']['ramp_start_ns']}n", ramp_per_slew=f"{th['ramp_per_slew']:.8g}",
         ports=common.port_nodes(cfg, ports, dut), load_ports=common.port_nodes(cfg, ports, load),
@@ -45,12 +43,13 @@ def middle_slew(kitcell):
 
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
+    build = Path(build)
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     hdr = common.header_si(data["header"])
     jobs, rows = [], []
     for cell in cells:
         kc = data["cells"][cell]
-        arcs, inputs = nldm.arcs_of(cfg, kc, cell, netlists.ports(netlists.read(kind, cell)))
+        arcs, inputs = nldm.arcs_of(cfg, kc, cell, netlists.ports(netlists.read(kind, cell, build)))
         slew = middle_slew(kc) * hdr["time_s"]
         seen = set()
         for a in arcs:
@@ -67,12 +66,12 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
 
                 def job(cell=cell, a=a, st=st, pt=pt, d=d):
                     res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, cell, a.related, a.pin, st,
-                                                                a.in_edge, kind, p), pt, d, ["charge"])
+                                                                a.in_edge, kind, p, build), pt, d, ["charge"])
                     return res[0]["charge"]
                 jobs.append((name, job))
                 rows.append((name, dict(cell=cell, pin=a.related, input_edge=a.in_edge, state=st["when"],
                                         kind=kind, slew=float(f"{slew / hdr['time_s']:.7g}"), figure="cin", unit="pF")))
-    n_tr = max(netlists.transistors(netlists.read(kind, c)) for c in cells)
+    n_tr = max(netlists.transistors(netlists.read(kind, c, build)) for c in cells)
     out = common.pool(jobs, spice.workers(workers, n_tr, cfg), "cin")
     table = []
     for name, row in rows:

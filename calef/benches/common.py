@@ -1,6 +1,3 @@
-"""What the benches share: edges and thresholds from the kit header, the bench's ports,
-windows by load, and runs of point lists with their windows doubled where an edge has
-not finished (architecture, Section 5)."""
 import concurrent.futures as cf
 import csv
 import sys
