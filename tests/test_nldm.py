@@ -45,6 +45,19 @@ def test_table_takes_the_slowest_state_in_either_order(order):
     assert a.table("delay")[0][0] == pytest.approx(30 * PS)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_transition_comes_from_the_state_of_the_slowest_delay(order):
+    # s1 has the longer delay, s0 the longer transition: the entry is s1's edge, in either order
+    runs = {"s0": {"delay": 20 * PS, "transition": 50 * PS}, "s1": {"delay": 21 * PS, "transition": 30 * PS}}
+    a = arc(("s0", "s1")[::order])
+    for w in a.states:
+        a.runs[(w["when"], 0.0, 0.0)] = runs[w["when"]]
+    a.idx1, a.idx2 = [0.0], [0.0]
+    assert nldm.slowest_state(dict(list(runs.items())[::order])) == "s1"
+    assert a.table("transition") == [[30 * PS]]
+    assert a.table("delay") == [[21 * PS]]
+
+
 @pytest.mark.parametrize("gap_ps, flagged", [(1.9, False), (2.1, True)])
 def test_slowest_state_confirmation_just_past_the_bound(gap_ps, flagged):
     a = arc(("s0", "s1"))
@@ -69,10 +82,37 @@ def test_nldm_csv_garbled_or_holed_fails(tmp_path):
     p.write_text(head + "c,Y,A,negative_unate,,rise,fall,extracted,,grid,0.1,abc,delay,0.01,ns\n")
     with pytest.raises(writer.LibertyError, match="garbled"):
         writer.read_nldm(p)
-    rows = [f"c,Y,A,negative_unate,,rise,fall,extracted,,grid,{s},{c},delay,0.01,ns\n"
-            for s, c in ((0.1, 0.1), (0.1, 0.2), (0.2, 0.1))]
+    rows = [f"c,Y,A,negative_unate,,rise,fall,extracted,,grid,{s},{c},{fig},0.01,ns\n"
+            for s, c in ((0.1, 0.1), (0.1, 0.2), (0.2, 0.1)) for fig in ("delay", "transition")]
     p.write_text(head + "".join(rows))
     with pytest.raises(writer.LibertyError, match="missing"):
         writer.read_nldm(p)
+    p.write_text(head + "".join(rows[:-1]))
+    with pytest.raises(writer.LibertyError, match="lacks its delay or transition"):
+        writer.read_nldm(p)
     with pytest.raises(writer.LibertyError, match="not found"):
         writer.read_nldm(tmp_path / "none.csv")
+
+
+def nand_case():
+    kitcell = {"pg_pins": {"VGND": {"pg_type": "primary_ground"}, "VPWR": {"pg_type": "primary_power"}},
+               "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                        "Y": {"direction": "output", "function": "(!A) | (!B)"}}}
+    cin_rows = [{"cell": "nand", "pin": p, "input_edge": e, "state": "", "kind": "extracted", "value": 0.002}
+                for p in "AB" for e in ("rise", "fall")]
+    grid = ([0.01, 0.1], [0.001, 0.01], [[0.02, 0.04], [0.03, 0.05]])
+    tables = {("Y", p, "negative_unate", "", e): {"delay": grid, "transition": grid}
+              for p in "AB" for e in ("rise", "fall")}
+    return kitcell, cin_rows, tables
+
+
+def test_input_whose_arcs_were_left_out_is_written_without_max_transition():
+    kitcell, cin_rows, tables = nand_case()
+    kept = {k: v for k, v in tables.items() if k[1] != "B"}
+    cell = writer.cell_group({}, "nand", kitcell, 1.0, cin_rows, kept, "nand", left_out_pins={"B"})
+    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+    assert pins["A"].get_attributes("max_transition") == [0.1]
+    assert pins["B"].get_attributes("max_transition") == []
+    # an input with no table that was not left out is an error, naming the pin
+    with pytest.raises(writer.LibertyError, match="input B has no table"):
+        writer.cell_group({}, "nand", kitcell, 1.0, cin_rows, kept, "nand")

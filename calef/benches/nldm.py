@@ -1,12 +1,10 @@
-"""NLDM delay and transition of every arc on its own grid (architecture, Section 6, nldm).
-
-The grid starts at the kit's own index of the arc's table (an index is a fact, not a table).
-Direct runs at the centre of each grid cell are set against the bilinear reading of the grid;
-where one misses by more than refine_share of the arc bound (5 % or 2 ps, the larger), the
+"""The grid of an arc starts at the kit's own index of its table (an index is a fact, not a
+table). Direct runs at the centre of each grid cell are set against the bilinear reading of the
+grid; where one misses by more than refine_share of the arc bound (5 % or 2 ps, the larger), the
 cell's two intervals are split and the new rows and columns are simulated. Each output edge of
-each arc keeps its own index_1 and index_2 (design review, D10). Grid points of the kit index
-take every side state; added points and centres take the state slowest on the kit grid, and
-that choice is confirmed at a fixed sample of centres.
+each arc keeps its own index_1 and index_2. Grid points of the kit index take every side state;
+added points and centres take the state slowest on the kit grid, and that choice is confirmed at
+a fixed sample of centres.
 """
 import itertools
 from pathlib import Path
@@ -36,9 +34,19 @@ class Arc:
         return f"{self.cell}.{self.related}{w}.{self.in_edge}"
 
     def table(self, figure):
-        """Per entry, the slowest simulated state."""
-        return [[max(r[figure] for (w, s, c), r in self.runs.items() if s == x and c == y)
-                 for y in self.idx2] for x in self.idx1]
+        """Per entry, the figure of the state that was slowest there."""
+        by_point = {}
+        for (w, s, c), r in self.runs.items():
+            by_point.setdefault((s, c), {})[w] = r
+        taken = {pt: runs[slowest_state(runs)] for pt, runs in by_point.items()}
+        return [[taken[(x, y)][figure] for y in self.idx2] for x in self.idx1]
+
+
+def slowest_state(runs):
+    """The state of the largest delay among {state: {"delay": .., "transition": ..}}; its
+    transition goes with it, so a table entry is one real edge. A tie goes to the first
+    state in sorted order."""
+    return max(sorted(runs), key=lambda w: runs[w]["delay"])
 
 
 def arcs_of(cfg, kitcell, cell, subckt_ports):
@@ -74,7 +82,7 @@ def kit_index(kitcell, out, related, sense, table):
     raise kit.KitError(f"kit has no {table} table for {out} from {related} ({sense})")
 
 
-def deck(cfg, corner, hdr, arc, state, points):
+def deck(cfg, corner, hdr, arc, state, points, build=config.BUILD):
     th = common.thresholds(hdr, corner, arc.in_edge, arc.out_edge)
     v0, v1 = common.rails(arc.in_edge, corner["vdd"])
     full = config.full_name(cfg, arc.cell)
@@ -83,11 +91,12 @@ def deck(cfg, corner, hdr, arc, state, points):
     for p, v in state["state"].items():
         pins[p] = f"side_{p.lower()}"
         sides.append(f"v{p.lower()} side_{p.lower()} 0 {corner['vdd'] if v else 0}")
-    ports = netlists.ports(netlists.read("extracted", arc.cell))
+    ports = netlists.ports(netlists.read("extracted", arc.cell, build))
     return spice.render(
         "nldm.sp", cell=full, related_pin=arc.related, pin=arc.pin, in_edge=arc.in_edge,
         out_edge=arc.out_edge, when=state["when"], kind="extracted",
-        header=spice.model_header(cfg, corner), netlist=common.netlist_include("extracted", arc.cell),
+        header=spice.model_header(cfg, corner),
+        netlist=common.netlist_include("extracted", arc.cell, build),
         slew0="1e-10", cload0="1e-14", vdd=corner["vdd"], sides="\n".join(sides),
         v0=v0, v1=v1, t0=f"{cfg['sim']['ramp_start_ns']}n",
         ramp_per_slew=f"{th['ramp_per_slew']:.8g}", ports=common.port_nodes(cfg, ports, pins),
@@ -102,7 +111,7 @@ def point(cfg, hdr, arc, slew, load):
     return spice.Point({"slew": slew, "cload": load}, stop, step)
 
 
-def simulate(cfg, corner, hdr, requests, folder, workers, label):
+def simulate(cfg, corner, hdr, requests, folder, workers, label, build=config.BUILD):
     """requests: {(arc, state when): [(slew, load), ...]} -> runs stored on each arc."""
     jobs, index = [], {}
     for (arc, when), sl in sorted(requests.items(), key=lambda kv: (kv[0][0].name, kv[0][1])):
@@ -113,7 +122,7 @@ def simulate(cfg, corner, hdr, requests, folder, workers, label):
 
         def job(arc=arc, state=state, pts=pts, d=d):
             scale = hdr["thresholds"]["slew_derate_from_library"]
-            res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, arc, state, p),
+            res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, arc, state, p, build),
                                     pts, d, FIGURES)
             # a library transition is the measured threshold-to-threshold time over the derate
             return [{"delay": r["delay"], "transition": r["transition"] / scale} for r in res]
@@ -133,19 +142,19 @@ def confirm_sample(probes, cfg):
 
 
 def unconfirmed(cfg, arc, points):
-    """Points where a state other than the slowest is slower by more than the arc bound."""
+    """Points where a state other than the slowest has a longer delay by more than the arc bound.
+    Transitions are not compared: an entry's transition is that of its slowest state's edge."""
     lim, out = cfg["limits"], []
     for x, y in points:
-        mine = arc.runs[(arc.slowest, x, y)]
+        mine = arc.runs[(arc.slowest, x, y)]["delay"]
         for st in arc.states:
             other = arc.runs.get((st["when"], x, y))
             if other is None or st["when"] == arc.slowest:
                 continue
-            for fig in FIGURES:
-                bound = max(lim["arc_error_pct"] / 100 * abs(other[fig]), lim["arc_error_ps"] * 1e-12)
-                if other[fig] - mine[fig] > bound:
-                    out.append((f"state {st['when']}", fig, x, y, mine[fig], other[fig],
-                                (other[fig] - mine[fig]) / bound))
+            bound = max(lim["arc_error_pct"] / 100 * abs(other["delay"]), lim["arc_error_ps"] * 1e-12)
+            if other["delay"] - mine > bound:
+                out.append((f"state {st['when']}", "delay", x, y, mine, other["delay"],
+                            (other["delay"] - mine) / bound))
     return out
 
 
@@ -172,10 +181,10 @@ def centre_misses(cfg, arc, probe_runs):
     """Centres whose bilinear reading misses the direct run by more than the refine share."""
     lim = cfg["limits"]
     misses = []
+    tables = {fig: arc.table(fig) for fig in FIGURES}
     for cellbox, (x, y), r in probe_runs:
         for fig in FIGURES:
-            tab = arc.table(fig)
-            est = interp.bilinear(arc.idx1, arc.idx2, tab, x, y)
+            est = interp.bilinear(arc.idx1, arc.idx2, tables[fig], x, y)
             bound = max(lim["arc_error_pct"] / 100 * abs(r[fig]), lim["arc_error_ps"] * 1e-12)
             err = abs(est - r[fig]) / bound
             if err > cfg["nldm"]["refine_share"]:
@@ -184,31 +193,33 @@ def centre_misses(cfg, arc, probe_runs):
 
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD):
+    build = Path(build)
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     hdr = common.header_si(data["header"])
     cfg["limits"] = limits(cfg)
     arcs = []
     for cell in cells:
-        a, _ = arcs_of(cfg, data["cells"][cell], cell, netlists.ports(netlists.read("extracted", cell)))
+        ports = netlists.ports(netlists.read("extracted", cell, build))
+        a, _ = arcs_of(cfg, data["cells"][cell], cell, ports)
         for x in a:  # the kit's index in library units, the runs in seconds and farads
             x.idx1 = [v * hdr["time_s"] for v in x.idx1]
             x.idx2 = [v * hdr["cap_f"] for v in x.idx2]
         arcs += a
-    n_tr = max(netlists.transistors(netlists.read("extracted", c)) for c in cells)
+    n_tr = max(netlists.transistors(netlists.read("extracted", c, build)) for c in cells)
     workers = spice.workers(workers, n_tr, cfg)
     folder = build / "runs" / "nldm"
     # the kit grid, every state
     req = {(a, s["when"]): list(itertools.product(a.idx1, a.idx2)) for a in arcs for s in a.states}
-    simulate(cfg, corner, hdr, req, folder / "r0", workers, "nldm grid")
+    simulate(cfg, corner, hdr, req, folder / "r0", workers, "nldm grid", build)
     for a in arcs:
         a.slowest = max(a.states, key=lambda s: sum(
             r["delay"] for (w, _, _), r in a.runs.items() if w == s["when"]))["when"]
-    refine(cfg, corner, hdr, arcs, folder, workers)
+    refine(cfg, corner, hdr, arcs, folder, workers, build)
     write(build, arcs, hdr)
     return arcs
 
 
-def refine(cfg, corner, hdr, arcs, folder, workers):
+def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
     """Centre runs, grid splits where they miss, for at most nldm.refine_rounds rounds."""
     for k in range(1, cfg["nldm"]["refine_rounds"] + 2):
         # direct runs at the centre of every grid cell not yet checked
@@ -222,7 +233,7 @@ def refine(cfg, corner, hdr, arcs, folder, workers):
                 for st in a.states:
                     if st["when"] != a.slowest:
                         req[(a, st["when"])] = [c for _, c in confirm_sample(pr, cfg)]
-        simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}")
+        simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}", build)
         if k == 1:
             for a, pr in probes.items():
                 a.misses += unconfirmed(cfg, a, [c for _, c in confirm_sample(pr, cfg)])
@@ -244,7 +255,7 @@ def refine(cfg, corner, hdr, arcs, folder, workers):
             if todo:
                 req[(a, a.slowest)] = todo
         if req:
-            simulate(cfg, corner, hdr, req, folder / f"g{k}", workers, f"nldm grid {k}")
+            simulate(cfg, corner, hdr, req, folder / f"g{k}", workers, f"nldm grid {k}", build)
 
 
 def limits(cfg):
