@@ -1,10 +1,12 @@
-"""One Liberty file a cell, from the project's own runs (architecture, Section 6, liberty).
+"""No value here is taken from a shipped table.
 
 The header takes the shipped header's units, thresholds, slew_derate_from_library, nom_* and
 operating conditions (build/kit/CORNER.json); pins, capacitances and tables come from
-build/data (cin.csv, nldm/CELL.csv). No value is taken from a shipped table. Each table
-carries its own index_1 and index_2; max_transition and max_capacitance are the last index
-values that all of a pin's own tables share, so STA flags use past the characterised range.
+build/data (cin.csv, nldm/CELL.csv). Each table carries its own index_1 and index_2, so a
+lu_table_template names only the variables and the shape and holds no index: templates of one
+shape are then equal in every cell, and no template index can contradict a table.
+max_transition and max_capacitance are the last index values that all of a pin's own tables
+share, so STA flags use past the characterised range.
 """
 import csv
 from collections import defaultdict
@@ -13,9 +15,10 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from .. import config, kit, netlists
-from ..benches import cin
+from ..benches import cin, nldm
 
 GENERATOR = "calef.liberty.writer"
+FIGURES = ("delay", "transition")
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
 
@@ -66,9 +69,7 @@ def template_name(n1, n2):
 def template(n1, n2):
     g = Group("lu_table_template", [template_name(n1, n2)])
     g.attributes += [Attribute("variable_1", "input_net_transition"),
-                     Attribute("variable_2", "total_output_net_capacitance"),
-                     Attribute("index_1", [_q(_nums(range(1, n1 + 1)))]),
-                     Attribute("index_2", [_q(_nums(range(1, n2 + 1)))])]
+                     Attribute("variable_2", "total_output_net_capacitance")]
     return g
 
 
@@ -77,7 +78,7 @@ def read_nldm(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: not found; run the nldm stage")
-    acc = defaultdict(dict)
+    runs = defaultdict(lambda: defaultdict(dict))
     with open(path, newline="") as f:
         for r in csv.DictReader(f):
             if r["role"] != "grid":
@@ -85,11 +86,17 @@ def read_nldm(path):
             try:
                 key = (r["pin"], r["related_pin"], r["timing_sense"], r["when"], r["input_edge"])
                 point = (float(r["slew"]), float(r["load"]))
-                v = float(r["value"])
+                runs[(key, point)][r["state"]][r["figure"]] = float(r["value"])
             except (KeyError, ValueError):
                 raise LibertyError(f"{path}: garbled row {r}") from None
-            d = acc[key].setdefault(r["figure"], {})
-            d[point] = max(v, d.get(point, v))   # per entry, the slowest side state
+    acc = defaultdict(dict)
+    for (key, point), by_state in runs.items():
+        if any(set(v) != set(FIGURES) for v in by_state.values()):
+            raise LibertyError(f"{path}: {key} at {point}: a state lacks its delay or transition")
+        # per entry, the slowest side state, whose transition goes with its delay
+        taken = by_state[nldm.slowest_state(by_state)]
+        for fig in FIGURES:
+            acc[key].setdefault(fig, {})[point] = taken[fig]
     out = {}
     for key, figs in acc.items():
         out[key] = {}
@@ -113,7 +120,7 @@ def table(kind, i1, i2, vals):
     return g
 
 
-def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
+def cell_group(cfg, full, kitcell, area, cin_rows, tables, short, left_out_pins=frozenset()):
     """The cell: area, pg_pins, pins with capacitance and limits, timing groups."""
     c = Group("cell", [_q(full)])
     c.attributes.append(Attribute("area", round(area, 6)))
@@ -139,10 +146,12 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short):
                          Attribute("capacitance", float(f"{capv['capacitance']:.7g}")),
                          Attribute("rise_capacitance", float(f"{capv['rise_capacitance']:.7g}")),
                          Attribute("fall_capacitance", float(f"{capv['fall_capacitance']:.7g}"))]
-        if pin not in max_tr:
+        # an input whose every arc was left out has no characterised range to bound
+        if pin in max_tr:
+            g.attributes.append(Attribute("max_transition", max_tr[pin]))
+        elif pin not in left_out_pins:
             raise LibertyError(f"{full}: input {pin} has no table")
-        g.attributes += [Attribute("max_transition", max_tr[pin]),
-                         Attribute("related_power_pin", _q("VPWR")),
+        g.attributes += [Attribute("related_power_pin", _q("VPWR")),
                          Attribute("related_ground_pin", _q("VGND"))]
         c.groups.append(g)
     for pin, facts in kitcell["pins"].items():
@@ -202,6 +211,15 @@ def library_text(lib_group, corner, cells):
     return banner(corner, cells) + str(lib_group) + "\n"
 
 
+def one_cell_library(cfg, corner, hdr, cellg):
+    """The library group: the header, a template for each table shape of the cell, the cell."""
+    lib = header(hdr, corner, f"calef_{cfg['kit']['name']}_{corner['name']}")
+    for n1, n2 in sorted(sizes(cellg)):
+        lib.groups.append(template(n1, n2))
+    lib.groups.append(cellg)
+    return lib
+
+
 def write_cell(cfg, corner, cell, build=config.BUILD):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     full = config.full_name(cfg, cell)
@@ -209,14 +227,11 @@ def write_cell(cfg, corner, cell, build=config.BUILD):
     tables = read_nldm(build / "data" / "nldm" / f"{cell}.csv")
     left_out = omitted(build, cell)
     # a timing group whose either edge misses is left out whole (it stands in signoff/pending)
-    tables = {k: v for k, v in tables.items()
-              if not any(arc_key(cell, k[:4] + (e,)) in left_out for e in ("rise", "fall"))}
+    dropped = {k for k in tables if any(arc_key(cell, k[:4] + (e,)) in left_out for e in ("rise", "fall"))}
+    tables = {k: v for k, v in tables.items() if k not in dropped}
     cg = cell_group(cfg, full, kc, netlists.area(cell, build), cin.read(build / "data" / "cin.csv"),
-                    tables, cell)
-    lib = header(data["header"], corner, f"calef_{cfg['kit']['name']}_{corner['name']}")
-    for n1, n2 in sorted(sizes(cg)):
-        lib.groups.append(template(n1, n2))
-    lib.groups.append(cg)
+                    tables, cell, left_out_pins={k[1] for k in dropped})
+    lib = one_cell_library(cfg, corner, data["header"], cg)
     out = Path(build) / "lib" / "cells" / f"{cell}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
