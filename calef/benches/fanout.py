@@ -1,29 +1,29 @@
-"""Fan-out benches FO1 to FO8 (architecture, Section 6, fanout; Requirement 1).
+"""The cell under test takes its edge from a shaping stage, the same cell at the same fan-out,
+driven by an ideal ramp of the kit grid's middle slew, and drives n copies of itself on the same
+pin, each loaded by one copy. The benches FO1 to FO8 of a side state stand side by side in one
+deck and one `.tran`, and one pulse gives both edges. The average delay is equation 4 of the
+fan-out paper, Section II.A.
 
-For every input pin, on each netlist kind: an ideal ramp of the grid's middle slew drives a
-shaping stage (the same cell at the same fan-out), which drives the cell under test, which
-drives n copies of itself on the same pin, each loaded by one copy. The eight benches of a pin
-have alike windows and stand side by side in one deck and one `.tran` (design review, D8); one
-pulse gives both edges. Recorded: tPLH, tPHL, their average (the fan-out paper, Section II.A,
-equation 4), the input and output slews, and the load n x Cin. Every pin runs in the side state
-that is slowest at FO4 on the extracted netlist.
+A pin keeps, for each timing_sense it has, the side state of that sense that is slowest at FO4
+on the extracted netlist, so a binate pin such as mux2i_1 S is benched once in each sense.
 """
 import csv
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import config, kit, netlists, spice
+from .. import config, kit, logic, netlists, spice
 from . import cin, common, nldm
 
-FIELDS = ["cell", "pin", "state", "kind", "fanout", "figure", "value", "unit"]
+FIELDS = ["cell", "pin", "timing_sense", "state", "kind", "fanout", "figure", "value", "unit"]
+STATE_FIELDS = FIELDS + ["kept"]
+SENSES = (logic.NEGATIVE, logic.POSITIVE)
 MEASURED = ("tplh", "tphl", "slew_in_rise", "slew_in_fall", "slew_out_rise", "slew_out_fall")
 # load_rise is what tPLH sees (the loads' pins rise with the output), load_fall what tPHL
 # sees; load, their mean, goes with the average delay
 LOADS = ("load", "load_fall", "load_rise")
 FIGURES = tuple(sorted(MEASURED + ("tavg",) + LOADS))
 PICK_FANOUT = 4
-STATE_FIELDS = ["cell", "pin", "state", "kind", "fanout", "figure", "value", "unit", "kept"]
 
 
 class FanoutError(Exception):
@@ -32,15 +32,19 @@ class FanoutError(Exception):
 
 @dataclass
 class Pin:
-    """An input pin of a cell: its output, its side states, the ramp and its Cin record."""
+    """An input pin of a cell: its output, its side states, the ramp, its Cin records and the kinds it runs on."""
     cell: str
     pin: str
     out: str
     states: list
     slew: float      # s, the kit grid's middle slew
     cin: dict        # netlist kind -> its (cell, pin) record in pF, cin.lookup
-    kept: dict = None
-    fo4: dict = None  # state when -> FO4 average (s) on the extracted netlist
+    kinds: list
+    kept: dict = field(default_factory=dict)  # timing_sense -> side state kept
+    fo4: dict = field(default_factory=dict)   # side state when -> FO4 average (s), extracted
+
+    def sense_of(self, when):
+        return next(s["sense"] for s in self.states if s["when"] == when)
 
 
 def unit(figure):
@@ -59,6 +63,18 @@ def slowest(averages):
     return max(sorted(averages), key=lambda w: averages[w])
 
 
+def keep(states, averages):
+    """For each timing_sense among the states, the state of that sense slowest at FO4."""
+    kept = {}
+    for sense in sorted({s["sense"] for s in states}):
+        group = {s["when"]: s for s in states if s["sense"] == sense}
+        missing = [w for w in group if w not in averages]
+        if missing:
+            raise FanoutError(f"no FO4 average of side state(s) {', '.join(missing)} ({sense})")
+        kept[sense] = group[slowest({w: averages[w] for w in group})]
+    return kept
+
+
 def edges(sense):
     """The first edges of the pulse (it rises, then falls) at the cell's input, which is the
     shaping stage's output, and at the cell's output."""
@@ -74,8 +90,7 @@ def bench(cfg, corner, hdr, p, state, ports, n):
     def inst(name, i, o):
         return f"x{name} {common.port_nodes(cfg, ports, dict(sides, **{p.pin: i, p.out: o}))} {full}"
     d, y = f"d{n}", f"y{n}"
-    lines = [f"* FO{n}: shaping stage -> {d} -> cell under test -> {y} -> {n} load(s)",
-             inst(f"s{n}", "a", d)]
+    lines = [f"* fo{n}", inst(f"s{n}", "a", d)]
     for k in range(1, n):
         lines += [inst(f"e{n}_{k}", d, f"e{n}_{k}"), inst(f"f{n}_{k}", f"e{n}_{k}", f"f{n}_{k}")]
     lines.append(inst(f"dut{n}", d, y))
@@ -87,7 +102,7 @@ def bench(cfg, corner, hdr, p, state, ports, n):
 def measures(hdr, corner, sense, n, d, y):
     lines = []
     for oedge, name in ((common.RISE, "tplh"), (common.FALL, "tphl")):
-        ie = oedge if sense == "positive_unate" else common.other(oedge)
+        ie = oedge if sense == logic.POSITIVE else common.other(oedge)
         th = common.thresholds(hdr, corner, ie, oedge)
         lines.append(f".measure tran {name}{n} trig v({d}) val={th['vin_th']:.6g} {ie}=1 "
                      f"targ v({y}) val={th['vout_th']:.6g} {oedge}=1")
@@ -119,8 +134,8 @@ def nested_max(terms):
     return out
 
 
-def deck(cfg, corner, hdr, p, state, kind, fanouts, points):
-    ports = netlists.ports(netlists.read(kind, p.cell))
+def deck(cfg, corner, hdr, p, state, kind, fanouts, points, build=config.BUILD):
+    ports = netlists.ports(netlists.read(kind, p.cell, build))
     vdd = corner["vdd"]
     sides = [f"v{q.lower()} side_{q.lower()} 0 {vdd if v else 0}" for q, v in state["state"].items()]
     benches = []
@@ -129,12 +144,13 @@ def deck(cfg, corner, hdr, p, state, kind, fanouts, points):
     rise = common.thresholds(hdr, corner, common.RISE, common.RISE)["ramp_per_slew"]
     fall = common.thresholds(hdr, corner, common.FALL, common.FALL)["ramp_per_slew"]
     return spice.render(
-        "fanout.sp", cell=config.full_name(cfg, p.cell), related_pin=p.pin, when=state["when"], kind=kind,
-        fanouts=" ".join(str(n) for n in fanouts), header=spice.model_header(cfg, corner),
-        netlist=common.netlist_include(kind, p.cell), slew0=f"{p.slew:.6g}",
-        tfall0=f"{points[0].params['tfall']:.6g}", vdd=vdd, sides="\n".join(sides), v0=0.0, v1=vdd,
-        t0=f"{cfg['sim']['ramp_start_ns']}n", ramp_first=f"{rise:.8g}", ramp_second=f"{fall:.8g}",
-        benches="\n".join(benches), worst=nested_max([f"v(u{n})" for n in fanouts]),
+        "fanout.sp", cell=config.full_name(cfg, p.cell), related_pin=p.pin, when=state["when"],
+        timing_sense=state["sense"], kind=kind, fanouts=" ".join(str(n) for n in fanouts),
+        header=spice.model_header(cfg, corner), netlist=common.netlist_include(kind, p.cell, build),
+        slew0=f"{p.slew:.6g}", tfall0=f"{points[0].params['tfall']:.6g}", vdd=vdd, sides="\n".join(sides),
+        v0=0.0, v1=vdd, t0=f"{cfg['sim']['ramp_start_ns']}n", ramp_first=f"{rise:.8g}",
+        ramp_second=f"{fall:.8g}", benches="\n".join(benches),
+        worst=nested_max([f"v(u{n})" for n in fanouts]),
         v_settle=f"{cfg['sim']['settled_pct'] / 100 * vdd:.6g}", control=spice.control(points))
 
 
@@ -148,12 +164,12 @@ def point(cfg, hdr, corner, p, fanouts):
     return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, step)
 
 
-def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder):
+def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder, build=config.BUILD):
     """Run one deck; figures by bench, in seconds."""
     def deck_of(pts):
         # the falling edge starts half-way, also in a doubled window
         return deck(cfg, corner, hdr, p, state, kind, fanouts,
-                    [replace(q, params=dict(q.params, tfall=q.stop / 2)) for q in pts])
+                    [replace(q, params=dict(q.params, tfall=q.stop / 2)) for q in pts], build)
     names = [f"{m}{n}" for n in fanouts for m in MEASURED]
     res = common.run_points(cfg, deck_of, [point(cfg, hdr, corner, p, fanouts)], folder, names)[0]
     derate = hdr["thresholds"]["slew_derate_from_library"]
@@ -162,14 +178,26 @@ def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder):
         f = {m: res[f"{m}{n}"] for m in MEASURED}
         # a library slew is the measured threshold-to-threshold time over the derate
         f.update({m: f[m] / derate for m in MEASURED if m.startswith("slew")})
-        f["tavg"] = (f["tplh"] + f["tphl"]) / 2  # the fan-out paper, Section II.A, equation 4
+        f["tavg"] = (f["tplh"] + f["tphl"]) / 2
         out[n] = f
     return out
 
 
-def pins_of(cfg, data, hdr, cins, cell):
+def ci_pins(cfg):
+    """[ci] fanout_pins: the one pin of each sample cell that also runs on the other kinds."""
+    pins = cfg.get("ci", {}).get("fanout_pins")
+    cells = cfg.get("ci", {}).get("cells", [])
+    if not isinstance(pins, dict) or not all(isinstance(v, str) for v in pins.values()):
+        raise FanoutError(f"{cfg['_path']}: [ci] fanout_pins must map each sample cell to one pin")
+    missing = [c for c in cells if c not in pins]
+    if missing:
+        raise FanoutError(f"{cfg['_path']}: [ci] fanout_pins names no pin of {', '.join(missing)}")
+    return dict(pins)
+
+
+def pins_of(cfg, data, hdr, cins, cell, kinds_of, build=config.BUILD):
     kc = data["cells"][cell]
-    arcs, inputs = nldm.arcs_of(cfg, kc, cell, netlists.ports(netlists.read("extracted", cell)))
+    arcs, inputs = nldm.arcs_of(cfg, kc, cell, netlists.ports(netlists.read("extracted", cell, build)))
     outs = sorted({a.pin for a in arcs})
     if len(outs) != 1:
         raise FanoutError(f"{cell}: the fan-out bench needs one output, the kit lists {outs}")
@@ -180,53 +208,82 @@ def pins_of(cfg, data, hdr, cins, cell):
         for a in arcs:
             if a.related == pin:
                 states.update({s["when"]: s for s in a.states})
+        kinds = kinds_of(cell, pin)
         pins.append(Pin(cell, pin, outs[0], [states[w] for w in sorted(states)], slew,
-                        {k: cin.lookup(cins, cell, pin, k) for k in cfg["fanout"]["kinds"]}))
+                        {k: cin.lookup(cins, cell, pin, k) for k in kinds}, kinds))
     return pins
+
+
+def plan(cfg, cells, inputs, full_pins=None):
+    """Kinds by (cell, pin): every kind, or, where full_pins names a cell's pin, extracted
+    alone on the cell's other pins."""
+    kinds = list(cfg["fanout"]["kinds"])
+    if full_pins is None:
+        return lambda cell, pin: kinds
+    for c in cells:
+        if c not in full_pins:
+            raise FanoutError(f"{cfg['_path']}: [ci] fanout_pins names no pin of {c}")
+        if full_pins[c] not in inputs(c):
+            raise FanoutError(f"{cfg['_path']}: [ci] fanout_pins: {c} has no input pin {full_pins[c]}")
+    return lambda cell, pin: kinds if full_pins[cell] == pin else ["extracted"]
 
 
 def job_name(p, state, tail):
     return f"{p.cell}.{p.pin}.{state['when'] or 'all'}.{tail}".replace("&", "_").replace("!", "n")
 
 
-def run(cfg, corner, cells, workers=None, build=config.BUILD):
+def run(cfg, corner, cells, workers=None, build=config.BUILD, full_pins=None):
+    """Bench every pin of the cells; full_pins ({cell: pin}) limits the kinds other than
+    extracted to one pin a cell, as in CI."""
+    build = Path(build)
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     hdr = common.header_si(data["header"])
     cins = cin.read(build / "data" / "cin.csv")
     fanouts, kinds = sorted(cfg["fanout"]["fanouts"]), cfg["fanout"]["kinds"]
     if PICK_FANOUT not in fanouts or "extracted" not in kinds:
         raise FanoutError(f"{cfg['_path']}: [fanout] needs FO{PICK_FANOUT} and the extracted kind (the side state pick)")
-    pins = [p for c in cells for p in pins_of(cfg, data, hdr, cins, c)]
-    n_tr = max(netlists.transistors(netlists.read(k, c)) for c in cells for k in kinds)
+
+    def inputs(cell):
+        return nldm.arcs_of(cfg, data["cells"][cell], cell,
+                            netlists.ports(netlists.read("extracted", cell, build)))[1]
+    kinds_of = plan(cfg, cells, inputs, full_pins)
+    pins = [p for c in cells for p in pins_of(cfg, data, hdr, cins, c, kinds_of, build)]
+    n_tr = max(netlists.transistors(netlists.read(k, p.cell, build)) for p in pins for k in p.kinds)
     w = spice.workers(workers, n_tr * sum(instances(n) for n in fanouts), cfg)
     folder = build / "runs" / "fanout"
-    # the side state slowest at FO4, on the extracted netlist, where a pin has several
+
+    # side state pick at fo4, extracted, where a sense has several
+    contested = [(p, st) for p in pins for st in p.states
+                 if sum(s["sense"] == st["sense"] for s in p.states) > 1]
     jobs = [(job_name(p, st, "fo4"), lambda p=p, st=st: simulate(
-        cfg, corner, hdr, p, st, "extracted", [PICK_FANOUT], folder / job_name(p, st, "fo4")))
-        for p in pins if len(p.states) > 1 for st in p.states]
+        cfg, corner, hdr, p, st, "extracted", [PICK_FANOUT], folder / job_name(p, st, "fo4"), build))
+        for p, st in contested]
     picked = common.pool(jobs, w, "fanout FO4 states") if jobs else {}
+    for p, st in contested:
+        p.fo4[st["when"]] = picked[job_name(p, st, "fo4")][PICK_FANOUT]["tavg"]
     for p in pins:
-        p.fo4 = {st["when"]: picked[job_name(p, st, "fo4")][PICK_FANOUT]["tavg"]
-                 for st in p.states if len(p.states) > 1}
-        p.kept = next(st for st in p.states if st["when"] == slowest(p.fo4)) if p.fo4 else p.states[0]
-    jobs = [(job_name(p, p.kept, kind), lambda p=p, kind=kind: simulate(
-        cfg, corner, hdr, p, p.kept, kind, fanouts, folder / job_name(p, p.kept, kind)))
-        for p in pins for kind in kinds]
+        lone = [s for s in p.states if s["when"] not in p.fo4]
+        p.kept = keep(p.states, dict(p.fo4, **{s["when"]: 0.0 for s in lone}))
+
+    # fo1 to fo8 in each kept state
+    jobs = [(job_name(p, st, kind), lambda p=p, st=st, kind=kind: simulate(
+        cfg, corner, hdr, p, st, kind, fanouts, folder / job_name(p, st, kind), build))
+        for p in pins for st in p.kept.values() for kind in p.kinds]
     out = common.pool(jobs, w, "fanout")
     rows = []
     for p in pins:
-        for kind in kinds:
-            rows += figures_of(p, kind, out[job_name(p, p.kept, kind)], hdr)
-        if not p.fo4:
-            p.fo4 = {p.kept["when"]: out[job_name(p, p.kept, "extracted")][PICK_FANOUT]["tavg"]}
+        for st in p.kept.values():
+            for kind in p.kinds:
+                rows += figures_of(p, st, kind, out[job_name(p, st, kind)], hdr)
+            p.fo4.setdefault(st["when"], out[job_name(p, st, "extracted")][PICK_FANOUT]["tavg"])
     write(build / "data" / "fanout.csv", rows, cells, FIELDS)
     write(build / "data" / "fanout_states.csv", state_rows(pins, hdr), cells, STATE_FIELDS)
     return rows
 
 
-def figures_of(p, kind, res, hdr):
+def figures_of(p, state, kind, res, hdr):
     rows = []
-    base = dict(cell=p.cell, pin=p.pin, state=p.kept["when"], kind=kind)
+    base = dict(cell=p.cell, pin=p.pin, timing_sense=state["sense"], state=state["when"], kind=kind)
     for n, f in res.items():
         vals = {m: v / hdr["time_s"] for m, v in f.items()}
         c = p.cin[kind]  # the loads are this kind's own cells
@@ -237,31 +294,62 @@ def figures_of(p, kind, res, hdr):
 
 
 def state_rows(pins, hdr):
-    """The FO4 average of each side state tried, and the one kept."""
-    return [dict(cell=p.cell, pin=p.pin, state=w, kind="extracted", fanout=PICK_FANOUT, figure="tavg",
-                 value=float(f"{t / hdr['time_s']:.7g}"), unit="ns", kept=int(w == p.kept["when"]))
-            for p in pins for w, t in p.fo4.items()]
+    """The FO4 average of each side state tried, and whether it was kept for its sense."""
+    rows = []
+    for p in pins:
+        for w, t in p.fo4.items():
+            sense = p.sense_of(w)
+            rows.append(dict(cell=p.cell, pin=p.pin, timing_sense=sense, state=w, kind="extracted",
+                             fanout=PICK_FANOUT, figure="tavg", value=float(f"{t / hdr['time_s']:.7g}"),
+                             unit="ns", kept=int(p.kept[sense]["when"] == w)))
+    return rows
 
 
 def write(path, rows, cells, fields):
     """Merge this run's rows for these cells into the table; other cells' rows stay. Sorted."""
+    path = Path(path)
+    if path.is_file():
+        with open(path, newline="") as f:
+            header = next(csv.reader(f), None)
+        # rows of another layout would be carried over with empty fields
+        if header != fields:
+            raise FanoutError(f"{path}: header {header}, expected {fields}; remove the file and run every cell")
     common.write_csv(path, rows, fields,
-                     key=lambda r: (r["cell"], r["pin"], r["state"], r["kind"], int(r["fanout"]), r["figure"]),
+                     key=lambda r: (r["cell"], r["pin"], r["timing_sense"], r["state"], r["kind"],
+                                    int(r["fanout"]), r["figure"]),
                      replaced=lambda r: r["cell"] in cells)
 
 
 @dataclass
 class Table:
-    """fanout.csv read and checked: values by (cell, pin, kind, fanout, figure); the state of each pin."""
+    """fanout.csv read and checked: values by (cell, pin, timing_sense, kind, fanout, figure)
+    and the side state kept for each (cell, pin, timing_sense)."""
     path: Path
     values: dict
     states: dict
 
-    def get(self, cell, pin, kind, n, figure):
+    def sense(self, cell, pin, state=None):
+        """The timing_sense of a pin's kept state; `state` (a side state or a sense) must be given
+        where the pin has a kept state of each sense."""
+        mine = {s: w for (c, p, s), w in self.states.items() if (c, p) == (cell, pin)}
+        if not mine:
+            raise FanoutError(f"{self.path}: no rows of {cell}.{pin}")
+        named = ", ".join(f"{{{w}}} ({s})" for s, w in sorted(mine.items()))
+        if state is None:
+            if len(mine) > 1:
+                raise FanoutError(f"{self.path}: {cell}.{pin} is binate, kept {named}: name the state or sense")
+            return next(iter(mine))
+        hits = [s for s, w in mine.items() if state in (s, w)]
+        if not hits:
+            raise FanoutError(f"{self.path}: {cell}.{pin} has no kept state {state!r}; kept {named}")
+        return hits[0]
+
+    def get(self, cell, pin, kind, n, figure, state=None):
+        sense = self.sense(cell, pin, state)
         try:
-            return self.values[(cell, pin, kind, n, figure)]
+            return self.values[(cell, pin, sense, kind, n, figure)]
         except KeyError:
-            raise FanoutError(f"{self.path}: no {figure} of {cell}.{pin} at FO{n} ({kind})") from None
+            raise FanoutError(f"{self.path}: no {figure} of {cell}.{pin} ({sense}) at FO{n} ({kind})") from None
 
     def cells(self):
         return sorted({k[0] for k in self.values})
@@ -269,58 +357,83 @@ class Table:
     def pins(self, cell):
         return sorted({k[1] for k in self.values if k[0] == cell})
 
+    def kept(self, cell, pin):
+        """[(timing_sense, side state)] kept for the pin."""
+        return sorted((s, w) for (c, p, s), w in self.states.items() if (c, p) == (cell, pin))
 
-def read(path, fanouts=None):
-    """Read fanout.csv; a garbled, duplicated or missing row fails, naming the file."""
+    def kinds(self, cell, pin, sense):
+        return [k for k in netlists.KINDS if any(v[:4] == (cell, pin, sense, k) for v in self.values)]
+
+    def fanouts(self, cell, pin, sense, kind):
+        return sorted({v[4] for v in self.values if v[:4] == (cell, pin, sense, kind)})
+
+
+def _records(path, fields, what):
     path = Path(path)
     if not path.is_file():
         raise FanoutError(f"{path}: not found; run `python -m calef fanout`")
     with open(path, newline="") as f:
         reader = csv.DictReader(f)
-        if reader.fieldnames != FIELDS:
-            raise FanoutError(f"{path}: header {reader.fieldnames}, expected {FIELDS}")
-        rows = list(reader)
+        if reader.fieldnames != fields:
+            raise FanoutError(f"{path}: header {reader.fieldnames}, expected {fields} ({what})")
+        return path, list(reader)
+
+
+def read(path, fanouts=None):
+    """Read fanout.csv; a garbled, duplicated or missing row fails, naming the file."""
+    path, rows = _records(path, FIELDS, "fan-out figures")
     values, states = {}, {}
     for line, r in enumerate(rows, 2):
-        cell, pin, kind, n, figure, value = _row(path, line, r)
-        if (cell, pin, kind, n, figure) in values:
-            raise FanoutError(f"{path}: line {line}: a second {figure} of {cell}.{pin} at FO{n} ({kind})")
-        if states.setdefault((cell, pin), r["state"]) != r["state"]:
-            raise FanoutError(f"{path}: line {line}: {cell}.{pin} has two side states")
-        values[(cell, pin, kind, n, figure)] = value
-    want = sorted(fanouts or {k[3] for k in values})
-    for g in sorted({k[:3] for k in values}):
+        cell, pin, sense, kind, n, figure, value = _row(path, line, r)
+        if (cell, pin, sense, kind, n, figure) in values:
+            raise FanoutError(f"{path}: line {line}: a second {figure} of {cell}.{pin} ({sense}) at FO{n} ({kind})")
+        before = states.setdefault((cell, pin, sense), r["state"])
+        if before != r["state"]:
+            raise FanoutError(f"{path}: line {line}: {cell}.{pin} has two {sense} side states, "
+                              f"{{{before}}} and {{{r['state']}}}")
+        values[(cell, pin, sense, kind, n, figure)] = value
+    want = sorted(fanouts or {k[4] for k in values})
+    for g in sorted({k[:4] for k in values}):
         missing = [f"{fig} at FO{n}" for n in want for fig in FIGURES if g + (n, fig) not in values]
         if missing:
-            raise FanoutError(f"{path}: {g[0]}.{g[1]} ({g[2]}): no row for {', '.join(missing)}")
+            raise FanoutError(f"{path}: {g[0]}.{g[1]} ({g[2]}, {g[3]}): no row for {', '.join(missing)}")
     return Table(path, values, states)
 
 
-def _row(path, line, r):
+def _fields(path, line, r):
+    if None in r or None in r.values():
+        raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}")
     try:
-        if None in r or None in r.values():
-            raise ValueError
-        n, value = int(r["fanout"]), float(r["value"])
-    except (TypeError, ValueError):
+        return int(r["fanout"]), float(r["value"])
+    except ValueError:
         raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}") from None
+
+
+def _row(path, line, r):
+    n, value = _fields(path, line, r)
     fig = r["figure"]
     bad = (fig not in FIGURES or r["unit"] != unit(fig) or r["kind"] not in netlists.KINDS
-           or n < 1 or not math.isfinite(value) or (fig not in ("tplh", "tphl", "tavg") and value <= 0))
+           or r["timing_sense"] not in SENSES or n < 1 or not math.isfinite(value)
+           or (fig not in ("tplh", "tphl", "tavg") and value <= 0))
     if bad:
         raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}")
-    return r["cell"], r["pin"], r["kind"], n, fig, value
+    return r["cell"], r["pin"], r["timing_sense"], r["kind"], n, fig, value
 
 
 def read_states(path):
-    """fanout_states.csv: {(cell, pin): [(state, FO4 average ns, kept)]}."""
-    path = Path(path)
-    if not path.is_file():
-        raise FanoutError(f"{path}: not found; run `python -m calef fanout`")
+    """fanout_states.csv: {(cell, pin): [(timing_sense, state, FO4 average ns, kept)]}, one kept
+    state for each sense."""
+    path, rows = _records(path, STATE_FIELDS, "side states tried at FO4")
     out = {}
-    with open(path, newline="") as f:
-        for line, r in enumerate(csv.DictReader(f), 2):
-            try:
-                out.setdefault((r["cell"], r["pin"]), []).append((r["state"], float(r["value"]), r["kept"] == "1"))
-            except (KeyError, TypeError, ValueError):
-                raise FanoutError(f"{path}: line {line}: garbled row {r}") from None
+    for line, r in enumerate(rows, 2):
+        n, value = _fields(path, line, r)
+        if (r["timing_sense"] not in SENSES or r["kept"] not in ("0", "1") or n != PICK_FANOUT
+                or r["figure"] != "tavg" or r["unit"] != "ns" or not math.isfinite(value)):
+            raise FanoutError(f"{path}: line {line}: garbled row {dict(r)}")
+        out.setdefault((r["cell"], r["pin"]), []).append((r["timing_sense"], r["state"], value, r["kept"] == "1"))
+    for (cell, pin), tried in out.items():
+        for sense in sorted({t[0] for t in tried}):
+            kept = [t[1] for t in tried if t[0] == sense and t[3]]
+            if len(kept) != 1:
+                raise FanoutError(f"{path}: {cell}.{pin} ({sense}): {len(kept)} side states kept, expected 1")
     return out

@@ -1,12 +1,12 @@
-"""reports/fanout.md: the fan-out benches FO1 to FO8 on the extracted netlist, and the
-pre-layout figure at FO4 split into junction and wiring (the interconnect study, Section IV,
-Figure 12)."""
+"""The pre-layout figure at FO4 is split into junction and wiring by the devices netlist (the
+interconnect study, Section IV, Figure 12); it is printed only for a pin whose kept state ran on
+all three netlist kinds. What the table of the build lacks is listed as not run."""
 import json
 import subprocess
 import time
 from pathlib import Path
 
-from .. import config
+from .. import config, kit
 from ..benches import fanout
 
 KINDS = ("extracted", "plain", "devices")
@@ -24,57 +24,114 @@ def describe():
     return proc.stdout.strip()
 
 
-def head(cfg, corner, table, states, cells):
-    fos = sorted({k[3] for k in table.values})
-    ran = [c for c in cells if c in table.cells()]
-    kept = "; ".join(f"{c}.{p} {{{table.states[(c, p)]}}}" + (f" of {len(states[(c, p)])}" if len(states[(c, p)]) > 1
-                                                              else " (its only state)")
-                     for c in ran for p in table.pins(c))
+def listing(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def head(cfg, corner, table, ran, ci):
+    fos = sorted(cfg["fanout"]["fanouts"])
+    scope = (f"Cells reported from the CI sample (config [ci] cells, `--cells ci`): {listing(ran)}. The CI fan-out "
+             f"stage runs the plain and devices netlists on the pins of [ci] fanout_pins alone." if ci
+             else f"Cells reported: {listing(ran)}.")
     return [
-        "# Fan-out benches FO1 to FO8",
+        f"# Fan-out benches FO{fos[0]} to FO{fos[-1]}",
         "",
         f"Made by `python -m calef report` from build/data/fanout.csv of the run of {stamp(table.path)}, "
         f"`git describe --always --dirty` {describe()}; corner {corner['name']} ({corner['vdd']} V, {corner['temp']} C).",
-        f"Run: {', '.join(ran)}, every input pin, both edges, FO{fos[0]} to FO{fos[-1]}, netlists "
-        f"{', '.join(cfg['fanout']['kinds'])}, input ramp of the kit grid's middle slew into a shaping stage at the "
-        f"same fan-out. Side state kept (the slowest FO4 average, extracted): {kept}.",
-        "Not run: " + "; ".join(not_run(cfg, ran)) + ".",
+        f"{scope} Each bench has an input ramp of the kit grid's middle slew into a shaping stage at the same "
+        f"fan-out, and gives both edges at FO{fos[0]} to FO{fos[-1]}. A pin keeps, for each timing_sense it has, "
+        f"the side state of that sense with the largest FO4 average on the extracted netlist. The table below "
+        f"lists what the build holds.",
         "",
     ]
 
 
-def not_run(cfg, ran):
-    rest = [c for c in cfg["cells"]["mission"] if c not in ran]
-    return ([f"cells {', '.join(rest)}"] if rest else []) + [
-        "side states other than the one kept, beyond FO4",
-        "OpenSTA on the extracted benches as timed paths (rings stage)"]
-
-
-def pin_table(table, cell, pin):
-    fos = sorted({k[3] for k in table.values if k[:3] == (cell, pin, "extracted")})
-    lines = [f"## {cell} {pin}, extracted", "",
-             "| FO | tPLH (ps) | tPHL (ps) | average (ps) | load at tPLH (fF) | load at tPHL (fF) |",
+def runs_table(table, ran):
+    lines = ["## Runs", "",
+             "| cell | pin | timing_sense | side state kept | netlists | fan-outs |",
              "|---|---|---|---|---|---|"]
-    for n in fos:
-        g = lambda fig: table.get(cell, pin, "extracted", n, fig) * 1000
-        lines.append(f"| {n} | {g('tplh'):.1f} | {g('tphl'):.1f} | {g('tavg'):.1f} | "
-                     f"{g('load_rise'):.2f} | {g('load_fall'):.2f} |")
+    for cell in ran:
+        for pin in table.pins(cell):
+            for sense, when in table.kept(cell, pin):
+                kinds = table.kinds(cell, pin, sense)
+                fos = table.fanouts(cell, pin, sense, kinds[0])
+                lines.append(f"| {cell} | {pin} | {sense} | {{{when}}} | {', '.join(kinds)} | "
+                             f"FO{fos[0]} to FO{fos[-1]} |")
     return lines + [""]
 
 
-def prelayout(table, cells, n=4):
-    """Extracted against plain, in % of plain, split so that junction + wiring = the whole."""
-    lines = [f"## Pre-layout figure at FO{n}: average delay", "",
-             "Plain: the kit's subcircuit (no junction capacitance); devices: the extracted devices "
-             "without wiring capacitance. Differences in % of plain; junction + wiring = extracted against "
-             "plain (the interconnect study, Section IV, Figure 12).", "",
-             "| cell | pin | extracted (ps) | plain (ps) | devices (ps) | extracted vs plain | junction | wiring |",
-             "|---|---|---|---|---|---|---|---|"]
-    for cell in cells:
+def not_run(cfg, table, ran, inputs):
+    """Cells, pins and kinds of the mission that the table has no figures for."""
+    out = []
+    rest = [c for c in cfg["cells"]["mission"] if c not in ran]
+    if rest:
+        out.append(f"the cells {listing(rest)}")
+    for cell in ran:
+        absent = [p for p in inputs(cell) if p not in table.pins(cell)]
+        if absent:
+            out.append(f"{cell} {'pin' if len(absent) == 1 else 'pins'} {listing(absent)} on any netlist")
+        short = {}
         for pin in table.pins(cell):
-            e, p, d = (table.get(cell, pin, k, n, "tavg") * 1000 for k in KINDS)
-            lines.append(f"| {cell} | {pin} | {e:.1f} | {p:.1f} | {d:.1f} | {100 * (e - p) / p:+.1f} % | "
-                         f"{100 * (d - p) / p:+.1f} % | {100 * (e - d) / p:+.1f} % |")
+            for sense, _ in table.kept(cell, pin):
+                kinds = [k for k in cfg["fanout"]["kinds"] if k not in table.kinds(cell, pin, sense)]
+                if kinds:
+                    name = pin if len(table.kept(cell, pin)) == 1 else f"{pin} ({sense})"
+                    short.setdefault(tuple(kinds), []).append(name)
+        out += [f"{cell} {listing(pins)} on the {listing(kinds)} netlist{'s' if len(kinds) > 1 else ''}"
+                for kinds, pins in short.items()]
+    out += ["side states other than the kept ones, beyond FO4",
+            "OpenSTA on the extracted benches as timed paths (rings stage)"]
+    return ["Not run: " + "; ".join(out) + ".", ""]
+
+
+def states_table(table, states, ran):
+    lines = ["## Side states tried at FO4", "",
+             "Average delay at FO4 on the extracted netlist. A sense with one state is run only in it.", "",
+             "| cell | pin | timing_sense | side state | FO4 average (ps) | kept |",
+             "|---|---|---|---|---|---|"]
+    for cell in ran:
+        for pin in table.pins(cell):
+            tried = states[(cell, pin)]
+            for sense, when, avg, kept in sorted(tried):
+                alone = sum(t[0] == sense for t in tried) == 1
+                mark = "yes (only state)" if alone else ("yes" if kept else "no")
+                lines.append(f"| {cell} | {pin} | {sense} | {{{when}}} | {avg * 1000:.1f} | {mark} |")
+    return lines + [""]
+
+
+def pin_table(table, cell, pin, sense, when):
+    fos = table.fanouts(cell, pin, sense, "extracted")
+    binate = len(table.kept(cell, pin)) > 1
+    title = f"## {cell} {pin}" + (f", {sense} {{{when}}}" if binate else f" {{{when}}}") + ", extracted"
+    lines = [title, "",
+             "| FO | tPLH (ps) | tPHL (ps) | average (ps) | output rise (ps) | output fall (ps) | "
+             "load at tPLH (fF) | load at tPHL (fF) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for n in fos:
+        g = lambda fig: table.get(cell, pin, "extracted", n, fig, sense) * 1000
+        lines.append(f"| {n} | {g('tplh'):.1f} | {g('tphl'):.1f} | {g('tavg'):.1f} | {g('slew_out_rise'):.1f} | "
+                     f"{g('slew_out_fall'):.1f} | {g('load_rise'):.2f} | {g('load_fall'):.2f} |")
+    return lines + [""]
+
+
+def prelayout(table, ran, n=4):
+    """Extracted against plain, in % of plain, split so that junction + wiring = the whole."""
+    rows = [(cell, pin, sense) for cell in ran for pin in table.pins(cell) for sense, _ in table.kept(cell, pin)
+            if all(k in table.kinds(cell, pin, sense) for k in KINDS)]
+    lines = [f"## Pre-layout figure at FO{n}: average delay", ""]
+    if not rows:
+        return lines + ["No pin ran on all three netlist kinds, so the split was not made.", ""]
+    lines += ["Plain: the kit's subcircuit (no junction capacitance); devices: the extracted devices "
+              "without wiring capacitance. Differences in % of plain; junction + wiring = extracted against "
+              "plain (the interconnect study, Section IV, Figure 12).", "",
+              "| cell | pin | timing_sense | extracted (ps) | plain (ps) | devices (ps) | extracted vs plain | "
+              "junction | wiring |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for cell, pin, sense in rows:
+        e, p, d = (table.get(cell, pin, k, n, "tavg", sense) * 1000 for k in KINDS)
+        lines.append(f"| {cell} | {pin} | {sense} | {e:.1f} | {p:.1f} | {d:.1f} | {100 * (e - p) / p:+.1f} % | "
+                     f"{100 * (d - p) / p:+.1f} % | {100 * (e - d) / p:+.1f} % |")
     return lines + [""]
 
 
@@ -90,18 +147,36 @@ def signoff_line(corner, build):
             f"{figures[name]:.2f} % (extracted, {corner['name']}).")
 
 
-def run(cfg, corner, cells, build=config.BUILD, out=config.ROOT / "reports" / "fanout.md"):
-    build = Path(build)
-    table = fanout.read(build / "data" / "fanout.csv", cfg["fanout"]["fanouts"])
-    states = fanout.read_states(build / "data" / "fanout_states.csv")
-    ran = [c for c in cells if c in table.cells()]
-    for key in table.states:
-        if key[0] in ran and key not in states:
-            raise fanout.FanoutError(f"{build / 'data' / 'fanout_states.csv'}: no row for {key[0]}.{key[1]}")
-    lines = head(cfg, corner, table, states, cells)
+def check_states(table, states, ran, path):
+    """Every kept state of the figures is the one fanout_states.csv marks kept."""
     for cell in ran:
         for pin in table.pins(cell):
-            lines += pin_table(table, cell, pin)
+            for sense, when in table.kept(cell, pin):
+                marked = [t[1] for t in states.get((cell, pin), []) if t[0] == sense and t[3]]
+                if marked != [when]:
+                    raise fanout.FanoutError(f"{path}: {cell}.{pin} ({sense}) marks {marked or 'no state'} kept, "
+                                             f"fanout.csv has {{{when}}}")
+
+
+def run(cfg, corner, cells, build=config.BUILD, out=config.ROOT / "reports" / "fanout.md", ci=False):
+    build = Path(build)
+    table = fanout.read(build / "data" / "fanout.csv", cfg["fanout"]["fanouts"])
+    states_path = build / "data" / "fanout_states.csv"
+    states = fanout.read_states(states_path)
+    ran = [c for c in cells if c in table.cells()]
+    if not ran:
+        raise fanout.FanoutError(f"{table.path}: no figures of {', '.join(cells)}; run `python -m calef fanout`")
+    check_states(table, states, ran, states_path)
+    facts = kit.load(build / "kit" / f"{corner['name']}.json")["cells"]
+
+    def inputs(cell):
+        return sorted(p for p, f in facts[cell]["pins"].items() if f["direction"] == "input")
+    lines = head(cfg, corner, table, ran, ci) + runs_table(table, ran) + not_run(cfg, table, ran, inputs)
+    lines += states_table(table, states, ran)
+    for cell in ran:
+        for pin in table.pins(cell):
+            for sense, when in table.kept(cell, pin):
+                lines += pin_table(table, cell, pin, sense, when)
     lines += prelayout(table, ran) + [signoff_line(corner, build)]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
