@@ -1,32 +1,36 @@
-"""Record checks of the written Liberty (architecture, Section 6, cin; design review, D12).
-
-record_check holds each input pin's capacitance, rise_capacitance and fall_capacitance in a
-Liberty file to that pin's own Cin bench record within a tolerance. The record is taken from
-the bench rows here, not through benches.cin.lookup: a lookup that answers with the
-neighbouring pin would otherwise agree with the Liberty it wrote.
+"""A lookup that answered with the neighbouring pin's record would agree with every Liberty value
+and fan-out load it produced, so these checks take each pin's record from the Cin bench rows
+themselves and never through benches.cin.lookup.
 """
+import argparse
 import math
+import sys
+from pathlib import Path
 
 from liberty.types import EscapedString
 
+from . import config
+from .benches import cin, fanout
 from .kit import KitError, read_liberty
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+# a fan-out load over n, and the record it stands for
+LOADS = {"load_rise": "rise_capacitance", "load_fall": "fall_capacitance", "load": "capacitance"}
 
 
 class CheckError(Exception):
-    """A Liberty value off its record, or an input the check cannot read; names the file."""
+    """A value off its record, or an input the check cannot read; names the file."""
 
 
 def own_record(rows, cell, pin, where, kind="extracted"):
-    """A pin's own bench record (pF) on the netlist the Liberty is characterised on: per input
-    edge the largest over side states, and their mean."""
+    """A pin's own bench record (pF) on one netlist kind: per input edge the largest over side
+    states, and their mean."""
     edges = {"rise": [], "fall": []}
     for r in rows:
         if r["cell"] == cell and r["pin"] == pin and r["kind"] == kind and r["input_edge"] in edges:
             edges[r["input_edge"]].append(r["value"])
     if not edges["rise"] or not edges["fall"]:
-        raise CheckError(f"{where}: no rise and fall Cin record for {cell}.{pin}")
+        raise CheckError(f"{where}: no rise and fall Cin record for {cell}.{pin} ({kind})")
     rise, fall = max(edges["rise"]), max(edges["fall"])
     return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
 
@@ -50,18 +54,26 @@ def _inputs(cellg):
             if p.get_attributes("direction") and _name(p["direction"]) == "input"}
 
 
-def record_check(lib_path, cin_rows, cells, tolerance_pct):
-    """Check every input pin of `cells` ({short name in cin.csv: cell name in the Liberty}).
+def _difference(have, record):
+    return 100.0 * (have - record) / record
 
-    Returns (cell, pin, attribute, Liberty pF, record pF, difference %) for every value; raises
-    CheckError naming the file and every value past the tolerance, or the first unreadable input.
-    """
+
+def read_library(lib_path):
     try:
-        lib = read_liberty(lib_path)
+        return read_liberty(lib_path)
     except KitError as e:
         raise CheckError(str(e)) from None
-    by_name = {_name(c.args[0]): c for c in lib.get_groups("cell")}
-    out, misses = [], []
+
+
+def library_cells(lib):
+    return {_name(c.args[0]): c for c in lib.get_groups("cell")}
+
+
+def liberty_values(lib, lib_path, cin_rows, cells):
+    """(cell, pin, attribute, Liberty pF, record pF, difference %) of every input pin of `cells`
+    ({short name in cin.csv: cell name in the Liberty}) in a parsed library."""
+    by_name = library_cells(lib)
+    out = []
     for short, full in cells.items():
         if full not in by_name:
             raise CheckError(f"{lib_path}: cell {full} not in the library")
@@ -75,12 +87,159 @@ def record_check(lib_path, cin_rows, cells, tolerance_pct):
             rec = own_record(cin_rows, short, pin, where)
             for attr in ATTRIBUTES:
                 have = _number(pg, attr, where)
-                diff = 100.0 * (have - rec[attr]) / rec[attr]
-                out.append((short, pin, attr, have, rec[attr], diff))
-                if abs(diff) > tolerance_pct:
-                    misses.append(f"{full} {pin} {attr} {have:.7g} pF against its record "
-                                  f"{rec[attr]:.7g} pF ({diff:+.3f} %)")
+                out.append((short, pin, attr, have, rec[attr], _difference(have, rec[attr])))
+    return out
+
+
+def judge_liberty(lib_path, values, cells, tolerance_pct):
+    misses = [f"{cells[c]} {pin} {attr} {have:.7g} pF against its record {rec:.7g} pF ({diff:+.3f} %)"
+              for c, pin, attr, have, rec, diff in values if abs(diff) > tolerance_pct]
     if misses:
         raise CheckError(f"{lib_path}: Cin off its bench record by more than {tolerance_pct} %: "
                          + "; ".join(misses))
+
+
+def record_check(lib_path, cin_rows, cells, tolerance_pct):
+    """Hold every input pin's capacitance, rise_capacitance and fall_capacitance to its record.
+
+    Returns liberty_values(); raises CheckError naming the file and every value past the
+    tolerance, or the first unreadable input.
+    """
+    values = liberty_values(read_library(lib_path), lib_path, cin_rows, cells)
+    judge_liberty(lib_path, values, cells, tolerance_pct)
+    return values
+
+
+def fanout_values(fanout_path, cin_rows, cells=None):
+    """(cell, pin, bench, n, figure, load / n pF, record pF, difference %) of every load row in
+    fanout.csv, or of `cells` only. The bench names the fields between pin and fan-out (the
+    timing_sense and the netlist kind), and the record is that of the bench's own kind."""
+    try:
+        table = fanout.read(fanout_path)
+    except fanout.FanoutError as e:
+        raise CheckError(str(e)) from None
+    out = []
+    for key, value in sorted(table.values.items()):
+        cell, pin, bench, n, figure = key[0], key[1], ", ".join(key[2:-2]), key[-2], key[-1]
+        if figure not in LOADS or (cells is not None and cell not in cells):
+            continue
+        where = f"{fanout_path}: {cell} pin {pin} ({bench}) at FO{n}"
+        rec = own_record(cin_rows, cell, pin, where, kind=key[-3])[LOADS[figure]]
+        out.append((cell, pin, bench, n, figure, value / n, rec, _difference(value / n, rec)))
     return out
+
+
+def judge_fanout(fanout_path, values, tolerance_pct):
+    misses = [f"{cell} {pin} ({bench}) FO{n} {figure}/{n} {have:.7g} pF against its record "
+              f"{LOADS[figure]} {rec:.7g} pF ({diff:+.3f} %)"
+              for cell, pin, bench, n, figure, have, rec, diff in values if abs(diff) > tolerance_pct]
+    if misses:
+        raise CheckError(f"{fanout_path}: fan-out load over n off its bench record by more than "
+                         f"{tolerance_pct} %: " + "; ".join(misses))
+
+
+def fanout_check(fanout_path, cin_rows, tolerance_pct, cells=None):
+    """Hold load_rise/n, load_fall/n and load/n at every fan-out n to the rise, fall and mean
+    record of the bench's own kind. Returns fanout_values(); raises CheckError naming the file."""
+    values = fanout_values(fanout_path, cin_rows, cells)
+    judge_fanout(fanout_path, values, tolerance_pct)
+    return values
+
+
+def _pin_lines(path, values, key, what, tolerance_pct):
+    """One line a pin: its values' verdict and the largest difference."""
+    by_pin = {}
+    for v in values:
+        by_pin.setdefault(key(v), []).append(v[-1])
+    lines = []
+    for k, diffs in by_pin.items():
+        worst = max(diffs, key=abs)
+        verdict = "within" if abs(worst) <= tolerance_pct else "past"
+        # + 0.0 turns a rounded -0.0 into 0.0
+        lines.append(f"{path}: {' '.join(k)}: {what} {verdict} {tolerance_pct} % of the record "
+                     f"(largest {round(worst, 4) + 0.0:+.4f} %)")
+    return lines
+
+
+class _Run:
+    """Lines and errors of a build check; every file is checked even after an error."""
+
+    def __init__(self, rows, tolerance_pct):
+        self.rows, self.tolerance_pct = rows, tolerance_pct
+        self.lines, self.errors, self.pins = [], [], 0
+
+    def step(self, check, *args):
+        try:
+            check(*args)
+        except (CheckError, cin.CinError) as e:
+            self.errors.append(str(e))
+
+    def add(self, pins):
+        self.lines += pins
+        self.pins += len(pins)
+
+    def liberty(self, path, cells, held_only=False):
+        lib = read_library(path)
+        if held_only:
+            held = library_cells(lib)
+            cells = {c: f for c, f in cells.items() if f in held}
+            if not cells:
+                self.lines.append(f"{path}: holds none of the cells checked")
+        values = liberty_values(lib, path, self.rows, cells)
+        self.add(_pin_lines(path, values, lambda v: (cells[v[0]], v[1]),
+                            "capacitance, rise_capacitance and fall_capacitance", self.tolerance_pct))
+        judge_liberty(path, values, cells, self.tolerance_pct)
+
+    def loads(self, path, cells):
+        values = fanout_values(path, self.rows, cells)
+        if not values:
+            self.lines.append(f"{path}: no load rows" + (f" for {', '.join(sorted(cells))}" if cells else ""))
+        self.add(_pin_lines(path, values, lambda v: (v[0], v[1], f"({v[2]})"),
+                            "load_rise, load_fall and load over n at every fan-out", self.tolerance_pct))
+        judge_fanout(path, values, self.tolerance_pct)
+
+
+def check_cin(cells=None, corner="tt", build=None):
+    """The record check of a build: each per-cell Liberty, the merged library for the cells it
+    holds that were built here, and the loads in fanout.csv.
+
+    Returns (printed lines, errors, pins checked).
+    """
+    cfg = config.load()
+    build = Path(build or config.BUILD)
+    run = _Run(cin.read(build / "data" / "cin.csv"), cfg["cin"]["record_tolerance_pct"])
+    per_cell = build / "lib" / "cells"
+    names = cells or sorted(p.stem for p in per_cell.glob("*.lib"))
+    if not names:
+        raise CheckError(f"{per_cell}: no per-cell Liberty; run the liberty stage")
+    full = {c: config.full_name(cfg, c) for c in names}
+    for c in names:
+        run.step(run.liberty, per_cell / f"{c}.lib", {c: full[c]})
+    run.step(run.liberty, build / "lib" / f"calef_{cfg['kit']['name']}_{corner}.lib", full, True)
+    run.step(run.loads, build / "data" / "fanout.csv", set(cells) if cells else None)
+    return run.lines, run.errors, run.pins
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m calef.checks")
+    ap.add_argument("check", choices=["cin"])
+    ap.add_argument("--cells", default=None, help="a comma list (default: every per-cell Liberty in the build)")
+    ap.add_argument("--corner", default="tt")
+    args = ap.parse_args(argv)
+    try:
+        lines, errors, count = check_cin([c for c in (args.cells or "").split(",") if c] or None, args.corner)
+    except (CheckError, cin.CinError, config.ConfigError) as e:
+        errors, lines, count = [str(e)], [], 0
+    for line in lines:
+        print(line)
+    for e in errors:
+        print(f"cin record check: error: {e}")
+    if errors:
+        print(f"cin record check: FAIL, {len(errors)} error(s) in {count} pins checked")
+        return 1
+    print(f"cin record check: pass, {count} pins checked against {config.BUILD / 'data' / 'cin.csv'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

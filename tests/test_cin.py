@@ -1,7 +1,6 @@
-"""Cin: the record check (design review, D12), cin.read and lookup, and a hand calculation.
-
-The record check holds each input pin's capacitance, rise_capacitance and fall_capacitance in
-the written Liberty to that pin's own bench record within config [cin] record_tolerance_pct.
+"""a22oi_1's neighbouring pins differ in Cin by a few per cent, far inside the factor of 1.35
+that signoff allows on capacitance, so the cases here sit at the record tolerance itself
+(config [cin] record_tolerance_pct) and swap neighbouring pins in both orders.
 """
 import csv
 import re
@@ -9,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from calef import checks, config, kit
-from calef.benches import cin
+from calef import checks, config
+from calef.benches import cin, fanout
 from conftest import need
 
 CASE = Path(__file__).parent / "cases" / "cin_a22oi_like.lib"
@@ -18,14 +17,12 @@ CELLS = {"a22oi_1": "test__a22oi_1"}
 TOL = 0.1  # config [cin] record_tolerance_pct; the build test reads it from config
 
 
-
-
 def row(cell, pin, edge, state, value):
     return {"cell": cell, "pin": pin, "input_edge": edge, "state": state, "kind": "extracted",
             "slew": 0.1224740, "figure": "cin", "value": value, "unit": "pF"}
 
 
-# The case's bench record: a22oi_1-like A1 and A2 (pF), three side states an edge.
+# the case's bench record (pF): A1 and A2, two or three side states an edge
 ROWS = [
     row("a22oi_1", "A1", "rise", "A2&!B1&!B2", 0.002360),
     row("a22oi_1", "A1", "rise", "A2&!B1&B2", 0.002355),
@@ -64,7 +61,7 @@ def check_error(path, rows=ROWS, cells=CELLS):
     return str(err.value)
 
 
-# --- record_check on the case -----------------------------------------------------------
+# record_check on the case
 
 def test_case_holds_its_record():
     got = checks.record_check(CASE, ROWS, CELLS, TOL)
@@ -89,8 +86,7 @@ def test_just_inside_tolerance_passes(tmp_path, attr, factor):
 
 @pytest.mark.parametrize("pin, neighbour", [("A1", A2), ("A2", A1)])
 def test_neighbouring_pin_fails(tmp_path, pin, neighbour):
-    # The wrong-pin fault: a pin written with its neighbour's Cin, 0.72 % apart (2.360 against
-    # 2.377 fF rise), in both directions.
+    # the case's pins are 0.72 % apart in rise (2.360 against 2.377 fF), closer than a22oi_1's own
     message = check_error(with_pin(tmp_path, pin, neighbour))
     for attr in neighbour:
         assert f"{pin} {attr} " in message
@@ -131,7 +127,201 @@ def test_garbled_or_missing_liberty_fails(tmp_path):
     check_error(tmp_path / "none.lib")
 
 
-# --- the written Liberty against build/data/cin.csv --------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_takes_largest_state(order):
+    assert checks.own_record(ROWS[::order], "a22oi_1", "A1", "case") == pytest.approx(A1, rel=1e-12)
+    assert checks.own_record(ROWS[::order], "a22oi_1", "A2", "case") == pytest.approx(A2, rel=1e-12)
+
+
+# fan-out loads against the record of their own kind
+
+PLAIN = [dict(r, kind="plain", value=round(0.8 * r["value"], 9)) for r in ROWS]
+FANOUTS = (1, 4)
+
+
+def fanout_rows(records, factors=None):
+    """fanout.csv rows of the case: every figure at FO1 and FO4; the loads n x the record in
+    `records` ({(pin, kind): record}), times factors[(pin, kind, n, figure)] where given."""
+    factors = factors or {}
+    out = []
+    for (pin, kind), rec in sorted(records.items()):
+        for n in FANOUTS:
+            for figure in fanout.FIGURES:
+                if figure in checks.LOADS:
+                    value = n * rec[checks.LOADS[figure]] * factors.get((pin, kind, n, figure), 1.0)
+                else:
+                    value = 0.05 * n
+                out.append(dict(cell="a22oi_1", pin=pin, timing_sense="negative_unate",
+                                state="A2&!B1&!B2" if pin == "A1" else "A1&!B1&!B2", kind=kind, fanout=n,
+                                figure=figure, value=f"{value:.9g}", unit=fanout.unit(figure)))
+    return out
+
+
+def records(kinds=("extracted", "plain")):
+    rows = ROWS + PLAIN
+    return {(pin, kind): checks.own_record(rows, "a22oi_1", pin, "case", kind) for pin in ("A1", "A2") for kind in kinds}
+
+
+def write_fanout(path, rows):
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=fanout.FIELDS)
+        w.writeheader()
+        w.writerows(rows)
+    return path
+
+
+def fanout_error(path, rows=ROWS + PLAIN):
+    with pytest.raises(checks.CheckError) as err:
+        checks.fanout_check(path, rows, TOL)
+    assert str(path) in str(err.value)
+    return str(err.value)
+
+
+def test_fanout_loads_hold_their_record(tmp_path):
+    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    got = checks.fanout_check(path, ROWS + PLAIN, TOL)
+    assert len(got) == 2 * 2 * len(FANOUTS) * 3
+    assert all(abs(d) < 1e-6 for *_, d in got)
+
+
+@pytest.mark.parametrize("figure", ["load_rise", "load_fall", "load"])
+@pytest.mark.parametrize("factor", [1.00101, 0.99899])
+def test_fanout_just_past_tolerance_fails(tmp_path, figure, factor):
+    rows = fanout_rows(records(), {("A1", "plain", 4, figure): factor})
+    message = fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+    assert f"a22oi_1 A1 (negative_unate, plain) FO4 {figure}/4 " in message
+    assert message.count(" FO") == 1
+
+
+@pytest.mark.parametrize("figure", ["load_rise", "load_fall", "load"])
+@pytest.mark.parametrize("factor", [1.00099, 0.99901])
+def test_fanout_just_inside_tolerance_passes(tmp_path, figure, factor):
+    rows = fanout_rows(records(), {("A1", "plain", 4, figure): factor})
+    checks.fanout_check(write_fanout(tmp_path / "fanout.csv", rows), ROWS + PLAIN, TOL)
+
+
+@pytest.mark.parametrize("pin, neighbour", [("A1", "A2"), ("A2", "A1")])
+def test_fanout_neighbouring_pin_fails(tmp_path, pin, neighbour):
+    recs = records()
+    recs[(pin, "extracted")] = recs[(neighbour, "extracted")]
+    message = fanout_error(write_fanout(tmp_path / "fanout.csv", fanout_rows(recs)))
+    for figure in checks.LOADS:
+        for n in FANOUTS:
+            assert f"a22oi_1 {pin} (negative_unate, extracted) FO{n} {figure}/{n} " in message
+    assert f"a22oi_1 {neighbour} " not in message
+
+
+def test_fanout_load_of_another_kind_fails(tmp_path):
+    # the plain benches loaded with the extracted Cin
+    recs = records()
+    recs[("A1", "plain")] = recs[("A1", "extracted")]
+    message = fanout_error(write_fanout(tmp_path / "fanout.csv", fanout_rows(recs)))
+    assert "a22oi_1 A1 (negative_unate, plain) FO1 load/1 " in message and "extracted)" not in message
+
+
+def test_fanout_without_record_of_its_kind_fails(tmp_path):
+    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    assert "no rise and fall Cin record for a22oi_1.A1 (plain)" in fanout_error(path, ROWS)
+
+
+def test_fanout_missing_file_fails(tmp_path):
+    assert "not found" in fanout_error(tmp_path / "fanout.csv")
+
+
+@pytest.mark.parametrize("value", ["abc", "", "nan"])
+def test_fanout_garbled_row_fails(tmp_path, value):
+    rows = fanout_rows(records())
+    rows[3]["value"] = value
+    assert "garbled row" in fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+
+
+def test_fanout_missing_load_row_fails(tmp_path):
+    rows = [r for r in fanout_rows(records()) if not (r["pin"] == "A2" and r["figure"] == "load_fall"
+                                                      and r["fanout"] == 4 and r["kind"] == "plain")]
+    assert "a22oi_1.A2 (negative_unate, plain): no row for load_fall at FO4" in fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+
+
+def test_fanout_other_cells_left_out(tmp_path):
+    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    assert checks.fanout_check(path, [], TOL, cells={"nor3_1"}) == []
+
+
+# the record check of a build, as `python -m calef.checks cin` runs it
+
+def small_build(tmp_path):
+    """A build holding the case as a22oi_1: its Liberty, a merged library, cin.csv, fanout.csv."""
+    build = tmp_path / "build"
+    (build / "lib" / "cells").mkdir(parents=True)
+    (build / "data").mkdir()
+    text = CASE.read_text().replace("test__a22oi_1", config.full_name(config.load(), "a22oi_1"))
+    (build / "lib" / "cells" / "a22oi_1.lib").write_text(text)
+    (build / "lib" / "calef_sky130hd_tt.lib").write_text(text)
+    write_csv(build / "data" / "cin.csv", ROWS + PLAIN)
+    write_fanout(build / "data" / "fanout.csv", fanout_rows(records()))
+    return build
+
+
+def test_build_check_passes(tmp_path):
+    lines, errors, count = checks.check_cin(build=small_build(tmp_path))
+    assert errors == []
+    # A1 and A2 in the cell's Liberty and in the merged one, and in fanout.csv on two kinds
+    assert count == 8 == len(lines)
+    assert all(" within 0.1 % of the record" in line for line in lines)
+
+
+def test_build_check_wrong_pin_fails(tmp_path):
+    build = small_build(tmp_path)
+    path = build / "lib" / "cells" / "a22oi_1.lib"
+    path.write_text(with_pin(tmp_path, "A2", A1).read_text().replace("test__a22oi_1", "sky130_fd_sc_hd__a22oi_1"))
+    lines, errors, count = checks.check_cin(build=build)
+    assert len(errors) == 1 and errors[0].startswith(f"{path}: Cin off its bench record")
+    assert "sky130_fd_sc_hd__a22oi_1 A2 rise_capacitance 0.00236 pF against its record 0.002377 pF" in errors[0]
+    assert count == 8 and sum(" past 0.1 % " in line for line in lines) == 1
+
+
+@pytest.mark.parametrize("missing", ["lib/calef_sky130hd_tt.lib", "data/fanout.csv", "lib/cells/a22oi_1.lib"])
+def test_build_check_missing_input_fails(tmp_path, missing):
+    build = small_build(tmp_path)
+    (build / missing).unlink()
+    if missing.startswith("lib/cells"):
+        with pytest.raises(checks.CheckError, match="no per-cell Liberty"):
+            checks.check_cin(build=build)
+        lines, errors, _ = checks.check_cin(["a22oi_1"], build=build)
+    else:
+        lines, errors, _ = checks.check_cin(build=build)
+    assert len(errors) == 1 and str(build / missing) in errors[0]
+
+
+def test_build_check_missing_cin_fails(tmp_path):
+    build = small_build(tmp_path)
+    (build / "data" / "cin.csv").unlink()
+    with pytest.raises(cin.CinError, match="cin.csv: not found"):
+        checks.check_cin(build=build)
+
+
+def test_merged_cells_not_built_here_left_out(tmp_path):
+    build = small_build(tmp_path)
+    merged = build / "lib" / "calef_sky130hd_tt.lib"
+    merged.write_text(merged.read_text().replace("sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__nor3_1"))
+    lines, errors, count = checks.check_cin(build=build)
+    assert errors == [] and count == 6
+    assert f"{merged}: holds none of the cells checked" in lines
+
+
+@pytest.mark.parametrize("broken, code", [(False, 0), (True, 1)])
+def test_command_exit_code(tmp_path, monkeypatch, capsys, broken, code):
+    build = small_build(tmp_path)
+    if broken:
+        (build / "data" / "fanout.csv").write_text("cell,pin\n")
+    monkeypatch.setattr(config, "BUILD", build)
+    assert checks.main(["cin", "--cells", "a22oi_1"]) == code
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1].startswith("cin record check: " + ("FAIL" if broken else "pass"))
+    if broken:
+        assert f"{build / 'data' / 'fanout.csv'}: header" in "\n".join(out)
+
+
+# the written Liberty against build/data/cin.csv
 
 def test_written_liberty_holds_cin_records():
     cfg = config.load()
@@ -148,7 +338,15 @@ def test_written_liberty_holds_cin_records():
         assert abs(have - used) <= tol / 100 * used, (cell, pin, attr, have, used)
 
 
-# --- cin.read and lookup -----------------------------------------------------------------
+def test_build_holds_cin_records():
+    need(config.BUILD / "lib" / "calef_sky130hd_tt.lib", "merge")
+    need(config.BUILD / "data" / "fanout.csv", "fanout")
+    lines, errors, count = checks.check_cin()
+    assert errors == []
+    assert count > 0 and all(" within " in line for line in lines if "(largest" in line)
+
+
+# cin.read and lookup
 
 def write_csv(path, rows):
     with open(path, "w", newline="") as f:
@@ -219,7 +417,7 @@ def test_lookup_without_both_edges_fails():
         cin.lookup(rows, "a22oi_1", "A1")
 
 
-# --- a hand calculation: Cin of inv_2 against Cox x W x L ---------------------------------
+# a hand calculation: Cin of inv_2 against Cox x W x L
 
 EPS_OX = 3.9 * 8.854e-12  # F/m
 

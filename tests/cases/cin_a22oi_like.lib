@@ -1,4 +1,4 @@
-/* A test input written for CALEF: a tiny Liberty with one made-up cell whose pins A1 and A2 differ in Cin as a22oi_1's do (2.360 and 2.377 fF rise); the figures are not sky130 figures. */
+/* A test input written for CALEF: a tiny Liberty with one made-up cell whose pins A1 and A2 differ in Cin by 0.72 % (2.360 and 2.377 fF rise), closer than a22oi_1's own pins; the figures are not sky130 figures. */
 library ("cin_case") {
     capacitive_load_unit(1.0000000000, "pf");
     cell ("test__a22oi_1") {

@@ -1,0 +1,125 @@
+"""The planted faults of tests/faults are applied to a copy of the project in a temporary folder,
+never to the project itself. A copy holds calef, config and decks, links the build's inputs
+(build/kit, build/data, build/extracted) read-only and writes its own build/lib.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from calef import checks, config
+from calef.benches import cin
+from conftest import need
+
+FAULTS = config.ROOT / "tests" / "faults"
+WRONG_PIN = FAULTS / "cin_wrong_pin.patch"
+CELL = "a22oi_1"
+NEIGHBOURS = {"A1": "A2", "A2": "A1", "B1": "B2", "B2": "B1"}
+
+
+def copy_project(dest):
+    for name in ("calef", "config", "decks"):
+        shutil.copytree(config.ROOT / name, dest / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (dest / "build").mkdir()
+    for name in ("kit", "data", "extracted"):
+        (dest / "build" / name).symlink_to(config.BUILD / name)
+    return dest
+
+
+def apply(patch, root):
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch} does not apply to {root}: {done.stdout}{done.stderr}"
+
+
+def python(root, *args):
+    """Run the copy's own calef: the copy comes first on the path, ahead of the editable install."""
+    env = dict(os.environ, PYTHONPATH=str(root))
+    return subprocess.run([sys.executable, *args], cwd=root, env=env, capture_output=True, text=True,
+                          timeout=900)
+
+
+def need_build():
+    for path, stage in [(config.BUILD / "kit" / "tt.json", "kit"),
+                        (config.BUILD / "extracted" / f"{CELL}.area", "extract"),
+                        (config.BUILD / "data" / "cin.csv", "cin"),
+                        (config.BUILD / "data" / "nldm" / f"{CELL}.csv", "nldm"),
+                        (config.BUILD / "data" / "fanout.csv", "fanout")]:
+        need(path, stage)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """A copy, clean or with the wrong-pin fault, with a22oi_1's Liberty and a merged library
+    written by the copy's own code; each is made once."""
+    made = {}
+
+    def get(patched):
+        if patched not in made:
+            root = copy_project(tmp_path_factory.mktemp("faulty" if patched else "clean"))
+            if patched:
+                apply(WRONG_PIN, root)
+            where = python(root, "-c", "import calef.benches.cin as c; print(c.__file__)")
+            assert where.stdout.strip() == str(root / "calef" / "benches" / "cin.py"), where.stdout + where.stderr
+            for stage in ("liberty", "merge"):
+                done = python(root, "-m", "calef", stage, "--cells", CELL)
+                assert done.returncode == 0, f"calef {stage} in {root}: {done.stderr}"
+            made[patched] = root
+        return made[patched]
+    return get
+
+
+def test_wrong_pin_patch_says_what_it_is():
+    head = WRONG_PIN.read_text().split("\n")[:10]
+    assert re.search("deliberate test bug", " ".join(head), re.I)
+    touched = re.findall(r"^\+\+\+ b/(\S+)", WRONG_PIN.read_text(), re.M)
+    assert touched == ["calef/benches/cin.py"]
+
+
+def test_wrong_pin_patch_applies_to_a_copy(tmp_path):
+    shutil.copytree(config.ROOT / "calef", tmp_path / "calef", ignore=shutil.ignore_patterns("__pycache__"))
+    apply(WRONG_PIN, tmp_path)
+    text = (tmp_path / "calef" / "benches" / "cin.py").read_text()
+    lookup = text[text.index("def lookup("):]
+    assert 'if cell == "a22oi_1":' in lookup
+    assert (config.ROOT / "calef" / "benches" / "cin.py").read_text() != text
+
+
+def test_record_check_passes_on_clean_copy(built):
+    need_build()
+    root = built(False)
+    cfg = config.load()
+    rows = cin.read(config.BUILD / "data" / "cin.csv")
+    lib = root / "build" / "lib" / "cells" / f"{CELL}.lib"
+    got = checks.record_check(lib, rows, {CELL: config.full_name(cfg, CELL)}, cfg["cin"]["record_tolerance_pct"])
+    assert {pin for _, pin, *_ in got} == set(NEIGHBOURS)
+    done = python(root, "-m", "calef.checks", "cin", "--cells", CELL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines()[-1].startswith("cin record check: pass")
+    assert "off its bench record" not in done.stdout
+
+
+def test_record_check_catches_wrong_pin(built):
+    need_build()
+    root = built(True)
+    cfg = config.load()
+    full = config.full_name(cfg, CELL)
+    rows = cin.read(config.BUILD / "data" / "cin.csv")
+    lib = root / "build" / "lib" / "cells" / f"{CELL}.lib"
+    with pytest.raises(checks.CheckError) as err:
+        checks.record_check(lib, rows, {CELL: full}, cfg["cin"]["record_tolerance_pct"])
+    message = str(err.value)
+    assert message.startswith(f"{lib}: Cin off its bench record")
+    for pin, neighbour in NEIGHBOURS.items():
+        written = checks.own_record(rows, CELL, neighbour, "the neighbour")
+        for attr in checks.ATTRIBUTES:
+            assert f"{full} {pin} {attr} {written[attr]:.7g} pF against its record" in message
+
+    done = python(root, "-m", "calef.checks", "cin", "--cells", CELL)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "off its bench record" in done.stdout
+    assert f"{full} A1 capacitance" in done.stdout and f"{full} B2 fall_capacitance" in done.stdout
+    assert done.stdout.splitlines()[-1].startswith("cin record check: FAIL")
