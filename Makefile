@@ -65,9 +65,12 @@ test:
 signoff: $(LIB)
 	signoff run signoff/calef.toml
 
-# Refresh the committed Liberty sample from the build (signoff's [[rebuilt]] compares them).
+# Refresh the committed Liberty from a full build: the merged library and one file a cell.
+# CI merges its fresh sample with liberty/cells/ and signoff's [[rebuilt]] compares them.
 commit-lib: $(LIB)
+	mkdir -p liberty/cells
 	cp $(LIB) liberty/
+	cp build/lib/cells/*.lib liberty/cells/
 
 clean:
 	rm -rf build

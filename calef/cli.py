@@ -1,4 +1,3 @@
-"""`python -m calef STAGE [-j N]`: thin job control, one stage a call (architecture, Section 3)."""
 import argparse
 import sys
 import time
@@ -42,7 +41,9 @@ def stage_nldm(cfg, corner, cells, args):
 
 def stage_fanout(cfg, corner, cells, args):
     from .benches import fanout
-    fanout.run(cfg, corner, cells, args.jobs)
+    # in ci, every pin of the sample on extracted and one pin a cell on the other kinds
+    full_pins = fanout.ci_pins(cfg) if args.cells == "ci" else None
+    fanout.run(cfg, corner, cells, args.jobs, full_pins=full_pins)
 
 
 def stage_liberty(cfg, corner, cells, args):
@@ -53,14 +54,17 @@ def stage_liberty(cfg, corner, cells, args):
 
 def stage_merge(cfg, corner, cells, args):
     from .liberty import merge
-    print(f"[merge] {merge.merge(cfg, corner, cells)}", file=sys.stderr)
+    # the CI sample is built afresh; every other mission cell comes from the committed files
+    committed = config.ROOT / "liberty" / "cells" if args.cells == "ci" else None
+    print(f"[merge] {merge.merge(cfg, corner, cells, committed=committed)}", file=sys.stderr)
 
 
 def stage_report(cfg, corner, cells, args):
     from .benches import nldm as nldm_bench
-    from .report import nldm, tables
-    tables.run(cfg, corner, cells)
+    from .report import cin, nldm, tables
+    tables.run(cfg, corner, cells, ci=args.cells == "ci")
     nldm.run(cfg, cells, nldm_bench.limits(cfg))
+    cin.run(cfg, cells)
 
 
 STAGES = {name[6:]: fn for name, fn in globals().items() if name.startswith("stage_")}

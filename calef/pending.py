@@ -1,7 +1,6 @@
-"""signoff/pending: the one list of figures not met and parts not built (architecture, Section 10).
-
-An accuracy gate (kit median, arcs, timed paths, the RC solver) never stands on the list: a
-model that misses is left out of the library and listed by its cell or arc, not by the gate.
+"""An accuracy gate (kit median, arcs, timed paths, the RC solver) never stands on the pending
+list: a model that misses is left out of the library and listed by its cell or arc, not by the
+gate.
 """
 import re
 from pathlib import Path

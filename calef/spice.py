@@ -1,8 +1,6 @@
-"""Deck templates, ngspice runs in their own folders, and `.measure` results parsed by marker.
-
-A deck loops over its points in a `.control` block (alterparam, reset, tran with the point's
-own window), so the model load is paid once a deck (design review, D8). Each run is bracketed
-by echo markers because ngspice prints the last run's measures again at exit.
+"""A deck loops over its points in a `.control` block (alterparam, reset, tran with the point's
+own window), so the model load is paid once a deck. Each run is bracketed by echo markers
+because ngspice prints the last run's measures again at exit.
 """
 import os
 import re

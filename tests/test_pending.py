@@ -1,7 +1,9 @@
 """signoff/pending holds no accuracy gate, and every unbuilt mission cell stands there."""
 import pytest
 
-from calef import config, pending
+from calef import config, kit, netlists, pending
+from calef.benches import nldm
+from conftest import need
 
 PENDING = config.ROOT / "signoff" / "pending"
 
@@ -51,12 +53,30 @@ def test_no_bound_is_widened_in_the_signoff_configuration():
 
 
 def test_every_arc_left_out_stands_on_the_list():
-    # an arc whose direct runs miss the arc bound is left out of the Liberty and listed by name
+    # an arc whose direct runs miss the arc bound is left out of the Liberty and listed by name;
+    # cells outside the CI sample come from their committed files, so the library is read too
     cfg = config.load()
     rows = pending.read(PENDING)
-    for cell in cfg["cells"]["built"]:
-        path = config.BUILD / "data" / "nldm" / f"{cell}.misses"
-        assert path.is_file(), f"{path}: not found; run the nldm stage"
+    for cell in cfg["ci"]["cells"]:
+        assert (config.BUILD / "data" / "nldm" / f"{cell}.misses").is_file(), f"{cell}: run the nldm stage"
+    for path in sorted((config.BUILD / "data" / "nldm").glob("*.misses")):
         for line in path.read_text().splitlines():
             if line.strip() and not line.startswith("#"):
-                assert f"arc:{line.split()[0]}" in rows, f"{line} is not in signoff/pending"
+                assert f"arc:{line.split()[0]}" in rows, f"{path}: {line} is not in signoff/pending"
+    lib = kit.read_liberty(need(config.BUILD / "lib" / "calef_sky130hd_tt.lib", "merge"))
+    written = {}
+    for cellg in lib.get_groups("cell"):
+        for pin in cellg.get_groups("pin"):
+            for tg in pin.get_groups("timing"):
+                when = tg.get_attributes("when")
+                written.setdefault(str(cellg.args[0]).strip('"'), set()).add(
+                    (str(tg["related_pin"]).strip('"'), str(tg["timing_sense"]),
+                     str(when[0]).strip('"') if when else None))
+    data = kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))
+    spice = config.expand(cfg["kit"]["spice"])
+    for cell in cfg["cells"]["built"]:
+        full = config.full_name(cfg, cell)
+        arcs, _ = nldm.arcs_of(cfg, data["cells"][cell], cell, netlists.ports(netlists.kit_subckt(spice, full)))
+        for a in arcs:
+            if (a.related, a.sense, a.when) not in written.get(full, set()):
+                assert f"arc:{a.name}" in rows, f"{a.name} is missing from the library and from signoff/pending"

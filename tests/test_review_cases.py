@@ -1,4 +1,3 @@
-"""Cases of the review table (docs/review.md) that a short simulation shows."""
 import string
 
 from calef import config, netlists, spice

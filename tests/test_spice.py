@@ -1,6 +1,4 @@
-"""calef.spice and the window doubling of calef.benches.common (architecture, Sections 5 and 9).
-
-The logs in tests/cases are ngspice 45's own output for a two-point inv_2 NLDM deck rendered
+"""The logs in tests/cases are ngspice 45's own output for a two-point inv_2 NLDM deck rendered
 from decks/nldm.sp; test_cases_match_this_ngspice renders and runs that deck again, so the
 cases keep the shapes of the ngspice on this machine.
 """

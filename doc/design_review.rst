@@ -1,0 +1,164 @@
+Review table
+============
+
+Each row is a case from a review of the CALEF plan: the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
+review of the plan, R1 to R4 from the second review, and T1 to T5 from the review of the changes
+that followed. A part that is not built yet is named by its row in signoff/pending, where it
+stands until it is built.
+
+Severity is high where a gate could pass a wrong model or a part could not run at all, medium
+where a report, a figure or the budget would be wrong, and low where only the cost or the
+reproducibility of a step suffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - A ring through mux2i_1 S in its slowest state (A0=1, A1=0) does not invert, so an
+       eleven-stage loop latches and the period measure fails.
+     - high
+     - Rings use the slowest negative_unate state (``!A0&A1`` for S); the ring builder refuses,
+       by name, a loop that does not invert an odd number of times.
+     - ``calef.logic.inverting_states``, tests/test_logic.py
+       (test_mux2i_select_is_non_unate). The ring builder is not built yet (part:rings).
+   * - D2
+     - The kit's plain netlist has no junction capacitance, so a gate on plain benches against
+       a Liberty from extracted runs mixes junction and wiring capacitance.
+     - high
+     - Every gate is judged on the extracted netlist; a third kind, devices (extracted without
+       capacitor cards), splits the pre-layout figure into junction and wiring.
+     - calef/netlists.py writes the three kinds; reports/fanout.md prints the split at FO4;
+       tests/test_fanout.py runs a hand-written FO4 deck on all three kinds; signoff runs with
+       ``parasitics = "c"``.
+   * - D3
+     - Delays that fall along slew at light load would be flagged as kit defects.
+     - medium
+     - Delay and transition are judged along load; along slew only transitions, and a falling
+       delay only where the project's own run does not fall.
+     - Not built yet (part:findings).
+   * - D4
+     - The worst error per arc always lands on the near-zero, slow-input corner.
+     - medium
+     - Rank by abs(d) / max(5 % of abs(t_kit), 2 ps, 5 % of the input slew); print d in ps
+       and in %.
+     - Not built yet (part:findings, part:findings-minmax).
+   * - D5
+     - The fan-out paper's asymmetry sense is inverted on sky130, so "largest ratio" names the
+       most symmetric pin.
+     - medium
+     - Rank by max(r, 1/r) and name the slower edge; keep the paper's ratio as a column.
+     - Not built yet (part:findings, part:findings-minmax).
+   * - D6
+     - The paper-arithmetic test had no single rounding rule.
+     - low
+     - The test states its rounding at each step and computes every table entry.
+     - Not built yet (part:fit-paper-test).
+   * - D7
+     - CI rebuilt everything on every landing and would pass 60 minutes on 2 cores.
+     - high
+     - A budget in core-minutes printed a stage by .ci/run; a fixed CI sample in config
+       ``[ci]``.
+     - .ci/run prints core-minutes a stage from build/times.txt; config/sky130hd.toml ``[ci]``.
+   * - D8
+     - Grid points side by side in one ``.tran`` cost about 9 times as much and overflow
+       memory.
+     - medium
+     - One deck a job, a ``.control`` loop of alterparam, reset and tran with each point's own
+       window; a window is doubled for the point that needs it; workers bounded by memory.
+     - calef/spice.py (control), calef/benches/common.py (run_points); tests/test_spice.py.
+   * - D9
+     - Ring cost grows about as N squared.
+     - medium
+     - One ring a cell in the full run, four rings at N = 5 in CI.
+     - Not built yet (part:rings).
+   * - D10
+     - Refining one table refined every table of the cell.
+     - medium
+     - Each output edge of each arc keeps its own index_1 and index_2; added points run only
+       the state slowest on the kit grid, confirmed at a fixed sample.
+     - reports/nldm.md (grid sizes differ between the tables of one cell);
+       tests/test_nldm.py (confirmation just past the bound).
+   * - D11
+     - Every stage re-parsed the 12.8 MB shipped Liberty.
+     - low
+     - A kit stage writes build/kit/CORNER.json once a corner.
+     - calef/kit.py; tests/test_kit.py on a small Liberty in tests/cases.
+   * - D12
+     - A Cin taken from the wrong pin of a22oi_1 was not catchable: its pins differ by a few per
+       cent, signoff compares capacitance within a factor of 1.35, and the fits use h = n.
+     - high
+     - One (cell, pin) Cin lookup, and a record check that holds every Liberty capacitance and
+       every fan-out load to the pin's own bench record within 0.1 %.
+     - tests/test_cin.py; tests/test_faults.py; the fault cin_wrong_pin in signoff/calef.toml,
+       caught by ``python -m calef.checks cin`` in every ``signoff run``.
+   * - R1
+     - Timed-path, solver and Elmore limits lay outside the lock, and the plan let a bound be
+       doubled with a reason.
+     - high
+     - The project writes no wider bound; the ``[[spec]]`` rows carry the fixed limits and are
+       added to the lock with the part that each guards.
+     - tests/test_pending.py (no ``wider`` key and no ``[limits]`` in signoff/calef.toml). The
+       rows are not built yet (part:spec-rows).
+   * - R2
+     - CI gated four short rings, so most reported rings could miss 10 % and pass.
+     - high
+     - CI holds every row of the committed rings.csv to 10 % and fails on a missing row or on
+       checksums that differ from the fresh build.
+     - Not built yet (part:rings).
+   * - R3
+     - The written Liberty had no load or slew limits, so STA extrapolated without a violation.
+     - medium
+     - max_capacitance on each output and max_transition on each input, from the last index
+       values that the pin's own tables share.
+     - calef/liberty/writer.py; tests/test_sta_limits.py (OpenSTA flags a load and a slew 1 %
+       past them and nothing 1 % inside).
+   * - R4
+     - R_eq = VDD/(2 IDSAT) as a linear source makes short wires at least 31 % fast.
+     - high
+     - The solver keeps the specified R_eq and reports its error; the R_eq/ln 2 figure of the
+       heaviest network of each edge is held to its transistor run (as changed by T5).
+     - tests/test_review_cases.py (inv_2 extracted into 0.1 pF). The wires are not built yet
+       (part:wires).
+   * - T1
+     - Magic writes the capacitor cards of one cell in a different order on each run, so a
+       checksum of the netlist file fails on an unchanged tree.
+     - high
+     - The extracted netlist is written in a canonical form (cards sorted by node pair and
+       value, then renumbered); checksums are of that form.
+     - tests/test_netlists.py (inv_2 extracted twice into two folders, byte-identical; card
+       order and numbering cases in tests/cases).
+   * - T2
+     - Six cells in CI did not fit the budget.
+     - medium
+     - CI builds the sample inv_2, a22oi_1 and mux2i_1; the merge takes the committed
+       liberty/cells/CELL.lib of the other cells, so signoff judges all six on every landing;
+       one ``[[rebuilt]]`` entry a sample cell.
+     - tests/test_liberty.py (the CI merge takes the sample fresh and the rest committed, and
+       fails naming a missing committed file); signoff/calef.toml ``[[rebuilt]]``; .ci/run.
+   * - T3
+     - With a fan-out subset in CI, fits and findings that read every pin would stop or skip
+       silently.
+     - medium
+     - Fits, findings and wires take the CI sample as their scope and print what they did not
+       run; the fan-out stage and its report do the same.
+     - tests/test_fanout.py (test_ci_kinds, test_report_says_what_did_not_run). Fits, findings
+       and wires are not built yet (part:fit, part:findings, part:wires).
+   * - T4
+     - The D4 ranking still put the slow-input, light-load corner first.
+     - medium
+     - The scale is max(5 % of abs(t_kit), 2 ps, 5 % of the input slew).
+     - Not built yet (part:findings, part:findings-minmax).
+   * - T5
+     - The wire source was not the R_eq that the requirements name, so the specified model's
+       error was never shown.
+     - medium
+     - The solver is driven by R_eq as specified and its error is a finding; the R_eq/ln 2
+       figure stands beside it and the driver check holds it to 25 %.
+     - Not built yet (part:idsat, part:wires).

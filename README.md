@@ -7,9 +7,9 @@ and Yosys read, and reports where the shipped tables disagree, so that the team 
 stage, whether the library predicts what they will measure.
 
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
-nor3_1, a22oi_1, o21ai_2 and mux2i_1. Built so far: inv_2 and nand2_4 (extraction, Cin,
-fan-out benches FO1 to FO8 on three netlist kinds, NLDM tables, Liberty). Everything not built
-yet, and every figure not met, stands in `signoff/pending`, one row each, with its reason.
+nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
+Liberty and fan-out benches FO1 to FO8 on three netlist kinds. Everything not built yet, and
+every figure not met, stands in `signoff/pending`, one row each, with its reason.
 
 ## Commands
 
@@ -20,9 +20,16 @@ On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
 STAGE` runs one stage (kit, extract, cin, nldm, fanout, liberty, merge, report); `J=N` sets the
-workers. `make commit-lib` copies the built Liberty to `liberty/`, the committed sample.
-`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and the
-core-minutes of each stage.
+workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
+library) and `liberty/cells/` (one file a cell).
+
+`make test` builds the fixed CI sample of config `[ci]`: inv_2, a22oi_1 and mux2i_1 through
+Cin, NLDM and their per-cell Liberty, and fan-out benches on every pin of theirs on the
+extracted netlist, with the plain and devices kinds on one pin of each. The merge takes these
+fresh files and the committed `liberty/cells/` files of the other three cells, so `signoff run`
+judges all six cells on every landing, and `[[rebuilt]]` compares each fresh sample file with
+its committed copy. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending`
+and the core-minutes of each stage.
 
 ## Tools it needs
 
@@ -46,10 +53,11 @@ core-minutes of each stage.
     calef/                 the stages, one module each (python -m calef STAGE)
     decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl
     signoff/               calef.toml, the locked calef.limits.toml, and pending
-    liberty/               the committed Liberty sample (generated; its first line names the generator)
+    liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
+                           (generated; each file's first line names the generator)
     reports/               short reports, each naming its run
-    docs/review.md         the review table: each design-review finding, its fix and the test or run that shows it
-    tests/                 pytest; tests/cases holds inputs written here
+    doc/design_review.rst  the review table: each review case, its severity, fix and the test or run
+    tests/                 pytest; tests/cases holds inputs written here, tests/faults the planted bugs
 
 ## Figures
 
