@@ -328,7 +328,10 @@ def test_written_liberty_holds_cin_records():
     lib = need(config.BUILD / "lib" / "calef_sky130hd_tt.lib", "merge")
     rows = cin.read(need(config.BUILD / "data" / "cin.csv", "cin"))
     tol = cfg["cin"]["record_tolerance_pct"]
-    cells = {c: config.full_name(cfg, c) for c in cfg["cells"]["built"]}
+    # cells merged from their committed files (CI) have no bench record in this build
+    here = {r["cell"] for r in rows}
+    assert set(cfg["ci"]["cells"]) <= here
+    cells = {c: config.full_name(cfg, c) for c in cfg["cells"]["built"] if c in here}
     got = checks.record_check(lib, rows, cells, tol)
     assert {(c, p) for c, p, *_ in got} == {(r["cell"], r["pin"]) for r in rows if r["cell"] in cells}
     for cell, pin, attr, have, record, _ in got:

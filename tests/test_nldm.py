@@ -1,8 +1,9 @@
-"""The NLDM grid's own checks: centre misses, the slowest-state pick and its confirmation."""
 import pytest
 
+from calef import config, kit, netlists
 from calef.benches import nldm
 from calef.liberty import writer
+from conftest import need
 
 CFG = {"limits": {"arc_error_pct": 5, "arc_error_ps": 2}, "nldm": {"refine_share": 0.5, "confirm_points": 2}}
 PS = 1e-12
@@ -116,3 +117,19 @@ def test_input_whose_arcs_were_left_out_is_written_without_max_transition():
     # an input with no table that was not left out is an error, naming the pin
     with pytest.raises(writer.LibertyError, match="input B has no table"):
         writer.cell_group({}, "nand", kitcell, 1.0, cin_rows, kept, "nand")
+
+
+def test_mux2i_s_gives_one_arc_of_each_sense_with_its_when():
+    cfg = config.load()
+    data = kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))
+    full = config.full_name(cfg, "mux2i_1")
+    ports = netlists.ports(netlists.kit_subckt(config.expand(cfg["kit"]["spice"]), full))
+    arcs, inputs = nldm.arcs_of(cfg, data["cells"]["mux2i_1"], "mux2i_1", ports)
+    s = {(a.sense, a.when, a.in_edge): a.out_edge for a in arcs if a.related == "S"}
+    assert s == {("positive_unate", "A0&!A1", "rise"): "rise", ("positive_unate", "A0&!A1", "fall"): "fall",
+                 ("negative_unate", "!A0&A1", "rise"): "fall", ("negative_unate", "!A0&A1", "fall"): "rise"}
+    # the data pins stay unate with two states each and no when
+    for pin in ("A0", "A1"):
+        mine = [a for a in arcs if a.related == pin]
+        assert {(a.sense, a.when) for a in mine} == {("negative_unate", None)}
+        assert all(len(a.states) == 2 for a in mine)
