@@ -30,7 +30,7 @@ def run(cfg, cells, build=config.BUILD, out=config.ROOT / "reports" / "cin.md"):
     lines = ["# Input capacitance",
              "",
              f"Made by `python -m calef report` from build/data/cin.csv of the run of {stamp(path)}, "
-             f"`git describe --always --dirty` {describe()}; extracted netlists, corner tt.",
+             f"sources at commit {describe()}; extracted netlists, corner tt.",
              "Cin is the charge drawn through the pin over one edge divided by VDD, the largest over the "
              "pin's side states; the Liberty capacitance is the mean of rise and fall. The record check "
              f"holds every Liberty capacitance and fan-out load to its pin's own record within {tolerance} %, "

@@ -94,7 +94,7 @@ def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "n
     lines = ["# NLDM grids and direct runs between points",
              "",
              f"Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of "
-             f"{stamp(made)}, reported at `git describe --always --dirty` {describe()}, "
+             f"{stamp(made)}, reported with the sources at commit {describe()}, "
              f"cells {', '.join(cells)}, extracted netlists, corner tt.",
              "Each table starts at the kit's index and gains rows and columns where a direct run at a",
              "grid cell's centre misses the bilinear reading by more than half the arc bound",

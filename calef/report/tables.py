@@ -16,12 +16,19 @@ def stamp(path):
     return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(Path(path).stat().st_mtime))
 
 
-def describe():
-    proc = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=config.ROOT,
-                          capture_output=True, text=True)
+def git(*args):
+    proc = subprocess.run(["git", *args], cwd=config.ROOT, capture_output=True, text=True)
     if proc.returncode != 0:
-        raise fanout.FanoutError(f"{config.ROOT}: git describe failed: {proc.stderr.strip()}")
+        raise fanout.FanoutError(f"{config.ROOT}: git {args[0]} failed: {proc.stderr.strip()}")
     return proc.stdout.strip()
+
+
+def describe():
+    """The commit of the sources, marked -dirty where a tracked file other than the generated
+    reports/ and liberty/ differs from it: the report stage rewrites reports/ itself."""
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                  ":(exclude)reports", ":(exclude)liberty")
+    return git("describe", "--always") + ("-dirty" if changed else "")
 
 
 def listing(items):
@@ -38,7 +45,7 @@ def head(cfg, corner, table, ran, ci):
         f"# Fan-out benches FO{fos[0]} to FO{fos[-1]}",
         "",
         f"Made by `python -m calef report` from build/data/fanout.csv of the run of {stamp(table.path)}, "
-        f"`git describe --always --dirty` {describe()}; corner {corner['name']} ({corner['vdd']} V, {corner['temp']} C).",
+        f"sources at commit {describe()}; corner {corner['name']} ({corner['vdd']} V, {corner['temp']} C).",
         f"{scope} Each bench has an input ramp of the kit grid's middle slew into a shaping stage at the same "
         f"fan-out, and gives both edges at FO{fos[0]} to FO{fos[-1]}. A pin keeps, for each timing_sense it has, "
         f"the side state of that sense with the largest FO4 average on the extracted netlist. The table below "
