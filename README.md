@@ -45,7 +45,14 @@ and the core-minutes of each stage.
 
 `signoff run signoff/calef.toml` is the project's sign-off. Its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`; it is not a sign-off.
+`signoff/pending`; it is not a sign-off. No release is cut while `signoff/pending` holds a row,
+whatever the last line says.
+
+`python -m calef.checks cin` is the project's own Cin record check: it holds every input
+capacitance of the built Liberty and every fan-out load to the pin's own Cin bench record within
+0.1 % (config `[cin]`), and exits 1 naming the cell, pin and attribute on a miss. The fault
+`cin_wrong_pin` of `signoff/calef.toml` plants a lookup that answers with the neighbouring pin
+of a22oi_1, and `signoff run` shows this check catching it.
 
 ## Where things are
 
@@ -61,11 +68,19 @@ and the core-minutes of each stage.
 
 ## Figures
 
-The figures below name the run that made them; `reports/` holds the rest.
+The figures below come from the full job (`make`, then `signoff run signoff/calef.toml` and
+`python -m calef report`) on a clean clone of commit 35abb1a on 2026-12-20; the reports were
+rendered again at commit 190a2d5, which changed only how a report names its commit. `reports/`
+holds the rest.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
-  4.27 % over 2138 table entries (kit_median_error_tt_extracted_pct), from `signoff run
-  signoff/calef.toml` on 2026-12-19 on the build of commit 5ae61b9 (inv_2 and nand2_4);
-  `reports/fanout.md` prints it again from the last sign-off run.
-- Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs) and signoff's
-  `arcs` check.
+  3.40 % over 7696 table entries of the six cells (kit_median_error_tt_extracted_pct);
+  inv_2 lies furthest from the kit, at 5.11 %. `reports/fanout.md` prints the figure again
+  from the last sign-off run of its build.
+- signoff `arcs`: 152 of 152 items within 5 % or 2 ps; `liberty`, `logic`, `rebuilt` and
+  `faults` (the wrong-pin Cin fault caught) pass. Its last line was SIGNOFF PASS.
+- Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs, worst 0.50 of
+  the arc bound) and signoff's `arcs` check. No arc missed, so none is left out of the library.
+- Input capacitance of every pin and the closest pair of pins of each cell: `reports/cin.md`.
+- Cost: the full job took 77.0 core-minutes (12.1 minutes on 8 cores); `make test` on the CI
+  sample took 24.6 core-minutes (5.2 minutes on 8 cores) in `.ci/run` at commit 82e91c2.
