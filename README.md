@@ -82,5 +82,7 @@ holds the rest.
 - Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs, worst 0.50 of
   the arc bound) and signoff's `arcs` check. No arc missed, so none is left out of the library.
 - Input capacitance of every pin and the closest pair of pins of each cell: `reports/cin.md`.
-- Cost: the full job took 77.0 core-minutes (12.1 minutes on 8 cores); `make test` on the CI
-  sample took 24.6 core-minutes (5.2 minutes on 8 cores) in `.ci/run` at commit 82e91c2.
+- Cost: the full job took 77.0 core-minutes (12.1 minutes on 8 cores). `.ci/run` on a clean
+  clone of commit 6e3ac11 took 29.3 core-minutes (5.8 minutes on 8 cores): nldm 9.1, fanout
+  18.1, signoff with its fault copy 0.4, pytest 0.6, the rest 1.0. On 2 cores that is about
+  15 minutes.
