@@ -162,9 +162,9 @@ def records(kinds=("extracted", "plain")):
     return {(pin, kind): checks.own_record(rows, "a22oi_1", pin, "case", kind) for pin in ("A1", "A2") for kind in kinds}
 
 
-def write_fanout(path, rows):
+def write_csv(path, rows, fields=cin.FIELDS):
     with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=fanout.FIELDS)
+        w = csv.DictWriter(f, fieldnames=fields)
         w.writeheader()
         w.writerows(rows)
     return path
@@ -178,7 +178,7 @@ def fanout_error(path, rows=ROWS + PLAIN):
 
 
 def test_fanout_loads_hold_their_record(tmp_path):
-    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    path = write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(records()))
     got = checks.fanout_check(path, ROWS + PLAIN, TOL)
     assert len(got) == 2 * 2 * len(FANOUTS) * 3
     assert all(abs(d) < 1e-6 for *_, d in got)
@@ -188,7 +188,7 @@ def test_fanout_loads_hold_their_record(tmp_path):
 @pytest.mark.parametrize("factor", [1.00101, 0.99899])
 def test_fanout_just_past_tolerance_fails(tmp_path, figure, factor):
     rows = fanout_rows(records(), {("A1", "plain", 4, figure): factor})
-    message = fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+    message = fanout_error(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=rows))
     assert f"a22oi_1 A1 (negative_unate, plain) FO4 {figure}/4 " in message
     assert message.count(" FO") == 1
 
@@ -197,14 +197,14 @@ def test_fanout_just_past_tolerance_fails(tmp_path, figure, factor):
 @pytest.mark.parametrize("factor", [1.00099, 0.99901])
 def test_fanout_just_inside_tolerance_passes(tmp_path, figure, factor):
     rows = fanout_rows(records(), {("A1", "plain", 4, figure): factor})
-    checks.fanout_check(write_fanout(tmp_path / "fanout.csv", rows), ROWS + PLAIN, TOL)
+    checks.fanout_check(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=rows), ROWS + PLAIN, TOL)
 
 
 @pytest.mark.parametrize("pin, neighbour", [("A1", "A2"), ("A2", "A1")])
 def test_fanout_neighbouring_pin_fails(tmp_path, pin, neighbour):
     recs = records()
     recs[(pin, "extracted")] = recs[(neighbour, "extracted")]
-    message = fanout_error(write_fanout(tmp_path / "fanout.csv", fanout_rows(recs)))
+    message = fanout_error(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(recs)))
     for figure in checks.LOADS:
         for n in FANOUTS:
             assert f"a22oi_1 {pin} (negative_unate, extracted) FO{n} {figure}/{n} " in message
@@ -215,12 +215,12 @@ def test_fanout_load_of_another_kind_fails(tmp_path):
     # the plain benches loaded with the extracted Cin
     recs = records()
     recs[("A1", "plain")] = recs[("A1", "extracted")]
-    message = fanout_error(write_fanout(tmp_path / "fanout.csv", fanout_rows(recs)))
+    message = fanout_error(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(recs)))
     assert "a22oi_1 A1 (negative_unate, plain) FO1 load/1 " in message and "extracted)" not in message
 
 
 def test_fanout_without_record_of_its_kind_fails(tmp_path):
-    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    path = write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(records()))
     assert "no rise and fall Cin record for a22oi_1.A1 (plain)" in fanout_error(path, ROWS)
 
 
@@ -232,17 +232,17 @@ def test_fanout_missing_file_fails(tmp_path):
 def test_fanout_garbled_row_fails(tmp_path, value):
     rows = fanout_rows(records())
     rows[3]["value"] = value
-    assert "garbled row" in fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+    assert "garbled row" in fanout_error(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=rows))
 
 
 def test_fanout_missing_load_row_fails(tmp_path):
     rows = [r for r in fanout_rows(records()) if not (r["pin"] == "A2" and r["figure"] == "load_fall"
                                                       and r["fanout"] == 4 and r["kind"] == "plain")]
-    assert "a22oi_1.A2 (negative_unate, plain): no row for load_fall at FO4" in fanout_error(write_fanout(tmp_path / "fanout.csv", rows))
+    assert "a22oi_1.A2 (negative_unate, plain): no row for load_fall at FO4" in fanout_error(write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=rows))
 
 
 def test_fanout_other_cells_left_out(tmp_path):
-    path = write_fanout(tmp_path / "fanout.csv", fanout_rows(records()))
+    path = write_csv(tmp_path / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(records()))
     assert checks.fanout_check(path, [], TOL, cells={"nor3_1"}) == []
 
 
@@ -257,7 +257,7 @@ def small_build(tmp_path):
     (build / "lib" / "cells" / "a22oi_1.lib").write_text(text)
     (build / "lib" / "calef_sky130hd_tt.lib").write_text(text)
     write_csv(build / "data" / "cin.csv", ROWS + PLAIN)
-    write_fanout(build / "data" / "fanout.csv", fanout_rows(records()))
+    write_csv(build / "data" / "fanout.csv", fields=fanout.FIELDS, rows=fanout_rows(records()))
     return build
 
 
@@ -350,14 +350,6 @@ def test_build_holds_cin_records():
 
 
 # cin.read and lookup
-
-def write_csv(path, rows):
-    with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=cin.FIELDS)
-        w.writeheader()
-        w.writerows(rows)
-    return path
-
 
 def test_read_keeps_values(tmp_path):
     path = write_csv(tmp_path / "cin.csv", ROWS[:2])
