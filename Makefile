@@ -13,8 +13,8 @@ TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %
 TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
-.PHONY: all test kit extract cin nldm fanout liberty merge report signoff pytest commit-lib clean
-all: $(LIB) reports/fanout.md
+.PHONY: all test kit extract cin nldm fanout fit liberty merge report signoff pytest check-fit commit-lib clean
+all: $(LIB) reports/fanout.md build/stamps/fit
 
 .venv/stamp: pyproject.toml
 	$(PYTHON) -m venv .venv
@@ -37,6 +37,10 @@ build/stamps/nldm: build/stamps/extract decks/nldm.sp $(SRC)
 build/stamps/fanout: build/stamps/cin decks/fanout.sp $(SRC)
 	$(TIMED) $(CALEF) fanout --corner $(CORNER) && touch $@
 
+# the full job writes reports/fit.md, fit.csv and the figures; any other scope writes build/reports/
+build/stamps/fit: build/stamps/fanout $(SRC)
+	$(TIMED) $(CALEF) fit --corner $(CORNER) && touch $@
+
 build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
 	$(TIMED) $(CALEF) liberty --corner $(CORNER) && touch $@
 
@@ -51,6 +55,7 @@ extract: build/stamps/extract
 cin: build/stamps/cin
 nldm: build/stamps/nldm
 fanout: build/stamps/fanout
+fit: build/stamps/fit
 liberty: build/stamps/liberty
 merge: $(LIB)
 report: reports/fanout.md
@@ -58,12 +63,18 @@ report: reports/fanout.md
 # The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
 test: CELLS = ci
 test:
-	$(MAKE) CELLS=ci $(LIB) build/stamps/fanout
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fit
 	$(call TIME_AS,signoff) signoff run signoff/calef.toml
 	$(call TIME_AS,pytest) $(PY) -m pytest -q
 
 signoff: $(LIB)
 	signoff run signoff/calef.toml
+
+# The paper's arithmetic and the inverter fit check, both run even where the first fails;
+# the planted fault fo2_for_fo4 must fail each of them.
+check-fit:
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_fit_paper.py; paper=$$?; \
+	$(PY) -m calef.checks fit; fit=$$?; [ $$paper -eq 0 ] && [ $$fit -eq 0 ]
 
 # Refresh the committed Liberty from a full build: the merged library and one file a cell.
 # CI merges its fresh sample with liberty/cells/ and signoff's [[rebuilt]] compares them.

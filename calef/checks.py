@@ -1,12 +1,14 @@
 """A lookup that answered with the neighbouring pin's record would agree with every Liberty value
 and fan-out load it produced, so these checks take each pin's record from the Cin bench rows
-themselves and never through benches.cin.lookup.
+themselves and never through benches.cin.lookup. In the same way the inverter fit check works
+tau and p out again from the fan-out runs, without calef.fit.
 """
 import argparse
 import math
 import sys
 from pathlib import Path
 
+import numpy as np
 from liberty.types import EscapedString
 
 from . import config
@@ -220,12 +222,72 @@ def check_cin(cells=None, corner="tt", build=None):
     return run.lines, run.errors, run.pins
 
 
+def paper_solve(runs):
+    """tau and p of the inverter by the fan-out paper's equations 30 and 31, worked here from the
+    FO1 and FO4 runs: tau = (t4 - t1) / 3, p = t1 / tau - 1."""
+    tau = (runs[4] - runs[1]) / 3
+    return tau, runs[1] / tau - 1
+
+
+def polyfit_solve(runs):
+    """tau and p of the inverter from numpy's straight-line fit over FO1, FO2, FO4 and FO8."""
+    slope, intercept = np.polyfit([1, 2, 4, 8], [runs[n] for n in (1, 2, 4, 8)], 1)
+    return slope, intercept / slope
+
+
+SECOND = {"two-point": ("equations 30 and 31", paper_solve), "least-squares": ("numpy.polyfit", polyfit_solve)}
+
+
+def check_fit(build=None):
+    """The inverter's tau and p in fit.csv against a second working from its own fan-out runs.
+
+    Returns (printed lines, errors)."""
+    from .fit import logical_effort as le
+    from .fit import run as fit_run
+    cfg = config.load()
+    build = Path(build or config.BUILD)
+    s = fit_run.settings(cfg)
+    fanouts = sorted(cfg["fanout"]["fanouts"])
+    fit_path, fanout_path = build / "data" / "fit.csv", build / "data" / "fanout.csv"
+    try:
+        fits = fit_run.read(fit_path, fanouts)
+        table = fanout.read(fanout_path, fanouts)
+    except (fit_run.FitTableError, fanout.FanoutError) as e:
+        return [], [str(e)]
+    inv, pin, tol = s["inverter"], s["inverter_pin"], s["check_pct"]
+    mine = {(f.kind, f.edge, f.method): f for f in fits if (f.cell, f.pin) == (inv, pin)}
+    lines, errors = [], []
+    if inv not in table.cells() or pin not in table.pins(inv):
+        return [], [f"{fanout_path}: no runs of the inverter {inv}.{pin}"]
+    sense = table.sense(inv, pin)
+    for kind in table.kinds(inv, pin, sense):
+        for edge, figure in le.EDGES.items():
+            runs = {n: table.get(inv, pin, kind, n, figure) for n in fanouts}
+            for method, (how, solve) in SECOND.items():
+                at = f"{inv}.{pin} {edge} ({kind}) {method}"
+                if (kind, edge, method) not in mine:
+                    errors.append(f"{fit_path}: no fit {at}")
+                    continue
+                f = mine[(kind, edge, method)]
+                tau, p = solve(runs)
+                diffs = (_difference(f.tau, tau), _difference(f.p, p))
+                verdict = "within" if max(map(abs, diffs)) <= tol else "off"
+                lines.append(f"{at}: tau {f.tau * 1000:.4f} ps, p {f.p:.4f}; by {how} {tau * 1000:.4f} ps, "
+                             f"{p:.4f}: {verdict} {tol} %")
+                if verdict == "off":
+                    errors.append(f"{fit_path}: {at} is off its runs by {how}: tau {f.tau * 1000:.4f} ps against "
+                                  f"{tau * 1000:.4f} ps, p {f.p:.4f} against {p:.4f} (limit {tol} %)")
+    return lines, errors
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m calef.checks")
-    ap.add_argument("check", choices=["cin"])
+    ap.add_argument("check", choices=["cin", "fit"])
     ap.add_argument("--cells", default=None, help="a comma list (default: every per-cell Liberty in the build)")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
+    if args.check == "fit":
+        return report_fit(*check_fit())
     try:
         lines, errors, count = check_cin([c for c in (args.cells or "").split(",") if c] or None, args.corner)
     except (CheckError, cin.CinError, config.ConfigError) as e:
@@ -238,6 +300,18 @@ def main(argv=None):
         print(f"cin record check: FAIL, {len(errors)} error(s) in {count} pins checked")
         return 1
     print(f"cin record check: pass, {count} pins checked against {config.BUILD / 'data' / 'cin.csv'}")
+    return 0
+
+
+def report_fit(lines, errors):
+    for line in lines:
+        print(line)
+    for e in errors:
+        print(f"inverter fit check: error: {e}")
+    if errors or not lines:
+        print(f"inverter fit check: FAIL, {len(errors)} error(s) in {len(lines)} fits checked")
+        return 1
+    print(f"inverter fit check: pass, {len(lines)} fits checked")
     return 0
 
 

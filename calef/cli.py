@@ -59,6 +59,30 @@ def stage_merge(cfg, corner, cells, args):
     print(f"[merge] {merge.merge(cfg, corner, cells, committed=committed)}", file=sys.stderr)
 
 
+def stage_fit(cfg, corner, cells, args):
+    from . import kit
+    from .fit import run
+    from .report import fit as fit_report
+    table, fits, skipped, misses = run.run(cfg, cells)
+    facts = kit.load(config.BUILD / "kit" / f"{corner['name']}.json")["cells"]
+    not_run = run.not_run(cfg, table, cells, lambda c: sorted(
+        p for p, f in facts[c]["pins"].items() if f["direction"] == "input"))
+    for line in not_run + skipped:
+        print(f"[fit] not fitted: {line}", file=sys.stderr)
+    s = run.settings(cfg)
+    for f in misses:
+        key, reason = run.pending_row(f, s["miss_fanout"], s["miss_pct"])
+        print(f"[fit] miss: {key} {reason}", file=sys.stderr)
+    # the committed report comes from the full job alone; any other scope writes into the build
+    full = args.cells == "built"
+    out = config.ROOT / "reports" if full else config.BUILD / "reports"
+    if full:
+        run.write(out / "fit.csv", fits, sorted(cfg["fanout"]["fanouts"]),
+                  first_line="written by `python -m calef fit` with build/data/fanout.csv of the full job")
+    path = fit_report.run(cfg, corner, table, fits, not_run + skipped, misses, out, ci=args.cells == "ci")
+    print(f"[fit] {len(fits)} fits, {len(misses)} misses; {path}", file=sys.stderr)
+
+
 def stage_report(cfg, corner, cells, args):
     from .benches import nldm as nldm_bench
     from .report import cin, nldm, tables

@@ -59,7 +59,9 @@ reproducibility of a step suffers.
      - The paper-arithmetic test had no single rounding rule.
      - low
      - The test states its rounding at each step and computes every table entry.
-     - Not built yet (part:fit-paper-test).
+     - tests/test_fit_paper.py rebuilds tau, p and the FO8 prediction through the project's
+       two-point solve, computes the entries of Tables I to V and prints those that do not
+       follow; the fault ``fo2_for_fo4`` of signoff/calef.toml (``make check-fit``) fails it.
    * - D7
      - CI rebuilt everything on every landing and would pass 60 minutes on 2 cores.
      - high
@@ -148,8 +150,9 @@ reproducibility of a step suffers.
      - medium
      - Fits, findings and wires take the CI sample as their scope and print what they did not
        run; the fan-out stage and its report do the same.
-     - tests/test_fanout.py (test_ci_kinds, test_report_says_what_did_not_run). Fits, findings
-       and wires are not built yet (part:fit, part:findings, part:wires).
+     - tests/test_fanout.py (test_ci_kinds, test_report_says_what_did_not_run);
+       tests/test_fit.py (test_binate_pin_and_ci_scope, test_stage_in_ci_scope). Findings and
+       wires are not built yet (part:findings, part:wires).
    * - T4
      - The D4 ranking still put the slow-input, light-load corner first.
      - medium

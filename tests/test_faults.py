@@ -123,3 +123,58 @@ def test_record_check_catches_wrong_pin(built):
     assert "off its bench record" in done.stdout
     assert f"{full} A1 capacitance" in done.stdout and f"{full} B2 fall_capacitance" in done.stdout
     assert done.stdout.splitlines()[-1].startswith("cin record check: FAIL")
+
+
+FO2_FOR_FO4 = FAULTS / "fo2_for_fo4.patch"
+
+
+def test_fo2_patch_says_what_it_is():
+    head = FO2_FOR_FO4.read_text().split("\n")[:10]
+    assert re.search("deliberate test bug", " ".join(head), re.I)
+    touched = re.findall(r"^\+\+\+ b/(\S+)", FO2_FOR_FO4.read_text(), re.M)
+    assert touched == ["calef/fit/logical_effort.py"]
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    """A copy, clean or with the FO2-for-FO4 fault, that has fitted the inverter from the
+    build's fan-out runs into its own build/data."""
+    made = {}
+
+    def get(patched):
+        if patched not in made:
+            root = tmp_path_factory.mktemp("fo2" if patched else "fo4")
+            for name in ("calef", "config", "decks", "tests"):
+                shutil.copytree(config.ROOT / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+            shutil.copy(config.ROOT / "Makefile", root / "Makefile")
+            (root / "build" / "data").mkdir(parents=True)
+            (root / "build" / "kit").symlink_to(config.BUILD / "kit")
+            shutil.copy(need(config.BUILD / "data" / "fanout.csv", "fanout"), root / "build" / "data")
+            if patched:
+                apply(FO2_FOR_FO4, root)
+            done = python(root, "-m", "calef", "fit", "--cells", "inv_2")
+            assert done.returncode == 0, f"calef fit in {root}: {done.stderr}"
+            made[patched] = root
+        return made[patched]
+    return get
+
+
+def check_fit(root):
+    env = dict(os.environ, PYTHONPATH=str(root))
+    return subprocess.run(["make", "-s", "check-fit", f"PY={sys.executable}"], cwd=root, env=env,
+                          capture_output=True, text=True, timeout=900)
+
+
+def test_fit_checks_pass_on_clean_copy(fitted):
+    done = check_fit(fitted(False))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "inverter fit check: pass" in done.stdout
+
+
+def test_fit_checks_catch_fo2_for_fo4(fitted):
+    done = check_fit(fitted(True))
+    assert done.returncode != 0, done.stdout + done.stderr
+    assert "off its runs by equations 30 and 31" in done.stdout
+    assert "two-point solve" in done.stdout and "failed" in done.stdout
+    # the least-squares fits do not use the two-point solve and still pass
+    assert re.search(r"inv_2.A average \(extracted\) least-squares: .*: within", done.stdout)

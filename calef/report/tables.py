@@ -25,7 +25,12 @@ def git(*args):
 
 def describe():
     """The commit of the sources, marked -dirty where a tracked file other than the generated
-    reports/ and liberty/ differs from it: the report stage rewrites reports/ itself."""
+    reports/ and liberty/ differs from it: the report stage rewrites reports/ itself. A copy
+    of the sources outside git, such as a fault's, says so."""
+    inside = subprocess.run(["git", "rev-parse", "--is-inside-work-tree"], cwd=config.ROOT,
+                            capture_output=True, text=True)
+    if inside.returncode != 0:
+        return "unknown (the sources are not a git checkout)"
     changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
                   ":(exclude)reports", ":(exclude)liberty")
     return git("describe", "--always") + ("-dirty" if changed else "")
