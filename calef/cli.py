@@ -77,8 +77,10 @@ def stage_fit(cfg, corner, cells, args):
     full = args.cells == "built"
     out = config.ROOT / "reports" if full else config.BUILD / "reports"
     if full:
+        from .report.tables import describe, stamp
         run.write(out / "fit.csv", fits, sorted(cfg["fanout"]["fanouts"]),
-                  first_line="written by `python -m calef fit` with build/data/fanout.csv of the full job")
+                  first_line=f"written by `python -m calef fit` from build/data/fanout.csv of the full job "
+                             f"run of {stamp(table.path)}, sources at commit {describe()}")
     path = fit_report.run(cfg, corner, table, fits, not_run + skipped, misses, out, ci=args.cells == "ci")
     print(f"[fit] {len(fits)} fits, {len(misses)} misses; {path}", file=sys.stderr)
 

@@ -8,19 +8,20 @@ stage, whether the library predicts what they will measure.
 
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
 nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
-Liberty and fan-out benches FO1 to FO8 on three netlist kinds. Everything not built yet, and
-every figure not met, stands in `signoff/pending`, one row each, with its reason.
+Liberty, fan-out benches FO1 to FO8 on three netlist kinds and logical-effort fits. Everything
+not built yet, and every figure not met, stands in `signoff/pending`, one row each, with its
+reason.
 
 ## Commands
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, Liberty, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, Liberty, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, liberty, merge, report); `J=N` sets the
-workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, liberty, merge, report); `J=N` sets
+the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
 `make test` builds the fixed CI sample of config `[ci]`: inv_2, a22oi_1 and mux2i_1 through
@@ -54,10 +55,28 @@ capacitance of the built Liberty and every fan-out load to the pin's own Cin ben
 `cin_wrong_pin` of `signoff/calef.toml` plants a lookup that answers with the neighbouring pin
 of a22oi_1, and `signoff run` shows this check catching it.
 
+The fit stage (`python -m calef fit`) fits t = tau·(g·h + p), h = n, to the fan-out benches of
+every pin, edge and netlist kind: the inverter inv_2 gives tau and p, every other pin g and p
+with the inverter's tau of the same edge, kind and method. It fits by the two-point solve
+through FO1 and FO4 (the fan-out paper, Section V.B) and by a least-squares line over FO1, FO2,
+FO4 and FO8 (Section II.E), and gives each fit's error at the fan-outs it does not calibrate on.
+An extracted fit whose error at FO7 is past 5 % is a finding, not a gate: it stands in
+`signoff/pending` as `fit:CELL.PIN.EDGE.METHOD` with its error, and a test holds that list to the
+fits. The full job writes `reports/fit.md`, `reports/fit.csv` and two figures; any other scope
+(the CI sample, `--cells`) writes them into `build/reports/` and prints what it did not fit.
+
+`make check-fit` runs the fan-out paper's arithmetic as a unit test (`tests/test_fit_paper.py`:
+tau, p and the FO8 prediction rebuilt through the project's two-point solve, and the printed
+entries of Tables I to V that do not follow from their operands) and the inverter fit check
+(`python -m calef.checks fit`), which works the inverter's tau and p out again from its fan-out
+runs by equations 30 and 31 and by `numpy.polyfit` and holds `build/data/fit.csv` to them within
+0.1 %. The fault `fo2_for_fo4` of `signoff/calef.toml` feeds the FO2 delay where the two-point
+solve takes FO4's, and `signoff run` shows both catching it.
+
 ## Where things are
 
     config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
-    calef/                 the stages, one module each (python -m calef STAGE)
+    calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits
     decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl
     signoff/               calef.toml, the locked calef.limits.toml, and pending
     liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
@@ -69,20 +88,27 @@ of a22oi_1, and `signoff run` shows this check catching it.
 ## Figures
 
 The figures below come from the full job (`make`, then `signoff run signoff/calef.toml` and
-`python -m calef report`) on a clean clone of commit 35abb1a on 2026-12-20; the reports were
-rendered again at commit 190a2d5, which changed only how a report names its commit. `reports/`
-holds the rest.
+`python -m calef report`) on a clean clone of commit 48668b1 on 2026-12-20. Its Liberty is
+byte-identical to the committed one of the run before (commit 35abb1a). The reports were
+rendered again from that run's build at the commit that added them, which changed no stage
+before the fits. `reports/` holds the rest.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
   3.40 % over 7696 table entries of the six cells (kit_median_error_tt_extracted_pct);
   inv_2 lies furthest from the kit, at 5.11 %. `reports/fanout.md` prints the figure again
   from the last sign-off run of its build.
 - signoff `arcs`: 152 of 152 items within 5 % or 2 ps; `liberty`, `logic`, `rebuilt` and
-  `faults` (the wrong-pin Cin fault caught) pass. Its last line was SIGNOFF PASS.
+  `faults` (the wrong-pin Cin fault and the FO2-for-FO4 fault caught) pass. Its last line was
+  SIGNOFF PASS.
 - Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs, worst 0.50 of
   the arc bound) and signoff's `arcs` check. No arc missed, so none is left out of the library.
 - Input capacitance of every pin and the closest pair of pins of each cell: `reports/cin.md`.
-- Cost: the full job took 77.0 core-minutes (12.1 minutes on 8 cores). `.ci/run` on a clean
-  clone of commit 6e3ac11 took 29.3 core-minutes (5.8 minutes on 8 cores): nldm 9.1, fanout
-  18.1, signoff with its fault copy 0.4, pytest 0.6, the rest 1.0. On 2 cores that is about
-  15 minutes.
+- Logical effort (`reports/fit.md`): inv_2 on the extracted netlist gives tau 18.80 ps and
+  p 0.92 for the average edge by the two-point solve, 19.86 ps and 0.74 by the least-squares
+  line. Of 102 extracted fits (17 pins and side states, 3 edges, 2 methods), one misses 5 % at
+  FO7: nand2_4 A rise, two-point, -5.1 %. The largest held-out error is -6.1 % (the same fit
+  at FO8).
+- Cost: the full job took 75.5 core-minutes (12.3 minutes on 8 cores), of which the fit stage
+  took 0.09. `.ci/run` on a clean clone of commit 6e3ac11 took 29.3 core-minutes (5.8 minutes
+  on 8 cores): nldm 9.1, fanout 18.1, signoff with its fault copy 0.4, pytest 0.6, the rest
+  1.0. On 2 cores that is about 15 minutes.
