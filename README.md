@@ -109,6 +109,8 @@ before the fits. `reports/` holds the rest.
   FO7: nand2_4 A rise, two-point, -5.1 %. The largest held-out error is -6.1 % (the same fit
   at FO8).
 - Cost: the full job took 75.5 core-minutes (12.3 minutes on 8 cores), of which the fit stage
-  took 0.09. `.ci/run` on a clean clone of commit 6e3ac11 took 29.3 core-minutes (5.8 minutes
-  on 8 cores): nldm 9.1, fanout 18.1, signoff with its fault copy 0.4, pytest 0.6, the rest
-  1.0. On 2 cores that is about 15 minutes.
+  took 0.09. `.ci/run` on a clean clone of commit f42d11d took 37.5 core-minutes (9.3 minutes
+  on 8 cores): nldm 10.7, fanout 22.7, signoff with its two fault copies 1.2, pytest 1.3, the
+  fit stage 0.1, the rest 1.6. On 2 cores that is about 19 minutes. The same stages vary by
+  about 20 % in CPU time from run to run on this machine (fanout took 18.1 core-minutes at
+  commit 6e3ac11).
