@@ -322,7 +322,7 @@ def test_stage_in_ci_scope(tmp_path, capsys, monkeypatch):
     assert cli.main(["fit", "--cells", "ci"]) == 0
     err = capsys.readouterr().err
     cfg = config.load()
-    for cell in cfg["mission"] if "mission" in cfg else cfg["cells"]["mission"]:
+    for cell in cfg["cells"]["mission"]:
         if cell not in cfg["ci"]["cells"]:
             assert f"[fit] not fitted: {cell}: not in the scope" in err
     assert (tmp_path / "build" / "reports" / "fit.md").is_file()
