@@ -1,7 +1,7 @@
 """A lookup that answered with the neighbouring pin's record would agree with every Liberty value
 and fan-out load it produced, so these checks take each pin's record from the Cin bench rows
 themselves and never through benches.cin.lookup. In the same way the inverter fit check works
-tau and p out again from the fan-out runs, without calef.fit.
+tau and p out again from the fan-out runs with its own equations, not through the fit's solves.
 """
 import argparse
 import math
@@ -13,6 +13,8 @@ from liberty.types import EscapedString
 
 from . import config
 from .benches import cin, fanout
+from .fit import logical_effort as le
+from .fit import run as fit_run
 from .kit import KitError, read_liberty
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -231,7 +233,7 @@ def paper_solve(runs):
 
 def polyfit_solve(runs):
     """tau and p of the inverter from numpy's straight-line fit over FO1, FO2, FO4 and FO8."""
-    slope, intercept = np.polyfit([1, 2, 4, 8], [runs[n] for n in (1, 2, 4, 8)], 1)
+    slope, intercept = np.polyfit(le.LINE_FANOUTS, [runs[n] for n in le.LINE_FANOUTS], 1)
     return slope, intercept / slope
 
 
@@ -241,9 +243,7 @@ SECOND = {"two-point": ("equations 30 and 31", paper_solve), "least-squares": ("
 def check_fit(build=None):
     """The inverter's tau and p in fit.csv against a second working from its own fan-out runs.
 
-    Returns (printed lines, errors)."""
-    from .fit import logical_effort as le
-    from .fit import run as fit_run
+    Returns (printed lines, errors, fits checked)."""
     cfg = config.load()
     build = Path(build or config.BUILD)
     s = fit_run.settings(cfg)
@@ -253,12 +253,12 @@ def check_fit(build=None):
         fits = fit_run.read(fit_path, fanouts)
         table = fanout.read(fanout_path, fanouts)
     except (fit_run.FitTableError, fanout.FanoutError) as e:
-        return [], [str(e)]
+        return [], [str(e)], 0
     inv, pin, tol = s["inverter"], s["inverter_pin"], s["check_pct"]
     mine = {(f.kind, f.edge, f.method): f for f in fits if (f.cell, f.pin) == (inv, pin)}
     lines, errors = [], []
     if inv not in table.cells() or pin not in table.pins(inv):
-        return [], [f"{fanout_path}: no runs of the inverter {inv}.{pin}"]
+        return [], [f"{fanout_path}: no runs of the inverter {inv}.{pin}"], 0
     sense = table.sense(inv, pin)
     for kind in table.kinds(inv, pin, sense):
         for edge, figure in le.EDGES.items():
@@ -277,7 +277,7 @@ def check_fit(build=None):
                 if verdict == "off":
                     errors.append(f"{fit_path}: {at} is off its runs by {how}: tau {f.tau * 1000:.4f} ps against "
                                   f"{tau * 1000:.4f} ps, p {f.p:.4f} against {p:.4f} (limit {tol} %)")
-    return lines, errors
+    return lines, errors, len(lines)
 
 
 def main(argv=None):
@@ -287,31 +287,29 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
     if args.check == "fit":
-        return report_fit(*check_fit())
+        name, what, against = "inverter fit check", "fits", config.BUILD / "data" / "fanout.csv"
+    else:
+        name, what, against = "cin record check", "pins", config.BUILD / "data" / "cin.csv"
     try:
-        lines, errors, count = check_cin([c for c in (args.cells or "").split(",") if c] or None, args.corner)
-    except (CheckError, cin.CinError, config.ConfigError) as e:
+        if args.check == "fit":
+            lines, errors, count = check_fit()
+        else:
+            lines, errors, count = check_cin([c for c in (args.cells or "").split(",") if c] or None, args.corner)
+    except (CheckError, cin.CinError, config.ConfigError, fit_run.FitTableError) as e:
         errors, lines, count = [str(e)], [], 0
+    return verdict(name, lines, errors, count, what, against)
+
+
+def verdict(name, lines, errors, count, what, against):
+    """Print a check's lines and errors and its last line; 1 on an error or nothing checked."""
     for line in lines:
         print(line)
     for e in errors:
-        print(f"cin record check: error: {e}")
-    if errors:
-        print(f"cin record check: FAIL, {len(errors)} error(s) in {count} pins checked")
+        print(f"{name}: error: {e}")
+    if errors or not count:
+        print(f"{name}: FAIL, {len(errors)} error(s) in {count} {what} checked")
         return 1
-    print(f"cin record check: pass, {count} pins checked against {config.BUILD / 'data' / 'cin.csv'}")
-    return 0
-
-
-def report_fit(lines, errors):
-    for line in lines:
-        print(line)
-    for e in errors:
-        print(f"inverter fit check: error: {e}")
-    if errors or not lines:
-        print(f"inverter fit check: FAIL, {len(errors)} error(s) in {len(lines)} fits checked")
-        return 1
-    print(f"inverter fit check: pass, {len(lines)} fits checked")
+    print(f"{name}: pass, {count} {what} checked against {against}")
     return 0
 
 

@@ -64,9 +64,8 @@ def stage_fit(cfg, corner, cells, args):
     from .fit import run
     from .report import fit as fit_report
     table, fits, skipped, misses = run.run(cfg, cells)
-    facts = kit.load(config.BUILD / "kit" / f"{corner['name']}.json")["cells"]
-    not_run = run.not_run(cfg, table, cells, lambda c: sorted(
-        p for p, f in facts[c]["pins"].items() if f["direction"] == "input"))
+    facts = kit.load(config.BUILD / "kit" / f"{corner['name']}.json")
+    not_run = run.not_run(cfg, table, cells, lambda cell: kit.inputs(facts, cell))
     for line in not_run + skipped:
         print(f"[fit] not fitted: {line}", file=sys.stderr)
     s = run.settings(cfg)

@@ -353,6 +353,11 @@ def build(path, cells, out_json, prefix=PREFIX):
     return kit
 
 
+def inputs(kit, cell):
+    """A cell's input pins, sorted, from the kit JSON."""
+    return sorted(p for p, f in kit["cells"][cell]["pins"].items() if f["direction"] == "input")
+
+
 def load(json_path):
     """The kit JSON that build() wrote."""
     try:

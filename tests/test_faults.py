@@ -20,11 +20,12 @@ CELL = "a22oi_1"
 NEIGHBOURS = {"A1": "A2", "A2": "A1", "B1": "B2", "B2": "B1"}
 
 
-def copy_project(dest):
-    for name in ("calef", "config", "decks"):
+def copy_project(dest, extra=(), linked=("kit", "data", "extracted")):
+    """The sources, and the `linked` folders of the build as read-only links."""
+    for name in ("calef", "config", "decks", *extra):
         shutil.copytree(config.ROOT / name, dest / name, ignore=shutil.ignore_patterns("__pycache__"))
     (dest / "build").mkdir()
-    for name in ("kit", "data", "extracted"):
+    for name in linked:
         (dest / "build" / name).symlink_to(config.BUILD / name)
     return dest
 
@@ -143,12 +144,10 @@ def fitted(tmp_path_factory):
 
     def get(patched):
         if patched not in made:
-            root = tmp_path_factory.mktemp("fo2" if patched else "fo4")
-            for name in ("calef", "config", "decks", "tests"):
-                shutil.copytree(config.ROOT / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+            # the fit stage writes build/data/fit.csv, so data is a folder of the copy's own
+            root = copy_project(tmp_path_factory.mktemp("fo2" if patched else "fo4"), ("tests",), ("kit",))
             shutil.copy(config.ROOT / "Makefile", root / "Makefile")
-            (root / "build" / "data").mkdir(parents=True)
-            (root / "build" / "kit").symlink_to(config.BUILD / "kit")
+            (root / "build" / "data").mkdir()
             shutil.copy(need(config.BUILD / "data" / "fanout.csv", "fanout"), root / "build" / "data")
             if patched:
                 apply(FO2_FOR_FO4, root)

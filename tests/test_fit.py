@@ -217,16 +217,19 @@ def check_build(tmp_path, factor):
 
 
 def test_inverter_fit_check_at_its_limit(tmp_path):
-    lines, errors = check_build(tmp_path / "in", 1.0009)
-    assert errors == [] and len(lines) == 6
-    lines, errors = check_build(tmp_path / "past", 1.0011)
+    lines, errors, count = check_build(tmp_path / "in", 1.0009)
+    assert errors == [] and len(lines) == count == 6
+    lines, errors, _ = check_build(tmp_path / "past", 1.0011)
     assert len(errors) == 1 and "inv_2.A rise (extracted) two-point is off its runs by equations 30 and 31" in errors[0]
 
 
 def test_inverter_fit_check_fails_on_missing_input(tmp_path):
-    lines, errors = checks.check_fit(tmp_path)
-    assert lines == [] and "fit.csv: not found" in errors[0]
-    assert checks.report_fit([], []) == 1
+    lines, errors, count = checks.check_fit(tmp_path)
+    assert lines == [] and count == 0 and "fit.csv: not found" in errors[0]
+    assert checks.verdict("inverter fit check", lines, errors, count, "fits", tmp_path) == 1
+    # nothing checked is no pass
+    assert checks.verdict("inverter fit check", [], [], 0, "fits", tmp_path) == 1
+    assert checks.verdict("inverter fit check", ["a line"], [], 1, "fits", tmp_path) == 0
 
 
 # hand calculations on the build's own runs

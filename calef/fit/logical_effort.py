@@ -47,6 +47,16 @@ class Fit:
     def name(self):
         return f"{self.cell}.{self.pin}.{self.edge}.{self.method}"
 
+    @property
+    def input(self):
+        """The pin of the fan-out table, without the side state that label() adds."""
+        return self.pin.partition("{")[0]
+
+
+def label(pin, when, binate):
+    """A pin's name in fits and pending rows; a binate pin carries its side state."""
+    return f"{pin}{{{when}}}" if binate else pin
+
 
 def _delays(delays, fanouts, where):
     out = []
@@ -96,6 +106,11 @@ def effort(line, tau):
 
 def held_out(method, fanouts):
     return [n for n in fanouts if n not in CALIBRATION[method]]
+
+
+def held_out_by_any(fanouts):
+    """The fan-outs that at least one method does not calibrate on."""
+    return sorted({n for m in METHODS for n in held_out(m, fanouts)})
 
 
 def errors(line, delays, fanouts, where):

@@ -18,13 +18,7 @@ class FitTableError(Exception):
 
 def fields(fanouts):
     """The header: an error column for every fan-out that some method holds out."""
-    held = sorted({n for m in le.METHODS for n in le.held_out(m, fanouts)})
-    return FIELDS_HEAD + [f"error_fo{n}_pct" for n in held]
-
-
-def label(pin, when, binate):
-    """A pin's name in fits and pending rows; a binate pin carries its side state."""
-    return f"{pin}{{{when}}}" if binate else pin
+    return FIELDS_HEAD + [f"error_fo{n}_pct" for n in le.held_out_by_any(fanouts)]
 
 
 def settings(cfg):
@@ -48,7 +42,7 @@ def fit_pin(table, cell, pin, sense, when, kind, taus, fanouts, binate):
     out = []
     for edge in le.EDGES:
         d = delays(table, cell, pin, sense, kind, edge, fanouts)
-        at = where(cell, label(pin, when, binate), edge, kind)
+        at = where(cell, le.label(pin, when, binate), edge, kind)
         for method in le.METHODS:
             line = le.SOLVES[method](d, at)
             if taus is None:
@@ -58,7 +52,7 @@ def fit_pin(table, cell, pin, sense, when, kind, taus, fanouts, binate):
                 tau = taus[(edge, method)]
                 g, p = le.effort(line, tau)
             errors = le.errors(line, d, le.held_out(method, fanouts), at)
-            out.append(le.Fit(cell, label(pin, when, binate), sense, when, kind, edge, method, tau, g, p, errors))
+            out.append(le.Fit(cell, le.label(pin, when, binate), sense, when, kind, edge, method, tau, g, p, errors))
     return out
 
 
@@ -86,7 +80,7 @@ def fit_table(cfg, table, cells):
         for pin in table.pins(cell):
             kept = table.kept(cell, pin)
             for sense, when in kept:
-                name = label(pin, when, len(kept) > 1)
+                name = le.label(pin, when, len(kept) > 1)
                 for kind in table.kinds(cell, pin, sense):
                     if (cell, pin) == (inv, inv_pin):
                         continue
@@ -112,16 +106,15 @@ def not_run(cfg, table, cells, inputs):
             for sense, when in kept:
                 absent = [k for k in kinds if k not in table.kinds(cell, pin, sense)]
                 if absent:
-                    out.append(f"{cell}.{label(pin, when, len(kept) > 1)}: not run on {', '.join(absent)}")
+                    out.append(f"{cell}.{le.label(pin, when, len(kept) > 1)}: not run on {', '.join(absent)}")
     return out
 
 
 def row(fit, fanouts):
     r = dict(cell=fit.cell, pin=fit.pin, timing_sense=fit.sense, state=fit.state, kind=fit.kind, edge=fit.edge,
              method=fit.method, tau_ps=f"{fit.tau * 1000:.6g}", g=f"{fit.g:.6g}", p=f"{fit.p:.6g}")
-    for name in fields(fanouts)[len(FIELDS_HEAD):]:
-        n = int(name[len("error_fo"):-len("_pct")])
-        r[name] = f"{fit.errors[n]:.4f}" if n in fit.errors else ""
+    for n in le.held_out_by_any(fanouts):
+        r[f"error_fo{n}_pct"] = f"{fit.errors[n]:.4f}" if n in fit.errors else ""
     return r
 
 

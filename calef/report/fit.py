@@ -41,11 +41,6 @@ def fos(fanouts):
     return listing([f"FO{n}" for n in fanouts])
 
 
-def bare_pin(fit):
-    """The pin of the fan-out table; a binate pin's fit name carries its side state."""
-    return fit.pin.partition("{")[0]
-
-
 def inverter_fits(cfg, table, fits):
     """The inverter's fits by (kind, edge, method); every other fit must carry its tau."""
     s = fit_run.settings(cfg)
@@ -104,7 +99,7 @@ def inverter_table(inv):
 
 def absent(table, fit, kind):
     """Why a pin has no fit on a kind: no runs there, or no inverter fit to take tau from."""
-    return "not fitted" if kind in table.kinds(fit.cell, bare_pin(fit), fit.sense) else "not run"
+    return "not fitted" if kind in table.kinds(fit.cell, fit.input, fit.sense) else "not run"
 
 
 def effort_table(cfg, table, fits):
@@ -129,13 +124,9 @@ def effort_table(cfg, table, fits):
     return lines + [""]
 
 
-def error_columns(fanouts):
-    return sorted({n for m in le.METHODS for n in le.held_out(m, fanouts)})
-
-
 def errors_table(cfg, extracted):
     fanouts = sorted(cfg["fanout"]["fanouts"])
-    columns = error_columns(fanouts)
+    columns = le.held_out_by_any(fanouts)
     lines = ["## Errors at held-out fan-outs", "",
              "Extracted netlists. An error is the line's delay less the run's, in % of the run; a blank is a "
              "fan-out the method calibrates on. The two-point error at FO8 sets the FO8 prediction of the "
@@ -214,7 +205,7 @@ def plot_lines(table, extracted, fanouts, run_name, path):
     for i, (cell, pin) in enumerate(pins):
         ax = fig.add_subplot(rows, columns, i + 1)
         f0 = first[(cell, pin)]
-        runs = [table.get(cell, bare_pin(f0), "extracted", n, "tavg", f0.sense) * 1000 for n in fanouts]
+        runs = [table.get(cell, f0.input, "extracted", n, "tavg", f0.sense) * 1000 for n in fanouts]
         ax.plot(fanouts, runs, "o", color="black", markersize=3.5, label="runs")
         for m in le.METHODS:
             f = lines[(cell, pin, m)]

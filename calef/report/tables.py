@@ -179,11 +179,9 @@ def run(cfg, corner, cells, build=config.BUILD, out=config.ROOT / "reports" / "f
     if not ran:
         raise fanout.FanoutError(f"{table.path}: no figures of {', '.join(cells)}; run `python -m calef fanout`")
     check_states(table, states, ran, states_path)
-    facts = kit.load(build / "kit" / f"{corner['name']}.json")["cells"]
-
-    def inputs(cell):
-        return sorted(p for p, f in facts[cell]["pins"].items() if f["direction"] == "input")
-    lines = head(cfg, corner, table, ran, ci) + runs_table(table, ran) + not_run(cfg, table, ran, inputs)
+    facts = kit.load(build / "kit" / f"{corner['name']}.json")
+    lines = head(cfg, corner, table, ran, ci) + runs_table(table, ran)
+    lines += not_run(cfg, table, ran, lambda cell: kit.inputs(facts, cell))
     lines += states_table(table, states, ran)
     for cell in ran:
         for pin in table.pins(cell):
