@@ -13,8 +13,8 @@ TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %
 TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
-.PHONY: all test kit extract cin nldm fanout fit liberty merge report signoff pytest check-fit commit-lib clean
-all: $(LIB) reports/fanout.md build/stamps/fit
+.PHONY: all test kit extract cin nldm fanout fit findings liberty merge report signoff pytest check-fit commit-lib clean
+all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings
 
 .venv/stamp: pyproject.toml
 	$(PYTHON) -m venv .venv
@@ -41,6 +41,10 @@ build/stamps/fanout: build/stamps/cin decks/fanout.sp $(SRC)
 build/stamps/fit: build/stamps/fanout $(SRC)
 	$(TIMED) $(CALEF) fit --corner $(CORNER) && touch $@
 
+# the full job writes reports/findings.md and findings.png; any other scope writes build/reports/
+build/stamps/findings: build/stamps/nldm build/stamps/fit $(SRC)
+	$(TIMED) $(CALEF) findings --corner $(CORNER) && touch $@
+
 build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
 	$(TIMED) $(CALEF) liberty --corner $(CORNER) && touch $@
 
@@ -56,6 +60,7 @@ cin: build/stamps/cin
 nldm: build/stamps/nldm
 fanout: build/stamps/fanout
 fit: build/stamps/fit
+findings: build/stamps/findings
 liberty: build/stamps/liberty
 merge: $(LIB)
 report: reports/fanout.md
@@ -63,7 +68,7 @@ report: reports/fanout.md
 # The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
 test: CELLS = ci
 test:
-	$(MAKE) CELLS=ci $(LIB) build/stamps/fit
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings
 	$(call TIME_AS,signoff) signoff run signoff/calef.toml
 	$(call TIME_AS,pytest) $(PY) -m pytest -q
 

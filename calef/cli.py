@@ -84,6 +84,18 @@ def stage_fit(cfg, corner, cells, args):
     print(f"[fit] {len(fits)} fits, {len(misses)} misses; {path}", file=sys.stderr)
 
 
+def stage_findings(cfg, corner, cells, args):
+    from .findings import run
+    from .report import findings as findings_report
+    result = run.run(cfg, corner, cells)
+    for line in result.not_run:
+        print(f"[findings] not run: {line}", file=sys.stderr)
+    # the committed report comes from the full job alone; any other scope writes into the build
+    out = config.ROOT / "reports" if args.cells == "built" else config.BUILD / "reports"
+    path = findings_report.run(cfg, corner, result, out, ci=args.cells == "ci")
+    print(f"[findings] {len(result.findings)} findings; {path}", file=sys.stderr)
+
+
 def stage_report(cfg, corner, cells, args):
     from .benches import nldm as nldm_bench
     from .report import cin, nldm, tables

@@ -34,27 +34,37 @@ reproducibility of a step suffers.
      - high
      - Every gate is judged on the extracted netlist; a third kind, devices (extracted without
        capacitor cards), splits the pre-layout figure into junction and wiring.
-     - calef/netlists.py writes the three kinds; reports/fanout.md prints the split at FO4;
-       tests/test_fanout.py runs a hand-written FO4 deck on all three kinds; signoff runs with
-       ``parasitics = "c"``.
+     - calef/netlists.py writes the three kinds; calef/findings/prelayout.py splits every pin,
+       edge and fan-out into junction and wiring (reports/findings.md), and reports/fanout.md
+       prints the split of the average delay at FO4; tests/test_fanout.py runs a hand-written FO4
+       deck on all three kinds; tests/test_findings.py (test_split_by_hand) and
+       tests/test_findings_build.py (test_hand_prelayout_split_of_a22oi_1_a1) work the split by
+       hand; signoff runs with ``parasitics = "c"``.
    * - D3
      - Delays that fall along slew at light load would be flagged as kit defects.
      - medium
      - Delay and transition are judged along load; along slew only transitions, and a falling
        delay only where the project's own run does not fall.
-     - Not built yet (part:findings).
+     - calef/findings/monotonic.py; tests/test_findings.py (test_falls_by_a_hair,
+       test_fall_along_load, test_fall_along_slew). reports/findings.md counts the delay falls
+       along slew that the runs share.
    * - D4
      - The worst error per arc always lands on the near-zero, slow-input corner.
      - medium
      - Rank by abs(d) / max(5 % of abs(t_kit), 2 ps, 5 % of the input slew); print d in ps
        and in %.
-     - Not built yet (part:findings, part:findings-minmax).
+     - calef/findings/kit_tables.py; tests/test_findings.py (test_worst_kit_table_entry_in_both_orders,
+       test_each_term_just_past_and_just_inside, test_near_zero_entry_does_not_lead,
+       test_delta_pct_keeps_the_sign_for_a_negative_reference); tests/test_findings_build.py
+       (test_hand_kit_table_entry_of_inv_2).
    * - D5
      - The fan-out paper's asymmetry sense is inverted on sky130, so "largest ratio" names the
        most symmetric pin.
      - medium
      - Rank by max(r, 1/r) and name the slower edge; keep the paper's ratio as a column.
-     - Not built yet (part:findings, part:findings-minmax).
+     - calef/findings/asymmetry.py; tests/test_findings.py (test_worst_asymmetry_in_both_orders,
+       test_ratio_and_its_inverse_rank_alike); tests/test_findings_build.py
+       (test_hand_asymmetry_of_inv_2).
    * - D6
      - The paper-arithmetic test had no single rounding rule.
      - low
@@ -151,13 +161,21 @@ reproducibility of a step suffers.
      - Fits, findings and wires take the CI sample as their scope and print what they did not
        run; the fan-out stage and its report do the same.
      - tests/test_fanout.py (test_ci_kinds, test_report_says_what_did_not_run);
-       tests/test_fit.py (test_binate_pin_and_ci_scope, test_stage_in_ci_scope). Findings and
-       wires are not built yet (part:findings, part:wires).
+       tests/test_fit.py (test_binate_pin_and_ci_scope, test_stage_in_ci_scope);
+       tests/test_findings_build.py (test_stage_in_ci_scope). Wires are not built yet
+       (part:wires).
    * - T4
      - The D4 ranking still put the slow-input, light-load corner first.
      - medium
-     - The scale is max(5 % of abs(t_kit), 2 ps, 5 % of the input slew).
-     - Not built yet (part:findings, part:findings-minmax).
+     - The scale is max(5 % of abs(t_kit), 2 ps, 5 % of the input slew). Note that at 1.5 ns
+       the slew term (75 ps) scales every entry alike, so with the review's figures (-77.1 ps
+       against -27.6 ps in the kit, 234 ps against 200 ps) the negative entry still ranks above
+       the 17 % rise gap (0.66 against 0.45) and neither is a finding; the extracted runs put the
+       inv_2 rise gap (+64.2 ps, +33 %) first there, 0.86 against 0.34 (reports/findings.md).
+     - reports/findings.md ranks inv_2 cell_fall at 1.5 ns and 0.5 fF with and without the slew
+       term; tests/test_findings.py (test_negative_entry_leads_only_without_the_slew_term, whose
+       case with the review's figures is kept as an expected failure);
+       tests/test_findings_build.py (test_hand_kit_table_entry_of_inv_2).
    * - T5
      - The wire source was not the R_eq that the requirements name, so the specified model's
        error was never shown.

@@ -120,6 +120,22 @@ def netlist_include(kind, cell, build=config.BUILD):
     return str(netlists.path(kind, cell, build))
 
 
+def write_table(path, fields, rows, first_line=None):
+    """Rows in the order given, through a temporary file; `first_line`, where given, is written
+    first as a # comment."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as f:
+        if first_line:
+            f.write(f"# {first_line}\n")
+        w = csv.DictWriter(f, fields, lineterminator="\n")
+        w.writeheader()
+        w.writerows(rows)
+    tmp.replace(path)
+    return path
+
+
 def write_csv(path, rows, fields, key, replaced=lambda r: True):
     """Write a stage's table sorted (a rebuild is byte-identical), through a temporary file so a
     failure loses nothing; rows already there stay unless `replaced` says this run renews them."""

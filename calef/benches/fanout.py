@@ -361,6 +361,14 @@ class Table:
         """[(timing_sense, side state)] kept for the pin."""
         return sorted((s, w) for (c, p, s), w in self.states.items() if (c, p) == (cell, pin))
 
+    def kept_pins(self, cells):
+        """(cell, pin, timing_sense, side state, binate) of each kept state of the cells' pins."""
+        for cell in cells:
+            for pin in self.pins(cell):
+                kept = self.kept(cell, pin)
+                for sense, when in kept:
+                    yield cell, pin, sense, when, len(kept) > 1
+
     def kinds(self, cell, pin, sense):
         return [k for k in netlists.KINDS if any(v[:4] == (cell, pin, sense, k) for v in self.values)]
 

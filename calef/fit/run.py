@@ -6,7 +6,7 @@ import csv
 from pathlib import Path
 
 from .. import config
-from ..benches import fanout
+from ..benches import common, fanout
 from . import logical_effort as le
 
 FIELDS_HEAD = ["cell", "pin", "timing_sense", "state", "kind", "edge", "method", "tau_ps", "g", "p"]
@@ -120,18 +120,7 @@ def row(fit, fanouts):
 
 def write(path, fits, fanouts, first_line=None):
     """One row a fit; `first_line`, where given, is written first as a # comment."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    with open(tmp, "w", newline="") as f:
-        if first_line:
-            f.write(f"# {first_line}\n")
-        w = csv.DictWriter(f, fields(fanouts), lineterminator="\n")
-        w.writeheader()
-        for fit in fits:
-            w.writerow(row(fit, fanouts))
-    tmp.replace(path)
-    return path
+    return common.write_table(path, fields(fanouts), (row(fit, fanouts) for fit in fits), first_line)
 
 
 def read(path, fanouts):

@@ -8,7 +8,8 @@ stage, whether the library predicts what they will measure.
 
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
 nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
-Liberty, fan-out benches FO1 to FO8 on three netlist kinds and logical-effort fits. Everything
+Liberty, fan-out benches FO1 to FO8 on three netlist kinds, logical-effort fits and the findings
+against the shipped tables. Everything
 not built yet, and every figure not met, stands in `signoff/pending`, one row each, with its
 reason.
 
@@ -16,11 +17,11 @@ reason.
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, Liberty, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, Liberty, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, liberty, merge, report); `J=N` sets
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, liberty, merge, report); `J=N` sets
 the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
@@ -72,6 +73,24 @@ entries of Tables I to V that do not follow from their operands) and the inverte
 runs by equations 30 and 31 and by `numpy.polyfit` and holds `build/data/fit.csv` to them within
 0.1 %. The fault `fo2_for_fo4` of `signoff/calef.toml` feeds the FO2 delay where the two-point
 solve takes FO4's, and `signoff run` shows both catching it.
+
+The findings stage (`python -m calef findings`) reports, and does not gate, where the shipped
+library will not predict the silicon. Each finding names a cell, pin, edge or table, the point,
+the measured number and what it is set against, in `build/data/findings.csv` (times in ps):
+
+| kind | measured against | a finding where | ranked by |
+|---|---|---|---|
+| kit-table | the extracted run against each entry of the shipped cell_rise, cell_fall, rise_transition and fall_transition tables | abs(d) / max(5 % of abs(t_kit), 2 ps, 5 % of the input transition) exceeds 1 | that ratio |
+| asymmetry | tPHL against tPLH of every pin at FO1 to FO8, extracted and plain | every pin, fan-out and netlist | max(r, 1/r), naming the slower edge |
+| monotonic | each step of a shipped table against the entry before it | delay or transition falls along load; transition falls along slew; delay falls along slew where the extracted run does not | the fall in ps |
+| pre-layout | extracted against plain FO-n delay, split into junction (devices against plain) and wiring (extracted against devices) | every pin, edge and fan-out that ran on the three netlists | abs(d) in % of the reference |
+
+The 5 % and 2 ps are the arc bound of the locked limits; the slew term's 5 % is config
+`[findings]`. The report, `reports/findings.md` with `reports/findings.png`, gives each kind's
+count and worst ten, the pin capacitances against the shipped ones, and where inv_2 cell_fall at
+1.5 ns and 0.5 fF ranks with and without the slew term. The kit median error stays signoff's
+own figure and is not worked out again. The full job writes `reports/`; any other scope (the CI
+sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlists it did not run.
 
 ## Where things are
 
