@@ -6,7 +6,7 @@ the slow-input, light-load entries lead: there a small shift of the switching th
 """
 from dataclasses import dataclass
 
-from .table import Finding
+from .table import Finding, FindingsError
 
 
 @dataclass(frozen=True)
@@ -50,4 +50,4 @@ def place(ranked, cell, pin, table, at):
     for k, f in enumerate(ranked, 1):
         if (f.cell, f.pin, f.edge, f.point) == (cell, pin, table, at):
             return k, f
-    raise KeyError(f"{cell} {pin} {table} at {at}")
+    raise FindingsError(f"cell {cell} table {table} of {pin} has no entry at {at}")

@@ -8,7 +8,7 @@ from matplotlib.figure import Figure
 from ..findings import asymmetry, grid, kit_tables, prelayout
 from ..findings import run as findings_run
 from ..fit import run as fit_run
-from ..findings.table import KINDS, order
+from ..findings.table import KINDS, FindingsError, order
 from .fit import save, shown, signed
 from .tables import describe, listing, stamp
 
@@ -54,7 +54,8 @@ def head(cfg, corner, result, commit, ci):
         "# Findings",
         "",
         f"Made by `python -m calef findings` from {shown(data['kit'])}, build/data/nldm/CELL.csv, "
-        f"{shown(data['fanout'])} and {shown(data['cin'])} of the run of {stamp(data['fanout'])}, sources at commit "
+        f"{shown(data['fanout'])}, {shown(data['cin'])} and {shown(data['fit'])} of the run of {stamp(data['fanout'])}, "
+        f"sources at commit "
         f"{commit}; corner {corner['name']} ({corner['vdd']} V, {corner['temp']} C). {scope}",
         "Findings are reported and are not gates. Each names a cell, a pin, an edge or table, the point, the "
         f"measured number and what it is set against; build/data/findings.csv holds all {len(result.findings)} of "
@@ -107,8 +108,11 @@ def example(cfg, result):
              "|---|---|---|---|---|---|"]
     other = OTHER_EDGE.get(ex["table"])
     for name in [ex["table"]] + ([other] if other else []):
-        k1, f1 = kit_tables.place(result.entries, ex["cell"], pin, name, at)
-        k0, f0 = kit_tables.place(without, ex["cell"], pin, name, at)
+        try:
+            k1, f1 = kit_tables.place(result.entries, ex["cell"], pin, name, at)
+            k0, f0 = kit_tables.place(without, ex["cell"], pin, name, at)
+        except FindingsError as err:
+            raise FindingsError(f"{cfg['_path']}: [findings] example: {err}") from None
         lines.append(f"| {name} | {ps(f1.reference)} | {ps(f1.measured)} | {signed(f1.delta * 1000)} ps, {pct(f1)} | "
                      f"{f1.rank:.2f}, {k1} | {f0.rank:.2f}, {k0} |")
     lead = without[0]
