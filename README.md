@@ -95,7 +95,8 @@ sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlis
 ## Where things are
 
     config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
-    calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits
+    calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits,
+                           calef/findings the findings
     decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl
     signoff/               calef.toml, the locked calef.limits.toml, and pending
     liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
@@ -107,10 +108,11 @@ sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlis
 ## Figures
 
 The figures below come from the full job (`make`, then `signoff run signoff/calef.toml` and
-`python -m calef report`) on a clean clone of commit 48668b1 on 2026-12-20. Its Liberty is
-byte-identical to the committed one of the run before (commit 35abb1a). The reports were
-rendered again from that run's build at the commit that added them, which changed no stage
-before the fits. `reports/` holds the rest.
+`python -m calef report`) on a clean clone of commit 13606dd on 2026-12-20. Its Liberty is
+byte-identical to the committed one, and every report other than the findings differs from the
+run before (commit 48668b1) only in the run and commit it names. The findings report was
+rendered again from that run's build at commit 8572e08, which changed only its wording.
+`reports/` holds the rest.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
   3.40 % over 7696 table entries of the six cells (kit_median_error_tt_extracted_pct);
@@ -127,8 +129,25 @@ before the fits. `reports/` holds the rest.
   line. Of 102 extracted fits (17 pins and side states, 3 edges, 2 methods), one misses 5 % at
   FO7: nand2_4 A rise, two-point, -5.1 %. The largest held-out error is -6.1 % (the same fit
   at FO8).
-- Cost: the full job took 75.5 core-minutes (12.3 minutes on 8 cores), of which the fit stage
-  took 0.09. `.ci/run` on a clean clone of commit f42d11d took 37.5 core-minutes (9.3 minutes
+- Findings (`reports/findings.md`; reported, not gates), the worst of each kind:
+  - kit tables: 1039 of 3332 shipped entries exceed the scaled bound; the worst is nor3_1 C
+    rise_transition at 0.0531 ns and 0.5 fF, 108.72 ps in the run against 85.30 ps in the kit
+    (+23.4 ps, +27.4 %, rank 5.49). inv_2 cell_fall at 1.5 ns and 0.5 fF ranks 0.34 (place
+    2010) with the slew term and 12.59 (place 3) without it.
+  - asymmetry: tPHL/tPLH is below 1, so tPLH is the slower edge, on every pin and fan-out but
+    one (o21ai_2 B1 at FO1 on the plain netlist, 1.036); the worst is nor3_1 A at FO1, 0.391 on
+    the plain netlist and 0.409 on the extracted one (rank 2.56 and 2.45).
+  - monotonic: no shipped row falls along load. 331 steps fall along slew, all but 10 of them
+    in transition tables; the largest is nand2_4 A cell_fall at 16.3 fF, 124.09 ps at 0.65 ns
+    to 117.64 ps at 1.5 ns, where the extracted run rises. 33 delay falls along slew are shared
+    by the runs and are not findings.
+  - pre-layout: the largest error is a22oi_1 B1 tPHL at FO1, 44.45 ps on the plain netlist
+    against 77.41 ps extracted (+74.1 %), of which junction +12.3 ps and wiring +20.7 ps.
+    The largest wiring part is nor3_1 B tPHL at FO8, +92.6 ps (+41.8 % of the devices run).
+  - Pin capacitance: the Cin bench gives every fall capacitance above the kit's, by 7.9 %
+    (a22oi_1 A2) to 23.9 % (mux2i_1 A1); rise capacitances lie within -1.9 % to +13.1 %.
+- Cost: the full job took 45.7 core-minutes (7.3 minutes on 8 cores), of which the fit and
+  findings stages took 0.07 and 0.05. `.ci/run` on a clean clone of commit f42d11d took 37.5 core-minutes (9.3 minutes
   on 8 cores): nldm 10.7, fanout 22.7, signoff with its two fault copies 1.2, pytest 1.3, the
   fit stage 0.1, the rest 1.6. On 2 cores that is about 19 minutes. The same stages vary by
   about 20 % in CPU time from run to run on this machine (fanout took 18.1 core-minutes at

@@ -1,6 +1,6 @@
 # Input capacitance
 
-Made by `python -m calef report` from build/data/cin.csv of the run of 2026-12-20 01:05 UTC, sources at commit 24c04ab; extracted netlists, corner tt.
+Made by `python -m calef report` from build/data/cin.csv of the run of 2026-12-20 04:03 UTC, sources at commit 13606dd; extracted netlists, corner tt.
 Cin is the charge drawn through the pin over one edge divided by VDD, the largest over the pin's side states; the Liberty capacitance is the mean of rise and fall. The record check holds every Liberty capacitance and fan-out load to its pin's own record within 0.1 %, so a Cin read from another pin of the same cell is caught where the closest pair lies further apart than that.
 
 | cell | pin | rise (fF) | fall (fF) | mean (fF) |

@@ -1,6 +1,6 @@
 # Logical-effort fits
 
-Made by `python -m calef fit` from build/data/fanout.csv of the run of 2026-12-20 01:17 UTC, sources at commit 24c04ab; corner tt (1.8 V, 25 C).
+Made by `python -m calef fit` from build/data/fanout.csv of the run of 2026-12-20 04:10 UTC, sources at commit 13606dd; corner tt (1.8 V, 25 C).
 Cells fitted: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1. The delay of each pin on bench FOn is fitted as t = tau·(g·h + p) with h = n, for the rise (tPLH), fall (tPHL) and average edges, and the inverter inv_2 A (g = 1) gives tau. The two-point method solves the line through FO1 and FO4 (the fan-out paper, Section V.B, equations 28 to 31), and the least-squares method fits it over FO1, FO2, FO4 and FO8 (Section II.E, equation 15). Each is judged at the fan-outs it holds out: FO2, FO3, FO5, FO6, FO7 and FO8 for the two-point line and FO3, FO5, FO6 and FO7 for the least-squares line. An extracted fit whose error at FO7 is past 5 % of the run is a miss, which is listed in signoff/pending as a finding and is not a gate.
 
 Not fitted: nothing of the scope.
@@ -249,7 +249,7 @@ Extracted fits whose error at FO7 is past 5 %. Each stands in signoff/pending as
 
 ## Figures
 
-Both figures were written by `python -m calef fit` with the run named above (build/data/fanout.csv of 2026-12-20 01:17 UTC, commit 24c04ab).
+Both figures were written by `python -m calef fit` with the run named above (build/data/fanout.csv of 2026-12-20 04:10 UTC, commit 13606dd).
 
 ![held-out errors](fit_errors.png)
 
