@@ -147,8 +147,8 @@ rendered again from that run's build at commit 8572e08, which changed only its w
   - Pin capacitance: the Cin bench gives every fall capacitance above the kit's, by 7.9 %
     (a22oi_1 A2) to 23.9 % (mux2i_1 A1); rise capacitances lie within -1.9 % to +13.1 %.
 - Cost: the full job took 45.7 core-minutes (7.3 minutes on 8 cores), of which the fit and
-  findings stages took 0.07 and 0.05. `.ci/run` on a clean clone of commit f42d11d took 37.5 core-minutes (9.3 minutes
-  on 8 cores): nldm 10.7, fanout 22.7, signoff with its two fault copies 1.2, pytest 1.3, the
-  fit stage 0.1, the rest 1.6. On 2 cores that is about 19 minutes. The same stages vary by
-  about 20 % in CPU time from run to run on this machine (fanout took 18.1 core-minutes at
-  commit 6e3ac11).
+  findings stages took 0.07 and 0.05. `.ci/run` on a clean clone of commit 32d273a took 17.5
+  core-minutes (3.8 minutes on 8 cores): nldm 5.5, fanout 9.8, signoff with its two fault copies
+  0.5, pytest 0.7, the fit and findings stages 0.05 each, the rest 0.9. On 2 cores that is about
+  9 minutes. The same stages vary by a factor of two in CPU time from run to run on this machine
+  (`.ci/run` took 37.5 core-minutes at commit f42d11d and 34.7 at commit 3cfeddb).
