@@ -1,6 +1,6 @@
 """A difference from a shipped entry is scaled by max(5 % of abs(t_kit), 2 ps, 5 % of the input
 transition). Without the 2 ps floor a near-zero kit entry would lead the ranking on a fraction of
-a picosecond, and a negative one would flip the sign of a relative error. Without the slew term
+a picosecond; abs(t_kit) keeps a negative entry from flipping the sign. Without the slew term
 the slow-input, light-load entries lead: there a small shift of the switching threshold moves the
 50 % crossing by a share of the whole ramp.
 """
