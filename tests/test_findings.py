@@ -343,3 +343,13 @@ def test_capacitance_missing_shipped_value_names_kit_and_cell():
     kit = cap_kit({"fall_capacitance": 0.0043})
     with pytest.raises(FindingsError, match=r"^tt\.json: cell inv_2 pin A has no shipped rise_capacitance"):
         capacitance.compare(["inv_2"], kit, "tt.json", cin_rows("A"), "build/data/cin.csv")
+
+
+def test_asymmetry_point_reads_back():
+    assert asymmetry.fanout_and_kind(asymmetry.point(7, "plain")) == (7, "plain")
+
+
+def test_monotonic_step_direction():
+    kit = [[0.05, 0.04], [0.03, 0.06]]
+    found, _ = monotonic.scan([kit_table(kit, kit, "rise_transition")])
+    assert sorted(monotonic.along_load(f) for f in found) == [False, True]

@@ -22,9 +22,19 @@ def severity(r):
     return max(r, 1 / r)
 
 
+def point(n, kind):
+    return f"FO{n}, {kind}"
+
+
+def fanout_and_kind(finding_point):
+    """(n, netlist kind) back from a point that point() wrote."""
+    fo, kind = finding_point.split(", ")
+    return int(fo[2:]), kind
+
+
 def finding(cell, pin, n, kind, tphl, tplh, where):
     r = ratio(tphl, tplh, where)
-    return Finding("asymmetry", cell, pin, slower(r), f"FO{n}, {kind}", tphl, tplh, severity(r))
+    return Finding("asymmetry", cell, pin, slower(r), point(n, kind), tphl, tplh, severity(r))
 
 
 def scan(table, cells, fanouts):

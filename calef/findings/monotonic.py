@@ -11,6 +11,11 @@ def falls(values):
     return [(k, a, b) for k, (a, b) in enumerate(zip(values, values[1:])) if b < a]
 
 
+def along_load(finding):
+    """Whether a monotonic finding is a step along load; a step along slew names two slews."""
+    return "->" not in finding.point.split(",")[0]
+
+
 def _finding(t, at, before, after):
     return Finding("monotonic", t.cell, t.pin, t.table, at, after, before, (before - after) * 1000)
 

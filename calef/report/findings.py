@@ -5,7 +5,7 @@ from pathlib import Path
 
 from matplotlib.figure import Figure
 
-from ..findings import asymmetry, grid, kit_tables, prelayout
+from ..findings import asymmetry, grid, kit_tables, monotonic, prelayout
 from ..findings import run as findings_run
 from ..fit import run as fit_run
 from ..findings.table import KINDS, FindingsError, order
@@ -162,28 +162,29 @@ def asymmetry_section(result, fanouts, n):
              "named is the slower one.", ""]
     if not mine:
         return lines + ["No pin ran on the extracted or plain netlist.", ""]
-    worst = per_place(mine, lambda f: (f.cell, f.pin, f.point.split(", ")[1]))
+    worst = per_place(mine, lambda f: (f.cell, f.pin, asymmetry.fanout_and_kind(f.point)[1]))
     lines += [f"The worst {min(n, len(worst))} pins and netlists, each at its worst fan-out:", ""]
     lines += worst_table(worst, n, ratio=True)
     for kind in asymmetry.KINDS:
         rows = {}
         for f in mine:
-            if f.point.endswith(kind):
-                rows.setdefault((f.cell, f.pin), {})[f.point.split(",")[0]] = f.measured / f.reference
+            n, netlist = asymmetry.fanout_and_kind(f.point)
+            if netlist == kind:
+                rows.setdefault((f.cell, f.pin), {})[n] = f.measured / f.reference
         if not rows:
             continue
         lines += [f"tPHL/tPLH, {kind}:", "",
                   "| cell | pin | " + " | ".join(f"FO{k}" for k in fanouts) + " |",
                   "|---|---|" + "---|" * len(fanouts)]
         for (cell, pin), ratios in sorted(rows.items()):
-            lines.append(f"| {cell} | {pin} | " + " | ".join(f"{ratios[f'FO{k}']:.3f}" for k in fanouts) + " |")
+            lines.append(f"| {cell} | {pin} | " + " | ".join(f"{ratios[k]:.3f}" for k in fanouts) + " |")
         lines.append("")
     return lines
 
 
 def monotonic_section(result, n):
     mine = of_kind(result, "monotonic")
-    along_load = sum("->" not in f.point.split(",")[0] for f in mine)
+    along_load = sum(monotonic.along_load(f) for f in mine)
     shared = result.shared
     lines = ["## Non-monotonic shipped tables", "",
              "Along load, every delay and transition of a shipped table must rise; along slew, a transition "
@@ -256,8 +257,10 @@ def plot(result, fanouts, run_name, path):
     ax = fig.add_subplot(2, 3, 5)
     lines = {}
     for f in result.findings:
-        if f.kind == "asymmetry" and f.point.endswith("extracted"):
-            lines.setdefault((f.cell, f.pin), []).append((int(f.point[2:].split(",")[0]), f.measured / f.reference))
+        if f.kind == "asymmetry":
+            n, netlist = asymmetry.fanout_and_kind(f.point)
+            if netlist == "extracted":
+                lines.setdefault((f.cell, f.pin), []).append((n, f.measured / f.reference))
     for (cell, pin), pts in lines.items():
         pts.sort()
         ax.plot([p[0] for p in pts], [p[1] for p in pts], color=colour.get(cell, "black"), linewidth=1.0)
