@@ -1,4 +1,6 @@
-"""signoff/pending holds no accuracy gate, and every unbuilt mission cell stands there."""
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from calef import config, kit, netlists, pending
@@ -80,3 +82,61 @@ def test_every_arc_left_out_stands_on_the_list():
         for a in arcs:
             if (a.related, a.sense, a.when) not in written.get(full, set()):
                 assert f"arc:{a.name}" in rows, f"{a.name} is missing from the library and from signoff/pending"
+
+
+# locked part files
+
+SIGNOFF = config.ROOT / "signoff"
+# each locked part file and the pending row that stands for it until calef.toml includes it
+PARTS = {"calef.wires.toml": "part:wires", "calef.rings.toml": "part:rings", "calef.paths.toml": "part:timed-paths"}
+SPEC_LIMITS = {"calef.wires.toml": {"solver": 1, "elmore": 5, "driver": 25},
+               "calef.rings.toml": {"ring_laps": 10}, "calef.paths.toml": {"timed_paths": 10}}
+
+
+def included(path):
+    with open(path, "rb") as f:
+        value = tomllib.load(f).get("include", [])
+    return {Path(p).name for p in ([value] if isinstance(value, str) else value)}
+
+
+def part_files(folder):
+    return sorted(p.name for p in Path(folder).glob("calef.*.toml") if p.name not in ("calef.toml", "calef.limits.toml"))
+
+
+def parts_not_standing(folder, rows):
+    """Locked part files that calef.toml does not include and whose part row is not in `rows`."""
+    taken = included(Path(folder) / "calef.toml")
+    unknown = [name for name in part_files(folder) if name not in PARTS]
+    if unknown:
+        raise AssertionError(f"{folder}: locked part file(s) {', '.join(unknown)} name no part row")
+    return [name for name in part_files(folder) if name not in taken and PARTS[name] not in rows]
+
+
+def test_every_locked_part_file_is_included_or_stands_as_a_part():
+    assert part_files(SIGNOFF) == sorted(PARTS), "copy the lock: rsync -rl --exclude pending ../shared/lock/ ."
+    assert parts_not_standing(SIGNOFF, pending.read(PENDING)) == []
+
+
+@pytest.mark.parametrize("name", sorted(PARTS))
+def test_a_part_file_neither_included_nor_listed_is_caught(tmp_path, name):
+    for p in part_files(SIGNOFF) + ["calef.toml"]:
+        (tmp_path / p).write_text((SIGNOFF / p).read_text())
+    rows = {k: v for k, v in pending.read(PENDING).items() if k != PARTS[name]}
+    assert parts_not_standing(tmp_path, rows) == ([] if name in included(SIGNOFF / "calef.toml") else [name])
+    (tmp_path / "calef.toml").write_text(f'include = ["signoff/calef.limits.toml", "signoff/{name}"]\n')
+    assert parts_not_standing(tmp_path, rows) == []
+
+
+def test_an_unknown_part_file_fails(tmp_path):
+    (tmp_path / "calef.toml").write_text('include = "signoff/calef.limits.toml"\n')
+    (tmp_path / "calef.noise.toml").write_text("")
+    with pytest.raises(AssertionError, match="calef.noise.toml name no part row"):
+        parts_not_standing(tmp_path, {})
+
+
+@pytest.mark.parametrize("name", sorted(SPEC_LIMITS))
+def test_spec_rows_keep_their_limits(name):
+    with open(SIGNOFF / name, "rb") as f:
+        rows = tomllib.load(f)["spec"]
+    assert {r["name"]: r["max"] for r in rows} == SPEC_LIMITS[name]
+    assert all("min" not in r for r in rows)
