@@ -79,10 +79,11 @@ def axis(group, name):
 
 # templates
 
-def test_template_names_the_shape_and_holds_no_index():
-    text = str(writer.template(3, 4))
-    assert "calef_3x4" in text and "input_net_transition" in text and "total_output_net_capacitance" in text
-    assert "index_" not in text
+def test_template_names_the_shape_and_carries_an_index_of_its_size():
+    t = writer.template(3, 4)
+    assert str(t.args[0]) == "calef_3x4"
+    assert str(t["variable_1"]) == "input_net_transition" and str(t["variable_2"]) == "total_output_net_capacitance"
+    assert axis(t, "index_1") == [1, 2, 3] and axis(t, "index_2") == [1, 2, 3, 4]
 
 
 def test_one_shape_with_two_indexes_merges_to_one_template(tmp_path):
@@ -93,7 +94,7 @@ def test_one_shape_with_two_indexes_merges_to_one_template(tmp_path):
     lib = kit.read_liberty(merge.merge(CFG, CORNER, ["inv_1", "inv_2"], build=build))
     templates = lib.get_groups("lu_table_template")
     assert [str(t.args[0]) for t in templates] == ["calef_3x3"]
-    assert not templates[0].get_attributes("index_1") and not templates[0].get_attributes("index_2")
+    assert axis(templates[0], "index_1") == [1, 2, 3] and axis(templates[0], "index_2") == [1, 2, 3]
     first, second = lib.get_groups("cell")
     assert {(tuple(axis(t, "index_1")), tuple(axis(t, "index_2"))) for t in tables_of(first)} == \
         {(tuple(SLEWS), tuple(LOADS))}
@@ -101,10 +102,13 @@ def test_one_shape_with_two_indexes_merges_to_one_template(tmp_path):
         {tuple(map(tuple, other))}
 
 
-def with_template_index(lib, index_1):
-    """The same library with index_1 written into its template (as a hand-made file might)."""
+def with_template_index(lib, name, values):
+    """The same library with its templates' index `name` replaced (as a hand-made file might),
+    or taken out where `values` is None."""
     for t in lib.get_groups("lu_table_template"):
-        t.attributes.append(Attribute("index_1", [EscapedString(", ".join(map(str, index_1)))]))
+        t.attributes = [a for a in t.attributes if a.name != name]
+        if values is not None:
+            t.attributes.append(Attribute(name, [EscapedString(", ".join(map(str, values)))]))
     return lib
 
 
@@ -113,22 +117,32 @@ def test_one_template_name_with_two_contents_fails_naming_the_later_file(tmp_pat
     cells = tmp_path / "build" / "lib" / "cells"
     for cell in ("inv_1", "inv_2"):
         lib = inverter(cell)
-        write(cells / f"{cell}.lib", with_template_index(lib, SLEWS) if cell == indexed else lib, cell)
+        write(cells / f"{cell}.lib", with_template_index(lib, "index_1", SLEWS) if cell == indexed else lib, cell)
     with pytest.raises(writer.LibertyError, match=re.escape(f"{cells / 'inv_2.lib'}: template calef_3x3 differs")):
         merge.merge(CFG, CORNER, ["inv_1", "inv_2"], build=tmp_path / "build")
 
 
-def test_template_index_equal_to_the_tables_is_kept(tmp_path):
+def test_template_index_of_the_tables_size_is_kept_whatever_its_values(tmp_path):
     build = tmp_path / "build"
-    write(build / "lib" / "cells" / "inv_1.lib", with_template_index(inverter("inv_1"), SLEWS), "inv_1")
+    write(build / "lib" / "cells" / "inv_1.lib", with_template_index(inverter("inv_1"), "index_1", SLEWS), "inv_1")
     lib = kit.read_liberty(merge.merge(CFG, CORNER, ["inv_1"], build=build))
     assert axis(lib.get_groups("lu_table_template")[0], "index_1") == SLEWS
 
 
-def test_template_index_that_contradicts_a_table_fails(tmp_path):
+@pytest.mark.parametrize("name, size", [("index_1", 2), ("index_1", 4), ("index_2", 2), ("index_2", 4)])
+def test_template_index_of_another_size_fails(tmp_path, name, size):
     build = tmp_path / "build"
-    path = write(build / "lib" / "cells" / "inv_1.lib", with_template_index(inverter("inv_1"), [1, 2, 3]), "inv_1")
-    with pytest.raises(writer.LibertyError, match=re.escape(f"{path}: template calef_3x3 index_1") + ".*contradicts"):
+    lib = with_template_index(inverter("inv_1"), name, writer.placeholder(size))
+    path = write(build / "lib" / "cells" / "inv_1.lib", lib, "inv_1")
+    with pytest.raises(writer.LibertyError, match=re.escape(f"{path}: template calef_3x3 {name} has {size} points")):
+        merge.merge(CFG, CORNER, ["inv_1"], build=build)
+
+
+@pytest.mark.parametrize("name", ["index_1", "index_2"])
+def test_template_without_an_index_fails(tmp_path, name):
+    build = tmp_path / "build"
+    path = write(build / "lib" / "cells" / "inv_1.lib", with_template_index(inverter("inv_1"), name, None), "inv_1")
+    with pytest.raises(writer.LibertyError, match=re.escape(f"{path}: template calef_3x3 has no {name}")):
         merge.merge(CFG, CORNER, ["inv_1"], build=build)
 
 
@@ -204,11 +218,12 @@ def test_built_library_reads_without_warning():
     assert_read_cleanly(lib, CASES / "mission_cells.v", "mission_cells", len(config.load()["cells"]["mission"]))
 
 
-def test_built_library_templates_hold_no_index():
+def test_built_library_templates_carry_an_index_of_their_size():
     lib = kit.read_liberty(need(config.BUILD / "lib" / "calef_sky130hd_tt.lib"))
     templates = {str(t.args[0]): t for t in lib.get_groups("lu_table_template")}
-    assert templates and not any(t.get_attributes("index_1") or t.get_attributes("index_2")
-                                 for t in templates.values())
+    assert templates
+    for name, t in templates.items():
+        assert name == writer.template_name(len(axis(t, "index_1")), len(axis(t, "index_2")))
     for t in tables_of(lib):
         assert str(t.args[0]) == writer.template_name(len(axis(t, "index_1")), len(axis(t, "index_2")))
         assert str(t.args[0]) in templates

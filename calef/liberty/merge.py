@@ -2,7 +2,8 @@
 
 Every one-cell file must carry the first file's header, so that a committed file of another
 corner or other units fails here rather than in STA. Templates are merged by content: one name
-with two contents fails, and so does a template index that differs from a table's own.
+with two contents fails. A table's own index overrides its template's, so a template index
+is held only to the table's size, and a template without one fails (ABC cannot read it).
 """
 from pathlib import Path
 
@@ -66,7 +67,8 @@ def index(group, name, path):
 
 
 def check_tables(cell, templates, path):
-    """Every table names a template of its library, and no template index contradicts it."""
+    """Every table names a template of its library and has an index of its own, of the size of
+    the template's."""
     for g in writer._walk(cell):
         if g.group_name not in writer.TABLES.values():
             continue
@@ -77,9 +79,12 @@ def check_tables(cell, templates, path):
             own, shared = index(g, axis, path), index(templates[name][0], axis, templates[name][1])
             if own is None:
                 raise writer.LibertyError(f"{path}: a {g.group_name} table has no {axis} of its own")
-            if shared is not None and shared != own:
-                raise writer.LibertyError(f"{templates[name][1]}: template {name} {axis} {shared} "
-                                          f"contradicts a {g.group_name} table of {path} ({own})")
+            if shared is None:
+                raise writer.LibertyError(f"{templates[name][1]}: template {name} has no {axis}; "
+                                          f"ABC's Liberty reader takes the table size from it")
+            if len(shared) != len(own):
+                raise writer.LibertyError(f"{templates[name][1]}: template {name} {axis} has {len(shared)} "
+                                          f"points where a {g.group_name} table of {path} has {len(own)}")
 
 
 def banner(corner, fresh, committed, folder):

@@ -2,9 +2,10 @@
 
 The header takes the shipped header's units, thresholds, slew_derate_from_library, nom_* and
 operating conditions (build/kit/CORNER.json); pins, capacitances and tables come from
-build/data (cin.csv, nldm/CELL.csv). Each table carries its own index_1 and index_2, so a
-lu_table_template names only the variables and the shape and holds no index: templates of one
-shape are then equal in every cell, and no template index can contradict a table.
+build/data (cin.csv, nldm/CELL.csv). Each table carries its own index_1 and index_2, which
+override its template's. A lu_table_template still carries an index of its own size, 1 to n as
+in the kit's own templates, because ABC's Liberty reader takes the index sizes from the template
+and fails on one without them; templates of one shape are then equal in every cell.
 max_transition and max_capacitance are the last index values that all of a pin's own tables
 share, so STA flags use past the characterised range.
 """
@@ -66,10 +67,16 @@ def template_name(n1, n2):
     return f"calef_{n1}x{n2}"
 
 
+def placeholder(n):
+    return list(range(1, n + 1))
+
+
 def template(n1, n2):
     g = Group("lu_table_template", [template_name(n1, n2)])
     g.attributes += [Attribute("variable_1", "input_net_transition"),
-                     Attribute("variable_2", "total_output_net_capacitance")]
+                     Attribute("variable_2", "total_output_net_capacitance"),
+                     Attribute("index_1", [_q(_nums(placeholder(n1)))]),
+                     Attribute("index_2", [_q(_nums(placeholder(n2)))])]
     return g
 
 
