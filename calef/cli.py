@@ -96,6 +96,15 @@ def stage_findings(cfg, corner, cells, args):
     print(f"[findings] {len(result.findings)} findings; {path}", file=sys.stderr)
 
 
+def stage_map(cfg, corner, cells, args):
+    from . import mapping
+    # the merged library of the corner holds every mission cell, whatever --cells says
+    lines, path = mapping.run(cfg, corner)
+    for line in lines:
+        print(f"[map] {line}", file=sys.stderr)
+    print(f"[map] {path}", file=sys.stderr)
+
+
 def stage_report(cfg, corner, cells, args):
     from .benches import nldm as nldm_bench
     from .report import cin, nldm, tables
