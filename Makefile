@@ -13,8 +13,8 @@ TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %
 TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
-.PHONY: all test kit extract cin nldm fanout fit findings liberty merge report signoff pytest check-fit commit-lib clean
-all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings
+.PHONY: all test kit extract cin nldm fanout fit findings liberty merge map report signoff pytest check-cin check-fit commit-lib clean
+all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamps/map
 
 .venv/stamp: pyproject.toml
 	$(PYTHON) -m venv .venv
@@ -34,7 +34,8 @@ build/stamps/cin: build/stamps/extract decks/cin.sp $(SRC)
 build/stamps/nldm: build/stamps/extract decks/nldm.sp $(SRC)
 	$(TIMED) $(CALEF) nldm --corner $(CORNER) && touch $@
 
-build/stamps/fanout: build/stamps/cin decks/fanout.sp $(SRC)
+# the fan-out windows are sized from the cell's own NLDM tables
+build/stamps/fanout: build/stamps/cin build/stamps/nldm decks/fanout.sp $(SRC)
 	$(TIMED) $(CALEF) fanout --corner $(CORNER) && touch $@
 
 # the full job writes reports/fit.md, fit.csv and the figures; any other scope writes build/reports/
@@ -51,6 +52,9 @@ build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
 $(LIB): build/stamps/liberty
 	$(TIMED) $(CALEF) merge --corner $(CORNER)
 
+build/stamps/map: $(LIB) decks/map.ys decks/prove.ys tests/cases/map_design.v $(SRC)
+	$(TIMED) $(CALEF) map --corner $(CORNER) && mkdir -p build/stamps && touch $@
+
 reports/fanout.md: build/stamps/fanout build/stamps/nldm
 	$(TIMED) $(CALEF) report --corner $(CORNER)
 
@@ -63,17 +67,24 @@ fit: build/stamps/fit
 findings: build/stamps/findings
 liberty: build/stamps/liberty
 merge: $(LIB)
+map: build/stamps/map
 report: reports/fanout.md
 
 # The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
 test: CELLS = ci
 test:
-	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map
+	$(call TIME_AS,check-cin) $(MAKE) check-cin
 	$(call TIME_AS,signoff) signoff run signoff/calef.toml
 	$(call TIME_AS,pytest) $(PY) -m pytest -q
 
 signoff: $(LIB)
 	signoff run signoff/calef.toml
+
+# The Cin record check and the second method, both run even where the first fails.
+check-cin:
+	$(PY) -m calef.checks cin; record=$$?; \
+	$(PY) -m calef.checks cin-second; second=$$?; [ $$record -eq 0 ] && [ $$second -eq 0 ]
 
 # The paper's arithmetic and the inverter fit check, both run even where the first fails;
 # the planted fault fo2_for_fo4 must fail each of them.

@@ -150,6 +150,76 @@ def fanout_check(fanout_path, cin_rows, tolerance_pct, cells=None):
     return values
 
 
+def second_method(fanout_path, cin_rows, point, where):
+    """Cin by the loads' charge in one fan-out bench beside the pin's Cin bench record in the
+    same side state and edge: [(edge, charge pF, record pF, difference %, nearest other pin,
+    its gap %)]. The bound must lie below the gap to every other pin of the cell and below a
+    factor of 2, or the comparison could not tell them apart; a point that breaks this fails."""
+    try:
+        table = fanout.read(fanout_path)
+    except fanout.FanoutError as e:
+        raise CheckError(str(e)) from None
+    cell, pin, n, kind, bound = point["cell"], point["pin"], point["fanout"], "extracted", point["bound_pct"]
+    try:
+        sense = table.sense(cell, pin)
+    except fanout.FanoutError as e:
+        raise CheckError(f"{e} ({where})") from None
+    state = table.states[(cell, pin, sense)]
+    pins = sorted({r["pin"] for r in cin_rows if (r["cell"], r["kind"]) == (cell, kind)} - {pin})
+    out = []
+    for edge in ("rise", "fall"):
+        try:
+            charge = table.get(cell, pin, kind, n, f"cin_charge_{edge}")
+        except fanout.FanoutError as e:
+            raise CheckError(str(e)) from None
+        mine = [r["value"] for r in cin_rows
+                if (r["cell"], r["pin"], r["input_edge"], r["state"], r["kind"]) == (cell, pin, edge, state, kind)]
+        if len(mine) != 1:
+            raise CheckError(f"{where}: {len(mine)} Cin bench records of {cell}.{pin} {edge} in side state "
+                             f"{{{state}}} ({kind}), expected 1")
+        record = mine[0]
+        others = {p: abs(_difference(own_record(cin_rows, cell, p, where, kind)[f"{edge}_capacitance"], record))
+                  for p in pins}
+        nearest = min(others, key=others.get) if others else None
+        if bound >= 50.0 or (nearest and bound >= others[nearest]):
+            raise CheckError(f"{where}: bound {bound} % would pass "
+                             + (f"{cell}.{nearest}, {others[nearest]:.3f} % away" if nearest and bound < 50.0
+                                else "a factor of 2"))
+        out.append((edge, charge, record, _difference(charge, record), nearest, others.get(nearest)))
+    return out
+
+
+def judge_second_method(fanout_path, point, values):
+    misses = [f"cin_charge_{edge} {charge:.7g} pF against its record {record:.7g} pF ({diff:+.3f} %)"
+              for edge, charge, record, diff, _, _ in values if abs(diff) > point["bound_pct"]]
+    if misses:
+        raise CheckError(f"{fanout_path}: {point['cell']}.{point['pin']} at FO{point['fanout']}: Cin by the loads' "
+                         f"charge off its bench record by more than {point['bound_pct']} %: " + "; ".join(misses))
+
+
+def check_second_method(build=None):
+    """The second method at the configured point. Returns (printed lines, errors, edges checked)."""
+    cfg = config.load()
+    build = Path(build or config.BUILD)
+    where = f"{cfg['_path']} [cin] second_method"
+    point = cfg.get("cin", {}).get("second_method")
+    keys = {"cell": str, "pin": str, "fanout": int, "bound_pct": (int, float)}
+    if not isinstance(point, dict) or any(not isinstance(point.get(k), t) or isinstance(point.get(k), bool)
+                                          for k, t in keys.items()):
+        raise CheckError(f"{where}: needs {', '.join(keys)}")
+    path = build / "data" / "fanout.csv"
+    values = second_method(path, cin.read(build / "data" / "cin.csv"), point, where)
+    lines = [f"{path}: {point['cell']}.{point['pin']} FO{point['fanout']} {edge}: {charge * 1000:.4f} fF by the loads' "
+             f"charge, {record * 1000:.4f} fF by the Cin bench ({diff:+.3f} %, bound {point['bound_pct']} %; "
+             f"nearest other pin {nearest}, {gap:.3f} % away)"
+             for edge, charge, record, diff, nearest, gap in values]
+    try:
+        judge_second_method(path, point, values)
+    except CheckError as e:
+        return lines, [str(e)], len(values)
+    return lines, [], len(values)
+
+
 def _pin_lines(path, values, key, what, tolerance_pct):
     """One line a pin: its values' verdict and the largest difference."""
     by_pin = {}
@@ -282,17 +352,21 @@ def check_fit(build=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m calef.checks")
-    ap.add_argument("check", choices=["cin", "fit"])
+    ap.add_argument("check", choices=["cin", "cin-second", "fit"])
     ap.add_argument("--cells", default=None, help="a comma list (default: every per-cell Liberty in the build)")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
     if args.check == "fit":
         name, what, against = "inverter fit check", "fits", config.BUILD / "data" / "fanout.csv"
+    elif args.check == "cin-second":
+        name, what, against = "cin second method", "edges", config.BUILD / "data" / "cin.csv"
     else:
         name, what, against = "cin record check", "pins", config.BUILD / "data" / "cin.csv"
     try:
         if args.check == "fit":
             lines, errors, count = check_fit()
+        elif args.check == "cin-second":
+            lines, errors, count = check_second_method()
         else:
             lines, errors, count = check_cin([c for c in (args.cells or "").split(",") if c] or None, args.corner)
     except (CheckError, cin.CinError, config.ConfigError, fit_run.FitTableError) as e:

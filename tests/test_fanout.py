@@ -19,12 +19,12 @@ HAND_A22OI = CASES / "a22oi1_fo4_hand.sp"
 FIGS = ["tplh", "tphl", "slew_out_rise", "slew_out_fall"]
 
 
-def run_hand(deck, netlist, folder):
+def run_hand(deck, netlist, folder, names=FIGS):
     cfg = config.load()
     text = string.Template(deck.read_text()).substitute(
         header=spice.model_header(cfg, config.corner(cfg, "tt")), netlist=netlist)
     log = spice.run(text, folder)
-    return spice.parse(log, folder / "deck.sp", 1, FIGS)[0]
+    return spice.parse(log, folder / "deck.sp", 1, names)[0]
 
 
 @pytest.mark.parametrize("kind", netlists.KINDS)
@@ -48,12 +48,18 @@ def test_a22oi1_hand_deck_matches_the_bench(tmp_path):
     if kept != [(logic.NEGATIVE, written)]:
         pytest.fail(f"{table.path} keeps {kept} for a22oi_1 A1; {HAND_A22OI} is written for {{{written}}}",
                     pytrace=False)
-    hand = run_hand(HAND_A22OI, netlists.path("extracted", "a22oi_1"), tmp_path / "hand")
+    hand = run_hand(HAND_A22OI, netlists.path("extracted", "a22oi_1"), tmp_path / "hand",
+                    FIGS + ["q_rise", "q_fall"])
     for fig in FIGS:
         bench = table.get("a22oi_1", "A1", "extracted", 4, fig)
         assert hand[fig] * 1e9 == pytest.approx(bench, rel=0.02), fig
     assert abs(hand["tplh"] / hand["tphl"] - 1) > 0.05
     assert abs(hand["slew_out_rise"] / hand["slew_out_fall"] - 1) > 0.05
+    # Cin by the loads' charge, over four loads and 1.8 V, in pF: the sign gives the edge
+    assert hand["q_rise"] > 0 > hand["q_fall"]
+    for edge in ("rise", "fall"):
+        bench = table.get("a22oi_1", "A1", "extracted", 4, f"cin_charge_{edge}")
+        assert abs(hand[f"q_{edge}"]) / 4 / 1.8 * 1e12 == pytest.approx(bench, rel=0.005), edge
 
 
 def rows(cell="inv_2", pin="A", sense=logic.NEGATIVE, state="", kinds=("extracted",), fanouts=(1, 2), base=0.01):

@@ -70,14 +70,21 @@ def window(cfg, slew_s, ramp_per_slew, load_f, bench=None):
     ramp = slew_s * ramp_per_slew
     stop = (s["ramp_start_ns"] + s["margin_ns"]) * 1e-9 + ramp \
         + s["settle_rc"] * s["window_ohms"] * (load_f + s["self_cap_pf"] * 1e-12)
-    step = min(stop / s["points_per_window"], max(ramp, 1e-12) / s["ramp_points"])
-    return stop, step
+    return stop, step(cfg, stop, ramp, bench)
 
 
-def run_points(cfg, deck_of, points, folder, names, settle="settle"):
+def step(cfg, stop, ramp, bench=None):
+    """The tran step of a window: a share of the window, and at most a share of the ramp."""
+    s = dict(cfg["sim"], **(cfg.get(bench, {}).get("window", {}) if bench else {}))
+    return min(stop / s["points_per_window"], max(ramp, 1e-12) / s["ramp_points"])
+
+
+def run_points(cfg, deck_of, points, folder, names, settle="settle", doublings=None):
     """Run a deck's points; re-run, with the window doubled, any point whose edge has not
-    finished (at most cfg sim.window_doublings times); any other failed measure fails the job."""
+    finished (at most cfg sim.window_doublings times); any other failed measure fails the job.
+    `doublings`, where given, is filled with each point's count of doublings."""
     results = [None] * len(points)
+    doublings = {} if doublings is None else doublings
     todo = list(range(len(points)))
     for attempt in range(cfg["sim"]["window_doublings"] + 1):
         pts = [points[i] for i in todo]
@@ -94,6 +101,7 @@ def run_points(cfg, deck_of, points, folder, names, settle="settle"):
                 raise spice.RunError(f"{sub / 'deck.sp'}: run {k}: "
                                      f"measure {', '.join(missing)} failed on a finished edge")
             results[i] = m
+            doublings[i] = attempt
         if not again:
             return results
         for i in again:

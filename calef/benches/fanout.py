@@ -9,10 +9,12 @@ on the extracted netlist, so a binate pin such as mux2i_1 S is benched once in e
 """
 import csv
 import math
+import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import config, kit, logic, netlists, spice
+from .. import config, interp, kit, logic, netlists, spice
+from ..liberty import writer
 from . import cin, common, nldm
 
 FIELDS = ["cell", "pin", "timing_sense", "state", "kind", "fanout", "figure", "value", "unit"]
@@ -22,7 +24,9 @@ MEASURED = ("tplh", "tphl", "slew_in_rise", "slew_in_fall", "slew_out_rise", "sl
 # load_rise is what tPLH sees (the loads' pins rise with the output), load_fall what tPHL
 # sees; load, their mean, goes with the average delay
 LOADS = ("load", "load_fall", "load_rise")
-FIGURES = tuple(sorted(MEASURED + ("tavg",) + LOADS))
+# the charge the n loads draw over each output edge, over n and VDD: Cin by a second method
+CHARGES = ("cin_charge_fall", "cin_charge_rise")
+FIGURES = tuple(sorted(MEASURED + ("tavg",) + LOADS + CHARGES))
 PICK_FANOUT = 4
 
 
@@ -48,7 +52,7 @@ class Pin:
 
 
 def unit(figure):
-    return "pF" if figure in LOADS else "ns"
+    return "pF" if figure in LOADS + CHARGES else "ns"
 
 
 def instances(n):
@@ -82,21 +86,23 @@ def edges(sense):
     return d_first, common.out_edge(d_first, sense)
 
 
-def bench(cfg, corner, hdr, p, state, ports, n):
+def bench(cfg, corner, hdr, p, state, ports, n, tfall):
     """Lines of bench FOn: its instances, its measures and its distance from the settled rails."""
     full = config.full_name(cfg, p.cell)
     sides = {q: f"side_{q.lower()}" for q in state["state"]}
 
     def inst(name, i, o):
         return f"x{name} {common.port_nodes(cfg, ports, dict(sides, **{p.pin: i, p.out: o}))} {full}"
-    d, y = f"d{n}", f"y{n}"
+    d, y, q = f"d{n}", f"y{n}", f"q{n}"
     lines = [f"* fo{n}", inst(f"s{n}", "a", d)]
     for k in range(1, n):
         lines += [inst(f"e{n}_{k}", d, f"e{n}_{k}"), inst(f"f{n}_{k}", f"e{n}_{k}", f"f{n}_{k}")]
     lines.append(inst(f"dut{n}", d, y))
+    lines.append(f"vq{n} {y} {q} 0")
     for k in range(1, n + 1):
-        lines += [inst(f"l{n}_{k}", y, f"l{n}_{k}"), inst(f"m{n}_{k}", f"l{n}_{k}", f"m{n}_{k}")]
-    return lines + measures(hdr, corner, state["sense"], n, d, y) + [settle_source(corner, state["sense"], n, d, y)]
+        lines += [inst(f"l{n}_{k}", q, f"l{n}_{k}"), inst(f"m{n}_{k}", f"l{n}_{k}", f"m{n}_{k}")]
+    return lines + measures(hdr, corner, state["sense"], n, d, y) + charges(n, tfall) \
+        + [settle_source(corner, state["sense"], n, d, y)]
 
 
 def measures(hdr, corner, sense, n, d, y):
@@ -112,6 +118,12 @@ def measures(hdr, corner, sense, n, d, y):
             lines.append(f".measure tran slew_{where}_{e}{n} trig v({node}) val={th['vs_first']:.6g} {e}=1 "
                          f"targ v({node}) val={th['vs_second']:.6g} {e}=1")
     return lines
+
+
+def charges(n, tfall):
+    """The charge into the loads' pins over each half of the window, one output edge each."""
+    return [f".measure tran q_first{n} integ i(vq{n}) from=0 to={tfall:.6g}",
+            f".measure tran q_second{n} integ i(vq{n}) from={tfall:.6g}"]
 
 
 def settle_source(corner, sense, n, d, y):
@@ -140,7 +152,7 @@ def deck(cfg, corner, hdr, p, state, kind, fanouts, points, build=config.BUILD):
     sides = [f"v{q.lower()} side_{q.lower()} 0 {vdd if v else 0}" for q, v in state["state"].items()]
     benches = []
     for n in fanouts:
-        benches += bench(cfg, corner, hdr, p, state, ports, n)
+        benches += bench(cfg, corner, hdr, p, state, ports, n, points[0].params["tfall"])
     rise = common.thresholds(hdr, corner, common.RISE, common.RISE)["ramp_per_slew"]
     fall = common.thresholds(hdr, corner, common.FALL, common.FALL)["ramp_per_slew"]
     return spice.render(
@@ -154,33 +166,97 @@ def deck(cfg, corner, hdr, p, state, kind, fanouts, points, build=config.BUILD):
         v_settle=f"{cfg['sim']['settled_pct'] / 100 * vdd:.6g}", control=spice.control(points))
 
 
-def point(cfg, hdr, corner, p, fanouts):
-    """One tran: each half of the window holds one edge of the largest bench, sized from its
-    load n x Cin (the estimate's resistance is deliberately high; an unfinished edge doubles it)."""
+def tail(cfg, hdr, edge):
+    """Time from an exponential edge's output threshold to the settled share of its rail, in
+    units of its library transition."""
+    t = hdr["thresholds"]
+    out = t[f"output_threshold_pct_{edge}"] / 100
+    lo, hi = t[f"slew_lower_threshold_pct_{edge}"] / 100, t[f"slew_upper_threshold_pct_{edge}"] / 100
+    share = cfg["sim"]["settled_pct"] / 100
+    if edge == common.RISE:
+        out, lo, hi = 1 - out, 1 - hi, 1 - lo
+    return t["slew_derate_from_library"] * math.log(out / share) / math.log(hi / lo)
+
+
+def edge_time(cfg, hdr, tables, p, sense, in_edge, load):
+    """From the input ramp's 50 % point until the shaping stage's and the cell's outputs have
+    settled after one edge: delay and transition of both stages read from the cell's own
+    tables at the bench's load (library units, ns and pF)."""
+    def arc(edge):
+        keys = [k for k in tables if k[1] == p.pin and k[2] == sense and k[4] == edge]
+        if not keys:
+            raise FanoutError(f"{p.cell}.{p.pin}: no {sense} table for an input {edge} edge in the nldm runs")
+        return [tables[k] for k in keys]
+
+    def read(edge, figure, slew):
+        return max(interp.bilinear(*t[figure], slew, load) for t in arc(edge))
+    slew = p.slew / hdr["time_s"]
+    d_edge = common.out_edge(in_edge, sense)
+    y_edge = common.out_edge(d_edge, sense)
+    d_delay, d_slew = read(in_edge, "delay", slew), read(in_edge, "transition", slew)
+    y_delay, y_slew = read(d_edge, "delay", d_slew), read(d_edge, "transition", d_slew)
+    return max(d_delay + tail(cfg, hdr, d_edge) * d_slew, d_delay + y_delay + tail(cfg, hdr, y_edge) * y_slew)
+
+
+def point(cfg, hdr, corner, p, state, fanouts, tables):
+    """One tran: each half of the window holds one edge of the largest bench. Its length is read
+    from the cell's own tables at that bench's load n x Cin, times the configured margin; an
+    edge that has still not finished doubles the window."""
     rps = max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
-    load = max(fanouts) * max(max(c["rise_capacitance"], c["fall_capacitance"]) for c in p.cin.values()) \
-        * hdr["cap_f"]
-    stop, step = common.window(cfg, p.slew, rps, load, bench="fanout")
-    return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, step)
+    load = max(fanouts) * max(max(c["rise_capacitance"], c["fall_capacitance"]) for c in p.cin.values())
+    w = cfg["fanout"]["window"]
+    ramp = p.slew * rps
+    edges = max(edge_time(cfg, hdr, tables, p, state["sense"], e, load) for e in (common.RISE, common.FALL))
+    stop = (cfg["sim"]["ramp_start_ns"] + cfg["sim"]["margin_ns"]) * 1e-9 \
+        + w["table_margin"] * (ramp / 2 + edges * hdr["time_s"])
+    return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, common.step(cfg, stop, ramp, "fanout"))
 
 
-def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder, build=config.BUILD):
-    """Run one deck; figures by bench, in seconds."""
+@dataclass
+class Window:
+    """The first window of a deck and what its edges took: seconds from the start for the first
+    edge, from tfall for the second."""
+    half: float
+    first: float
+    second: float
+    doublings: int
+
+
+def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder, tables, build=config.BUILD, first=None):
+    """Run one deck; figures by bench, in seconds and farads, and its Window. `first`, where
+    given, replaces the rule's first window."""
     def deck_of(pts):
         # the falling edge starts half-way, also in a doubled window
         return deck(cfg, corner, hdr, p, state, kind, fanouts,
                     [replace(q, params=dict(q.params, tfall=q.stop / 2)) for q in pts], build)
-    names = [f"{m}{n}" for n in fanouts for m in MEASURED]
-    res = common.run_points(cfg, deck_of, [point(cfg, hdr, corner, p, fanouts)], folder, names)[0]
+    names = [f"{m}{n}" for n in fanouts for m in MEASURED + ("q_first", "q_second")] + ["settle_first"]
+    first = first or point(cfg, hdr, corner, p, state, fanouts, tables)
+    doublings = {}
+    res = common.run_points(cfg, deck_of, [first], folder, names, doublings=doublings)[0]
+    tfall = first.stop / 2 * 2 ** doublings[0]
+    window = Window(first.stop / 2, res["settle_first"], res["settle"] - tfall, doublings[0])
     derate = hdr["thresholds"]["slew_derate_from_library"]
+    d_first, y_first = edges(state["sense"])
     out = {}
     for n in fanouts:
         f = {m: res[f"{m}{n}"] for m in MEASURED}
         # a library slew is the measured threshold-to-threshold time over the derate
         f.update({m: f[m] / derate for m in MEASURED if m.startswith("slew")})
         f["tavg"] = (f["tplh"] + f["tphl"]) / 2
+        f.update(load_charges(folder, n, y_first, res[f"q_first{n}"], res[f"q_second{n}"], corner["vdd"]))
         out[n] = f
-    return out
+    return out, window
+
+
+def load_charges(folder, n, y_first, q_first, q_second, vdd):
+    """cin_charge_rise and _fall (F) from the loads' charge over the output's rising and falling
+    halves; a charge of the wrong sign fails, because it means the halves or edges are swapped."""
+    by_edge = {y_first: q_first, common.other(y_first): q_second}
+    for edge, q in by_edge.items():
+        if (q > 0) != (edge == common.RISE):
+            raise FanoutError(f"{folder / 'deck.sp'}: FO{n}: the loads drew {q:.4g} C over the output's "
+                              f"{edge} edge; a {edge} edge charges them {'positively' if edge == common.RISE else 'negatively'}")
+    return {f"cin_charge_{edge}": abs(q) / n / vdd for edge, q in by_edge.items()}
 
 
 def ci_pins(cfg):
@@ -251,41 +327,67 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, full_pins=None):
     n_tr = max(netlists.transistors(netlists.read(k, p.cell, build)) for p in pins for k in p.kinds)
     w = spice.workers(workers, n_tr * sum(instances(n) for n in fanouts), cfg)
     folder = build / "runs" / "fanout"
+    tables = {c: own_tables(build, c) for c in cells}
 
     # side state pick at fo4, extracted, where a sense has several
     contested = [(p, st) for p in pins for st in p.states
                  if sum(s["sense"] == st["sense"] for s in p.states) > 1]
     jobs = [(job_name(p, st, "fo4"), lambda p=p, st=st: simulate(
-        cfg, corner, hdr, p, st, "extracted", [PICK_FANOUT], folder / job_name(p, st, "fo4"), build))
+        cfg, corner, hdr, p, st, "extracted", [PICK_FANOUT], folder / job_name(p, st, "fo4"), tables[p.cell], build))
         for p, st in contested]
     picked = common.pool(jobs, w, "fanout FO4 states") if jobs else {}
     for p, st in contested:
-        p.fo4[st["when"]] = picked[job_name(p, st, "fo4")][PICK_FANOUT]["tavg"]
+        p.fo4[st["when"]] = picked[job_name(p, st, "fo4")][0][PICK_FANOUT]["tavg"]
     for p in pins:
         lone = [s for s in p.states if s["when"] not in p.fo4]
         p.kept = keep(p.states, dict(p.fo4, **{s["when"]: 0.0 for s in lone}))
 
     # fo1 to fo8 in each kept state
     jobs = [(job_name(p, st, kind), lambda p=p, st=st, kind=kind: simulate(
-        cfg, corner, hdr, p, st, kind, fanouts, folder / job_name(p, st, kind), build))
+        cfg, corner, hdr, p, st, kind, fanouts, folder / job_name(p, st, kind), tables[p.cell], build))
         for p in pins for st in p.kept.values() for kind in p.kinds]
     out = common.pool(jobs, w, "fanout")
     rows = []
     for p in pins:
         for st in p.kept.values():
             for kind in p.kinds:
-                rows += figures_of(p, st, kind, out[job_name(p, st, kind)], hdr)
-            p.fo4.setdefault(st["when"], out[job_name(p, st, "extracted")][PICK_FANOUT]["tavg"])
+                rows += figures_of(p, st, kind, out[job_name(p, st, kind)][0], hdr)
+            p.fo4.setdefault(st["when"], out[job_name(p, st, "extracted")][0][PICK_FANOUT]["tavg"])
     write(build / "data" / "fanout.csv", rows, cells, FIELDS)
     write(build / "data" / "fanout_states.csv", state_rows(pins, hdr), cells, STATE_FIELDS)
+    windows = {name: res[1] for name, res in dict(picked, **out).items()}
+    write_windows(build / "data" / "fanout_windows.csv", windows, hdr)
+    again = sorted(name for name, wd in windows.items() if wd.doublings)
+    print(f"[fanout] {len(again)} of {len(windows)} decks ran again with a doubled window"
+          + (f": {', '.join(again)}" if again else ""), file=sys.stderr)
     return rows
+
+
+def own_tables(build, cell):
+    """The cell's own NLDM tables, slowest side state per entry, which size the windows."""
+    try:
+        return writer.read_nldm(Path(build) / "data" / "nldm" / f"{cell}.csv")
+    except writer.LibertyError as e:
+        raise FanoutError(f"{e} (the fan-out windows are sized from the cell's own tables)") from None
+
+
+def write_windows(path, windows, hdr):
+    """Each deck's first half-window and the time its first and second edges took to settle (ns)."""
+    rows = [dict(deck=name, half_window=_ns(wd.half, hdr), first_edge=_ns(wd.first, hdr),
+                 second_edge=_ns(wd.second, hdr), doublings=wd.doublings)
+            for name, wd in sorted(windows.items())]
+    common.write_table(path, ["deck", "half_window", "first_edge", "second_edge", "doublings"], rows)
+
+
+def _ns(seconds, hdr):
+    return float(f"{seconds / hdr['time_s']:.6g}")
 
 
 def figures_of(p, state, kind, res, hdr):
     rows = []
     base = dict(cell=p.cell, pin=p.pin, timing_sense=state["sense"], state=state["when"], kind=kind)
     for n, f in res.items():
-        vals = {m: v / hdr["time_s"] for m, v in f.items()}
+        vals = {m: v / (hdr["cap_f"] if m in CHARGES else hdr["time_s"]) for m, v in f.items()}
         c = p.cin[kind]  # the loads are this kind's own cells
         vals.update(load_rise=n * c["rise_capacitance"], load_fall=n * c["fall_capacitance"],
                     load=n * c["capacitance"])

@@ -4,7 +4,7 @@ from itertools import combinations
 from pathlib import Path
 
 from .. import config
-from ..benches import cin
+from ..benches import cin, fanout
 from .tables import describe, stamp
 
 FIGURES = ("rise_capacitance", "fall_capacitance", "capacitance")
@@ -54,6 +54,34 @@ def run(cfg, cells, build=config.BUILD, out=config.ROOT / "reports" / "cin.md"):
     for cell, (gap, p, q, fig) in closest:
         lines.append(f"| {cell} | {p}, {q} | {fig} | {gap:.2f} % | {gap / tolerance:.0f} |")
     lines += ["", "Cells with one input have no pair and are not listed in the second table."]
+    lines += second_method(cfg, cells, rows, Path(build) / "data" / "fanout.csv")
     out = Path(out)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def second_method(cfg, cells, rows, path):
+    """Lines of the second method: the charge the FO-n bench's loads draw over each edge, over n
+    and VDD, beside the Cin bench record of the same pin, side state and edge."""
+    table = fanout.read(path)
+    point = cfg["cin"]["second_method"]
+    fanouts = sorted(cfg["fanout"]["fanouts"])
+    lines = ["", "## Second method", "",
+             f"The loads of each extracted fan-out bench hang behind a 0 V source; the charge they draw "
+             f"over an output edge, divided by n and VDD, is set beside the Cin bench record of the same "
+             f"pin, side state and edge (from build/data/fanout.csv of the run of {stamp(path)}). "
+             f"`python -m calef.checks cin-second` holds {point['cell']} {point['pin']} at "
+             f"FO{point['fanout']} to its record within {point['bound_pct']} %.",
+             "", f"| cell | pin | side state | edge | FO{point['fanout']} (fF) | record (fF) | difference "
+             f"| largest difference, FO{fanouts[0]} to FO{fanouts[-1]} |", "|---|---|---|---|---|---|---|---|"]
+    records = {(r["cell"], r["pin"], r["input_edge"], r["state"]): r["value"] for r in rows
+               if r["kind"] == "extracted"}
+    for cell, pin, sense, when, _ in table.kept_pins([c for c in cells if c in table.cells()]):
+        for edge in ("rise", "fall"):
+            record = records[(cell, pin, edge, when)]
+            diffs = [100 * (table.get(cell, pin, "extracted", n, f"cin_charge_{edge}", when) / record - 1)
+                     for n in fanouts]
+            at = table.get(cell, pin, "extracted", point["fanout"], f"cin_charge_{edge}", when)
+            lines.append(f"| {cell} | {pin} | {when or '(none)'} | {edge} | {at * 1000:.4f} | {record * 1000:.4f} | "
+                         f"{100 * (at / record - 1):+.3f} % | {max(diffs, key=abs):+.3f} % |")
+    return lines

@@ -21,12 +21,14 @@ xf1  e1 a2 b1 b2 0 0 vdd vdd f1 sky130_fd_sc_hd__a22oi_1
 xf2  e2 a2 b1 b2 0 0 vdd vdd f2 sky130_fd_sc_hd__a22oi_1
 xf3  e3 a2 b1 b2 0 0 vdd vdd f3 sky130_fd_sc_hd__a22oi_1
 
-* the cell under test, its A1 loaded by four a22oi_1 on A1, each loaded by one
+* the cell under test, its A1 loaded by four a22oi_1 on A1, each loaded by one; the loads
+* hang behind a 0 V source so that their charge can be integrated
 xdut d  a2 b1 b2 0 0 vdd vdd y  sky130_fd_sc_hd__a22oi_1
-xl1  y  a2 b1 b2 0 0 vdd vdd l1 sky130_fd_sc_hd__a22oi_1
-xl2  y  a2 b1 b2 0 0 vdd vdd l2 sky130_fd_sc_hd__a22oi_1
-xl3  y  a2 b1 b2 0 0 vdd vdd l3 sky130_fd_sc_hd__a22oi_1
-xl4  y  a2 b1 b2 0 0 vdd vdd l4 sky130_fd_sc_hd__a22oi_1
+vq   y  yl 0
+xl1  yl a2 b1 b2 0 0 vdd vdd l1 sky130_fd_sc_hd__a22oi_1
+xl2  yl a2 b1 b2 0 0 vdd vdd l2 sky130_fd_sc_hd__a22oi_1
+xl3  yl a2 b1 b2 0 0 vdd vdd l3 sky130_fd_sc_hd__a22oi_1
+xl4  yl a2 b1 b2 0 0 vdd vdd l4 sky130_fd_sc_hd__a22oi_1
 xm1  l1 a2 b1 b2 0 0 vdd vdd m1 sky130_fd_sc_hd__a22oi_1
 xm2  l2 a2 b1 b2 0 0 vdd vdd m2 sky130_fd_sc_hd__a22oi_1
 xm3  l3 a2 b1 b2 0 0 vdd vdd m3 sky130_fd_sc_hd__a22oi_1
@@ -38,6 +40,9 @@ xm4  l4 a2 b1 b2 0 0 vdd vdd m4 sky130_fd_sc_hd__a22oi_1
 * output slews between 20 % and 80 % (0.36 V and 1.44 V)
 .measure tran slew_out_rise trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
 .measure tran slew_out_fall trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+* charge into the four loads while y rises (first half) and while it falls (second half)
+.measure tran q_rise integ i(vq) from=0 to=1.5n
+.measure tran q_fall integ i(vq) from=1.5n
 
 .control
 echo "@@begin 0"
