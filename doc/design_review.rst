@@ -3,9 +3,10 @@ Review table
 
 Each row is a case from a review of the CALEF plan: the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
-review of the plan, R1 to R4 from the second review, and T1 to T5 from the review of the changes
-that followed. A part that is not built yet is named by its row in signoff/pending, where it
-stands until it is built.
+review of the plan, R1 to R4 from the second review, T1 to T5 from the review of the changes
+that followed, and V1 to V5 from the review of the third round of changes. Rows U1 and U2 are
+cases met in use of the built project. A part that is not built yet is named by its row in
+signoff/pending, where it stands until it is built.
 
 Severity is high where a gate could pass a wrong model or a part could not run at all, medium
 where a report, a figure or the budget would be wrong, and low where only the cost or the
@@ -109,15 +110,22 @@ reproducibility of a step suffers.
      - One (cell, pin) Cin lookup, and a record check that holds every Liberty capacitance and
        every fan-out load to the pin's own bench record within 0.1 %.
      - tests/test_cin.py; tests/test_faults.py; the fault cin_wrong_pin in signoff/calef.toml,
-       caught by ``python -m calef.checks cin`` in every ``signoff run``.
+       caught by ``python -m calef.checks cin`` in every ``signoff run``. A second method, the
+       charge drawn by an FO-n bench's loads over n and VDD, is held at mux2i_1 A0 at FO4 to the
+       bench record within 1 %, a bound that the nearest other pin (9.5 % away) and a factor of 2
+       cannot meet (``python -m calef.checks cin-second`` in ``make test``;
+       tests/test_cin_second.py; the hand deck of tests/test_fanout.py checks the charge of
+       a22oi_1 A1 at FO4 by a second simulation).
    * - R1
      - Timed-path, solver and Elmore limits lay outside the lock, and the plan let a bound be
        doubled with a reason.
      - high
      - The project writes no wider bound; the ``[[spec]]`` rows carry the fixed limits and are
        added to the lock with the part that each guards.
-     - tests/test_pending.py (no ``wider`` key and no ``[limits]`` in signoff/calef.toml). The
-       rows are not built yet (part:spec-rows).
+     - tests/test_pending.py (no ``wider`` key and no ``[limits]`` in signoff/calef.toml;
+       test_spec_rows_keep_their_limits). The rows stand in the locked part files
+       signoff/calef.wires.toml, calef.rings.toml and calef.paths.toml, which signoff/calef.toml
+       includes with their parts (part:wires, part:rings, part:timed-paths).
    * - R2
      - CI gated four short rings, so most reported rings could miss 10 % and pass.
      - high
@@ -183,3 +191,66 @@ reproducibility of a step suffers.
      - The solver is driven by R_eq as specified and its error is a finding; the R_eq/ln 2
        figure stands beside it and the driver check holds it to 25 %.
      - Not built yet (part:idsat, part:wires).
+   * - V1
+     - The ring gate held only the ring pin's slowest state, while a22oi_1 tied the natural way
+       (B1 = B2 = 0) runs 25 % faster than its lap predicts.
+     - high
+     - State arcs: a timing group with ``when`` for every sensitizing side state; rings built
+       and gated in every inverting state of their pin, and CI holds a22oi_1's FO1 ring in each.
+     - Not built yet (part:state-arcs, part:rings).
+   * - V2
+     - A locked part file could stay inert with nothing to build it, and the lock was copied too
+       late for ``signoff run`` to pass its lock check.
+     - high
+     - The lock is copied first; every locked part file that signoff/calef.toml does not include
+       has its ``part:`` row in signoff/pending.
+     - tests/test_pending.py (test_every_locked_part_file_is_included_or_stands_as_a_part,
+       test_a_part_file_neither_included_nor_listed_is_caught, test_an_unknown_part_file_fails);
+       ``signoff lock``.
+   * - V3
+     - A factor of 2 in the wire capacitance passed every wire gate, because the solver, the
+       Elmore estimate and the SPEF share one c.
+     - medium
+     - r and c each have a hand check at one geometry against the technology file.
+     - Not built yet (part:wires).
+   * - V4
+     - Committed ring rows keyed only by the Liberty and netlist checksums kept stale figures
+       after a change to the wires, the writers or the decks.
+     - medium
+     - Each row of rings.csv and paths.csv carries one checksum of the ring's or bench's
+       rendered inputs; CI renders every one without simulating and fails on a difference.
+     - Not built yet (part:rings, part:timed-paths).
+   * - V5
+     - The dropped-capacitance fault could survive the solver gate where the receiver's Cin is
+       stamped apart from the ladder.
+     - medium
+     - The solver stamps each node's whole capacitance once, and the patch skips the last
+       node's stamp.
+     - Not built yet (part:wires, fault:dropped_node_cap).
+   * - U1
+     - ABC crashed on the written Liberty (``abc -liberty`` in Yosys 0.69: a segmentation fault
+       in its Liberty reader), because a ``lu_table_template`` without an index gives ABC no
+       table size; its default mapper ``&nf`` crashes a second time because the library has no
+       buffer. signoff's Liberty check reads with Yosys ``read_liberty``, so nothing in CI ran
+       ABC.
+     - high
+     - Every template carries index_1 and index_2 of its own size (1 to n, as in the kit's
+       templates; each table keeps its own index). The mapping step (``python -m calef map``,
+       decks/map.ys and decks/prove.ys) maps a small design with ABC's ``map`` mapper and proves
+       the result equal to its source with each cell read from its Liberty ``function``; it runs
+       in ``make test``. ABC's notice of a library without a buffer stays
+       (formats:abc-buffer-notice).
+     - tests/test_liberty.py (templates of another size or without an index fail the merge);
+       tests/test_map.py (a copy without template indexes fails with ABC's message; nand2_4
+       written as an AND fails the proof; a flip-flop fails as unmapped).
+   * - U2
+     - The fan-out window came from a fixed driver resistance, so the FO8 edge of every
+       a22oi_1, nor3_1 and mux2i_1 deck had not finished in the first window and the deck ran
+       again doubled; the failed attempts cost about 40 % of the stage.
+     - medium
+     - Each half-window is read from the cell's own NLDM tables at the largest bench's load:
+       both stages' delays and an exponential tail to the settled share, times a margin. The
+       settle check and the doubling stay as the guard; the stage prints the decks it re-ran.
+     - tests/test_fanout_window.py (the window by hand on a table whose corners all differ;
+       a22oi_1 A1 at FO8 finishes in its first window, and a window one step short of the edge
+       is doubled); build/data/fanout_windows.csv.

@@ -17,11 +17,11 @@ reason.
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, Liberty, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, Liberty, mapping, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, liberty, merge, report); `J=N` sets
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, liberty, merge, map, report); `J=N` sets
 the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
@@ -30,8 +30,9 @@ Cin, NLDM and their per-cell Liberty, and fan-out benches on every pin of theirs
 extracted netlist, with the plain and devices kinds on one pin of each. The merge takes these
 fresh files and the committed `liberty/cells/` files of the other three cells, so `signoff run`
 judges all six cells on every landing, and `[[rebuilt]]` compares each fresh sample file with
-its committed copy. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending`
-and the core-minutes of each stage.
+its committed copy. The mapping step and `make check-cin` run before `signoff run`. `.ci/run`
+installs what it uses, runs `make test`, prints `signoff/pending` and the core-minutes of each
+stage.
 
 ## Tools it needs
 
@@ -40,7 +41,7 @@ and the core-minutes of each stage.
 | ngspice | 45 | every number, batch mode, one thread a run |
 | Magic | 8.3 | C-only extraction of each cell from the kit's .mag |
 | OpenSTA (`sta`) | 3.1 | reads the written Liberty; limit checks in tests |
-| Yosys | 0.69 | reads the written Liberty (through signoff) |
+| Yosys | 0.69 | reads the written Liberty (through signoff); maps a small design with `abc -liberty` and proves the result equal to its source (`make map`) |
 | signoff | 1.6 | the project's sign-off: it judges what was built and builds nothing |
 | Python | 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, spicelib, pytest (from PyPI, installed by `make`) |
 | sky130A kit | in `$PDK_ROOT` | the shipped Liberty, .mag, spice and the combined ngspice models, read where they lie |
@@ -55,6 +56,37 @@ capacitance of the built Liberty and every fan-out load to the pin's own Cin ben
 0.1 % (config `[cin]`), and exits 1 naming the cell, pin and attribute on a miss. The fault
 `cin_wrong_pin` of `signoff/calef.toml` plants a lookup that answers with the neighbouring pin
 of a22oi_1, and `signoff run` shows this check catching it.
+
+Cin is also measured by a second method. The loads of every fan-out bench hang behind a 0 V
+source, and the charge they draw over each output edge, divided by n and VDD, is recorded in
+fanout.csv as `cin_charge_rise` and `cin_charge_fall` (pF). A load charged in the wrong sense
+fails the bench, because it means that the edges or halves are swapped.
+`python -m calef.checks cin-second` holds one point, config `[cin] second_method` (mux2i_1 A0 at
+FO4), to the Cin bench record of the same pin, side state and edge within 1 %. The check refuses
+a bound that the cell's nearest other pin or a factor of 2 could meet (A1 lies 9.5 % away).
+`reports/cin.md` sets the two methods side by side for every pin. `make check-cin` runs both
+checks, and `make test` runs it.
+
+The fan-out stage sizes each deck's window from the cell's own NLDM tables (build/data/nldm),
+so the nldm stage runs first. Each half-window holds one edge of the largest bench: the shaping
+stage's and the cell's delays and transitions are read at that bench's load n·Cin, an
+exponential tail takes the output from its 50 % point to within 5 % of the rail, and the sum
+is multiplied by config `[fanout] window` table_margin (1.3). A deck whose edge has still not
+finished runs again with its window doubled, as before. The stage prints how many decks ran
+again and writes each deck's half-window and settling times to build/data/fanout_windows.csv.
+
+`python -m calef map` maps tests/cases/map_design.v, a small combinational design written
+for this purpose, onto the merged library of the corner with Yosys (`abc -liberty`,
+decks/map.ys). It then proves the mapped netlist equal to its source with a miter and
+`sat -prove`, with every cell read as the logic of its Liberty `function` (decks/prove.ys).
+Every `lu_table_template` of the written Liberty carries an index of its own size, because
+ABC takes the table size from the template. ABC's default script ends in `&nf`, which crashes
+on a library without a buffer, so the script maps with `map`. The step fails on any crash,
+error or warning of Yosys or ABC, on a cell type left unmapped (a flip-flop, for example) and
+on any result but a proof. ABC's notice of a library without a buffer is the one exception: it
+cannot be avoided with these six cells, so it is printed as a note and stands in
+`signoff/pending` (formats:abc-buffer-notice). The counts and the proof are written to
+build/runs/map/CORNER/cells.csv.
 
 The fit stage (`python -m calef fit`) fits t = tau·(g·h + p), h = n, to the fan-out benches of
 every pin, edge and netlist kind: the inverter inv_2 gives tau and p, every other pin g and p
@@ -97,7 +129,7 @@ sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlis
     config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
     calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits,
                            calef/findings the findings
-    decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl
+    decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl, Yosys scripts
     signoff/               calef.toml, the locked calef.limits.toml, and pending
     liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
                            (generated; each file's first line names the generator)
