@@ -70,6 +70,16 @@ def test_a_factor_of_2_fails(tmp_path, factor):
         judged(path)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nearest_other_pin_is_named_in_either_order(tmp_path, order):
+    # B1 moved nearer than A2 on rise: 0.85 % above A1's kept record, against A2's 2.54 %
+    records = [r if r[:2] != ("B1", "rise") else ("B1", "rise", r[2], 0.002380) for r in RECORDS][::order]
+    values = checks.second_method(fanout_csv(tmp_path / "fanout.csv"), cin_rows(records), dict(POINT, bound_pct=0.5),
+                                  "case")
+    assert [(v[0], v[4]) for v in values] == [("rise", "B1"), ("fall", "A2")]
+    assert values[0][5] == pytest.approx(100 * (0.002380 / A1_RISE - 1))
+
+
 @pytest.mark.parametrize("other", ["A2", "B1"])
 def test_the_charge_of_another_pin_fails(tmp_path, other):
     own = {(p, e): v for p, e, s, v in RECORDS if p == other}

@@ -78,11 +78,17 @@ def test_edge_time_off_the_grid_inside():
     assert got == pytest.approx(max(d1 + k * t1, d1 + d2 + k * t2), rel=1e-9)
 
 
-def test_edge_time_takes_the_slowest_table_of_the_sense():
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_time_takes_the_slowest_table_of_the_sense(order):
     slow = {k: plane(0.5, 0.2, 2.0) for k in ("delay", "transition")}
-    tables = {**TABLES, ("Y", "A", logic.NEGATIVE, "B", "rise"): slow}
-    assert fanout.edge_time(CFG, HDR, tables, pin(), logic.NEGATIVE, "rise", 0.03) > \
-        fanout.edge_time(CFG, HDR, TABLES, pin(), logic.NEGATIVE, "rise", 0.03)
+    items = list({**TABLES, ("Y", "A", logic.NEGATIVE, "B", "rise"): slow}.items())
+    tables = dict(items[::order])
+    load, k = 0.03, math.log(10) / math.log(4)
+    d1, t1 = at(slow["delay"], 0.9, load), at(slow["transition"], 0.9, load)
+    d2, t2 = at(FALL_IN["delay"], t1, load), at(FALL_IN["transition"], t1, load)
+    got = fanout.edge_time(CFG, HDR, tables, pin(), logic.NEGATIVE, "rise", load)
+    assert got == pytest.approx(max(d1 + k * t1, d1 + d2 + k * t2), rel=1e-9)
+    assert got > fanout.edge_time(CFG, HDR, TABLES, pin(), logic.NEGATIVE, "rise", load)
 
 
 def test_edge_time_without_a_table_fails():

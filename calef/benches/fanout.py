@@ -188,13 +188,13 @@ def edge_time(cfg, hdr, tables, p, sense, in_edge, load):
             raise FanoutError(f"{p.cell}.{p.pin}: no {sense} table for an input {edge} edge in the nldm runs")
         return [tables[k] for k in keys]
 
-    def read(edge, figure, slew):
+    def lookup(edge, figure, slew):
         return max(interp.bilinear(*t[figure], slew, load) for t in arc(edge))
     slew = p.slew / hdr["time_s"]
     d_edge = common.out_edge(in_edge, sense)
     y_edge = common.out_edge(d_edge, sense)
-    d_delay, d_slew = read(in_edge, "delay", slew), read(in_edge, "transition", slew)
-    y_delay, y_slew = read(d_edge, "delay", d_slew), read(d_edge, "transition", d_slew)
+    d_delay, d_slew = lookup(in_edge, "delay", slew), lookup(in_edge, "transition", slew)
+    y_delay, y_slew = lookup(d_edge, "delay", d_slew), lookup(d_edge, "transition", d_slew)
     return max(d_delay + tail(cfg, hdr, d_edge) * d_slew, d_delay + y_delay + tail(cfg, hdr, y_edge) * y_slew)
 
 
@@ -206,9 +206,9 @@ def point(cfg, hdr, corner, p, state, fanouts, tables):
     load = max(fanouts) * max(max(c["rise_capacitance"], c["fall_capacitance"]) for c in p.cin.values())
     w = cfg["fanout"]["window"]
     ramp = p.slew * rps
-    edges = max(edge_time(cfg, hdr, tables, p, state["sense"], e, load) for e in (common.RISE, common.FALL))
+    settle = max(edge_time(cfg, hdr, tables, p, state["sense"], e, load) for e in (common.RISE, common.FALL))
     stop = (cfg["sim"]["ramp_start_ns"] + cfg["sim"]["margin_ns"]) * 1e-9 \
-        + w["table_margin"] * (ramp / 2 + edges * hdr["time_s"])
+        + w["table_margin"] * (ramp / 2 + settle * hdr["time_s"])
     return spice.Point({"slew": p.slew, "tfall": stop}, 2 * stop, common.step(cfg, stop, ramp, "fanout"))
 
 
