@@ -140,22 +140,32 @@ sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlis
 ## Figures
 
 The figures below come from the full job (`make`, then `signoff run signoff/calef.toml` and
-`python -m calef report`) on a clean clone of commit 13606dd on 2026-12-20. Its Liberty is
-byte-identical to the committed one, and every report other than the findings differs from the
-run before (commit 48668b1) only in the run and commit it names. The findings report was
-rendered again from that run's build at commit 8572e08, which changed only its wording.
+`python -m calef report`) on a clean clone of commit ba40c7a on 2026-12-20. Its Liberty tables
+are byte-identical to those of the run before (commit 13606dd); the files differ only in the
+index that every `lu_table_template` now carries. The fan-out figures moved by at most 1.7 %
+(mux2i_1 S fall slew at FO1 on the plain netlist, 41.10 ps to 41.81 ps) and the delays by at
+most 0.5 %, because the windows, and with them the time steps, are sized by the new rule.
 `reports/` holds the rest.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
   3.40 % over 7696 table entries of the six cells (kit_median_error_tt_extracted_pct);
   inv_2 lies furthest from the kit, at 5.11 %. `reports/fanout.md` prints the figure again
   from the last sign-off run of its build.
-- signoff `arcs`: 152 of 152 items within 5 % or 2 ps; `liberty`, `logic`, `rebuilt` and
-  `faults` (the wrong-pin Cin fault and the FO2-for-FO4 fault caught) pass. Its last line was
-  SIGNOFF PASS.
+- signoff `arcs`: 152 of 152 items within 5 % or 2 ps; `lock`, `liberty`, `logic`, `rebuilt`
+  and `faults` (the wrong-pin Cin fault and the FO2-for-FO4 fault caught) pass. Its last line
+  was SIGNOFF PASS.
 - Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs, worst 0.50 of
   the arc bound) and signoff's `arcs` check. No arc missed, so none is left out of the library.
 - Input capacitance of every pin and the closest pair of pins of each cell: `reports/cin.md`.
+  On the extracted netlist the second method agrees with the Cin bench within 0.80 % on every
+  pin, edge and fan-out but one, nor3_1 C falling (+1.47 % to +1.55 %). At the checked point,
+  mux2i_1 A0 at FO4, it gives
+  2.4422 fF rising and 2.4418 fF falling against 2.4425 fF and 2.4385 fF from the Cin bench
+  (-0.01 % and +0.13 %, bound 1 %).
+- Mapping (`make map`): map_design.v maps onto inv_2 5, nand2_4 8, nor3_1 1, a22oi_1 1,
+  o21ai_2 4 and mux2i_1 1, 20 cells and 166.41 um², and the mapped netlist is proved equal to
+  its source over its 7 inputs and 8 outputs. ABC printed its notice of a library without a
+  buffer twice.
 - Logical effort (`reports/fit.md`): inv_2 on the extracted netlist gives tau 18.80 ps and
   p 0.92 for the average edge by the two-point solve, 19.86 ps and 0.74 by the least-squares
   line. Of 102 extracted fits (17 pins and side states, 3 edges, 2 methods), one misses 5 % at
@@ -167,20 +177,19 @@ rendered again from that run's build at commit 8572e08, which changed only its w
     (+23.4 ps, +27.4 %, rank 5.49). inv_2 cell_fall at 1.5 ns and 0.5 fF ranks 0.34 (place
     2010) with the slew term and 12.59 (place 3) without it.
   - asymmetry: tPHL/tPLH is below 1, so tPLH is the slower edge, on every pin and fan-out but
-    one (o21ai_2 B1 at FO1 on the plain netlist, 1.036); the worst is nor3_1 A at FO1, 0.391 on
-    the plain netlist and 0.409 on the extracted one (rank 2.56 and 2.45).
+    one (o21ai_2 B1 at FO1 on the plain netlist, 1.036); the worst is nor3_1 A at FO1, 0.389 on
+    the plain netlist and 0.409 on the extracted one (rank 2.57 and 2.44).
   - monotonic: no shipped row falls along load. 331 steps fall along slew, all but 10 of them
     in transition tables; the largest is nand2_4 A cell_fall at 16.3 fF, 124.09 ps at 0.65 ns
     to 117.64 ps at 1.5 ns, where the extracted run rises. 33 delay falls along slew are shared
     by the runs and are not findings.
-  - pre-layout: the largest error is a22oi_1 B1 tPHL at FO1, 44.45 ps on the plain netlist
-    against 77.41 ps extracted (+74.1 %), of which junction +12.3 ps and wiring +20.7 ps.
-    The largest wiring part is nor3_1 B tPHL at FO8, +92.6 ps (+41.8 % of the devices run).
+  - pre-layout: the largest error is a22oi_1 B1 tPHL at FO1, 44.53 ps on the plain netlist
+    against 77.45 ps extracted (+73.9 %), of which junction +12.2 ps and wiring +20.7 ps.
+    The largest wiring part is nor3_1 B tPHL at FO8, +92.2 ps (+41.6 % of the devices run).
   - Pin capacitance: the Cin bench gives every fall capacitance above the kit's, by 7.9 %
     (a22oi_1 A2) to 23.9 % (mux2i_1 A1); rise capacitances lie within -1.9 % to +13.1 %.
-- Cost: the full job took 45.7 core-minutes (7.3 minutes on 8 cores), of which the fit and
-  findings stages took 0.07 and 0.05. `.ci/run` on a clean clone of commit 32d273a took 17.5
-  core-minutes (3.8 minutes on 8 cores): nldm 5.5, fanout 9.8, signoff with its two fault copies
-  0.5, pytest 0.7, the fit and findings stages 0.05 each, the rest 0.9. On 2 cores that is about
-  9 minutes. The same stages vary by a factor of two in CPU time from run to run on this machine
-  (`.ci/run` took 37.5 core-minutes at commit f42d11d and 34.7 at commit 3cfeddb).
+- Cost: the full job took 57.5 core-minutes (9.2 minutes on 8 cores). The fan-out stage took
+  30.9 core-minutes, and none of its 70 decks ran again. The same stage at commit 7182fe6, run
+  alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again
+  with a doubled window (4 of them twice). CPU time on this machine varies by up to a factor
+  of two between runs of the same work, and more where other jobs share the cores.

@@ -1,6 +1,6 @@
 # Findings
 
-Made by `python -m calef findings` from build/kit/tt.json, build/data/nldm/CELL.csv, build/data/fanout.csv, build/data/cin.csv and build/data/fit.csv of the run of 2026-12-20 04:10 UTC, sources at commit 8572e08; corner tt (1.8 V, 25 C). Cells: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1.
+Made by `python -m calef findings` from build/kit/tt.json, build/data/nldm/CELL.csv, build/data/fanout.csv, build/data/cin.csv and build/data/fit.csv of the run of 2026-12-20 13:23 UTC, sources at commit ba40c7a; corner tt (1.8 V, 25 C). Cells: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1.
 Findings are reported and are not gates. Each names a cell, a pin, an edge or table, the point, the measured number and what it is set against; build/data/findings.csv holds all 2458 of them, with times in ps and the difference in % of the reference.
 
 Not run: nothing of the scope.
@@ -10,11 +10,11 @@ Not run: nothing of the scope.
 | kind | measured | reference | ranked by | findings | worst |
 |---|---|---|---|---|---|
 | kit-table | the extracted run | the shipped table | abs(d) / max(5 % of abs(t_kit), 2 ps, 5 % of the input transition) | 1039 | nor3_1 C rise_transition at 0.0531329 ns, 0.0005 pF: 5.49 |
-| asymmetry | tPHL | tPLH | max(r, 1/r), r = tPHL/tPLH | 272 | nor3_1 A tplh at FO1, plain: 2.56 |
+| asymmetry | tPHL | tPLH | max(r, 1/r), r = tPHL/tPLH | 272 | nor3_1 A tplh at FO1, plain: 2.57 |
 | monotonic | the shipped entry after the step | the entry before it | the fall (ps) | 331 | nand2_4 A cell_fall at slew 0.650743 -> 1.5 ns, load 0.0162804 pF: 6.45 |
-| pre-layout | extracted | plain | abs(delta_pct) | 272 | a22oi_1 B1 tphl at FO1: 74.1 |
-| pre-layout-junction | devices | plain | abs(delta_pct) | 272 | a22oi_1 B1 tphl at FO1: 27.6 |
-| pre-layout-wiring | extracted | devices | abs(delta_pct) | 272 | nor3_1 B tphl at FO8: 41.8 |
+| pre-layout | extracted | plain | abs(delta_pct) | 272 | a22oi_1 B1 tphl at FO1: 73.9 |
+| pre-layout-junction | devices | plain | abs(delta_pct) | 272 | a22oi_1 B1 tphl at FO1: 27.5 |
+| pre-layout-wiring | extracted | devices | abs(delta_pct) | 272 | nor3_1 B tphl at FO8: 41.6 |
 
 ## Kit tables
 
@@ -75,59 +75,59 @@ The worst 10 pins and netlists, each at its worst fan-out:
 
 | cell | pin | edge | point | measured (ps) | reference (ps) | difference (ps) | difference | tPHL/tPLH | rank |
 |---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A | tplh | FO1, plain | 51.13 | 130.88 | -79.7 | -60.9 % | 0.391 | 2.559 |
-| nor3_1 | A | tplh | FO1, extracted | 77.61 | 189.85 | -112.2 | -59.1 % | 0.409 | 2.446 |
-| a22oi_1 | B2 | tplh | FO1, plain | 47.23 | 114.04 | -66.8 | -58.6 % | 0.414 | 2.415 |
-| nor3_1 | B | tplh | FO1, plain | 48.92 | 116.68 | -67.8 | -58.1 % | 0.419 | 2.385 |
-| a22oi_1 | A2 | tplh | FO1, plain | 57.15 | 134.42 | -77.3 | -57.5 % | 0.425 | 2.352 |
-| nor3_1 | B | tplh | FO1, extracted | 75.60 | 177.42 | -101.8 | -57.4 % | 0.426 | 2.347 |
-| mux2i_1 | A0 | tplh | FO1, extracted | 59.13 | 133.28 | -74.1 | -55.6 % | 0.444 | 2.254 |
-| mux2i_1 | A1 | tplh | FO1, extracted | 61.48 | 138.44 | -77.0 | -55.6 % | 0.444 | 2.252 |
-| nor3_1 | C | tplh | FO8, plain | 206.43 | 463.92 | -257.5 | -55.5 % | 0.445 | 2.247 |
-| mux2i_1 | A0 | tplh | FO1, plain | 44.24 | 98.76 | -54.5 | -55.2 % | 0.448 | 2.233 |
+| nor3_1 | A | tplh | FO1, plain | 51.07 | 131.12 | -80.1 | -61.1 % | 0.389 | 2.568 |
+| nor3_1 | A | tplh | FO1, extracted | 77.67 | 189.78 | -112.1 | -59.1 % | 0.409 | 2.444 |
+| a22oi_1 | B2 | tplh | FO1, plain | 47.40 | 114.01 | -66.6 | -58.4 % | 0.416 | 2.405 |
+| nor3_1 | B | tplh | FO1, plain | 48.82 | 116.95 | -68.1 | -58.3 % | 0.417 | 2.395 |
+| a22oi_1 | A2 | tplh | FO1, plain | 57.28 | 134.41 | -77.1 | -57.4 % | 0.426 | 2.346 |
+| nor3_1 | B | tplh | FO1, extracted | 75.67 | 177.43 | -101.8 | -57.3 % | 0.427 | 2.345 |
+| mux2i_1 | A0 | tplh | FO1, extracted | 59.16 | 133.28 | -74.1 | -55.6 % | 0.444 | 2.253 |
+| mux2i_1 | A1 | tplh | FO1, extracted | 61.54 | 138.43 | -76.9 | -55.5 % | 0.445 | 2.249 |
+| nor3_1 | C | tplh | FO8, plain | 206.75 | 463.97 | -257.2 | -55.4 % | 0.446 | 2.244 |
+| mux2i_1 | A0 | tplh | FO1, plain | 44.25 | 98.78 | -54.5 | -55.2 % | 0.448 | 2.232 |
 
 tPHL/tPLH, extracted:
 
 | cell | pin | FO1 | FO2 | FO3 | FO4 | FO5 | FO6 | FO7 | FO8 |
 |---|---|---|---|---|---|---|---|---|---|
-| a22oi_1 | A1 | 0.531 | 0.554 | 0.569 | 0.583 | 0.594 | 0.604 | 0.613 | 0.619 |
-| a22oi_1 | A2 | 0.465 | 0.486 | 0.499 | 0.509 | 0.518 | 0.526 | 0.532 | 0.537 |
-| a22oi_1 | B1 | 0.529 | 0.556 | 0.571 | 0.580 | 0.587 | 0.595 | 0.601 | 0.606 |
-| a22oi_1 | B2 | 0.468 | 0.489 | 0.501 | 0.507 | 0.512 | 0.516 | 0.518 | 0.520 |
+| a22oi_1 | A1 | 0.531 | 0.554 | 0.570 | 0.583 | 0.594 | 0.604 | 0.613 | 0.621 |
+| a22oi_1 | A2 | 0.466 | 0.486 | 0.499 | 0.509 | 0.518 | 0.526 | 0.533 | 0.539 |
+| a22oi_1 | B1 | 0.529 | 0.556 | 0.571 | 0.580 | 0.588 | 0.595 | 0.601 | 0.607 |
+| a22oi_1 | B2 | 0.469 | 0.490 | 0.501 | 0.508 | 0.512 | 0.516 | 0.519 | 0.522 |
 | inv_2 | A | 0.646 | 0.647 | 0.684 | 0.706 | 0.720 | 0.726 | 0.729 | 0.729 |
-| mux2i_1 | A0 | 0.444 | 0.493 | 0.520 | 0.536 | 0.548 | 0.558 | 0.567 | 0.574 |
-| mux2i_1 | A1 | 0.444 | 0.496 | 0.526 | 0.545 | 0.559 | 0.571 | 0.581 | 0.588 |
-| mux2i_1 | S{!A0&A1} | 0.542 | 0.565 | 0.574 | 0.578 | 0.578 | 0.574 | 0.568 | 0.561 |
-| mux2i_1 | S{A0&!A1} | 0.605 | 0.559 | 0.535 | 0.519 | 0.508 | 0.499 | 0.492 | 0.486 |
-| nand2_4 | A | 0.732 | 0.735 | 0.754 | 0.763 | 0.763 | 0.762 | 0.761 | 0.761 |
-| nand2_4 | B | 0.681 | 0.700 | 0.705 | 0.703 | 0.699 | 0.694 | 0.690 | 0.687 |
+| mux2i_1 | A0 | 0.444 | 0.493 | 0.520 | 0.536 | 0.548 | 0.559 | 0.568 | 0.575 |
+| mux2i_1 | A1 | 0.445 | 0.496 | 0.526 | 0.545 | 0.559 | 0.571 | 0.581 | 0.589 |
+| mux2i_1 | S{!A0&A1} | 0.543 | 0.565 | 0.574 | 0.578 | 0.578 | 0.575 | 0.570 | 0.564 |
+| mux2i_1 | S{A0&!A1} | 0.605 | 0.559 | 0.534 | 0.519 | 0.507 | 0.499 | 0.492 | 0.486 |
+| nand2_4 | A | 0.732 | 0.735 | 0.755 | 0.763 | 0.763 | 0.762 | 0.761 | 0.761 |
+| nand2_4 | B | 0.679 | 0.699 | 0.704 | 0.702 | 0.698 | 0.693 | 0.689 | 0.686 |
 | nor3_1 | A | 0.409 | 0.429 | 0.443 | 0.454 | 0.462 | 0.468 | 0.474 | 0.478 |
-| nor3_1 | B | 0.426 | 0.442 | 0.456 | 0.467 | 0.477 | 0.484 | 0.490 | 0.493 |
+| nor3_1 | B | 0.427 | 0.442 | 0.456 | 0.467 | 0.476 | 0.484 | 0.490 | 0.493 |
 | nor3_1 | C | 0.457 | 0.456 | 0.458 | 0.463 | 0.468 | 0.472 | 0.474 | 0.473 |
-| o21ai_2 | A1 | 0.525 | 0.543 | 0.552 | 0.557 | 0.561 | 0.565 | 0.568 | 0.570 |
-| o21ai_2 | A2 | 0.522 | 0.541 | 0.548 | 0.550 | 0.550 | 0.550 | 0.549 | 0.547 |
-| o21ai_2 | B1 | 0.996 | 0.927 | 0.898 | 0.876 | 0.861 | 0.850 | 0.840 | 0.832 |
+| o21ai_2 | A1 | 0.524 | 0.543 | 0.551 | 0.557 | 0.561 | 0.564 | 0.567 | 0.570 |
+| o21ai_2 | A2 | 0.521 | 0.540 | 0.547 | 0.549 | 0.550 | 0.549 | 0.548 | 0.546 |
+| o21ai_2 | B1 | 0.996 | 0.928 | 0.899 | 0.876 | 0.862 | 0.850 | 0.840 | 0.832 |
 
 tPHL/tPLH, plain:
 
 | cell | pin | FO1 | FO2 | FO3 | FO4 | FO5 | FO6 | FO7 | FO8 |
 |---|---|---|---|---|---|---|---|---|---|
-| a22oi_1 | A1 | 0.479 | 0.517 | 0.541 | 0.558 | 0.571 | 0.581 | 0.589 | 0.596 |
-| a22oi_1 | A2 | 0.425 | 0.455 | 0.471 | 0.482 | 0.491 | 0.497 | 0.502 | 0.506 |
-| a22oi_1 | B1 | 0.456 | 0.505 | 0.532 | 0.548 | 0.559 | 0.567 | 0.574 | 0.579 |
-| a22oi_1 | B2 | 0.414 | 0.454 | 0.472 | 0.481 | 0.486 | 0.489 | 0.492 | 0.494 |
+| a22oi_1 | A1 | 0.480 | 0.517 | 0.541 | 0.558 | 0.571 | 0.581 | 0.589 | 0.596 |
+| a22oi_1 | A2 | 0.426 | 0.456 | 0.472 | 0.483 | 0.491 | 0.497 | 0.503 | 0.507 |
+| a22oi_1 | B1 | 0.457 | 0.506 | 0.532 | 0.548 | 0.559 | 0.568 | 0.574 | 0.579 |
+| a22oi_1 | B2 | 0.416 | 0.454 | 0.472 | 0.481 | 0.486 | 0.490 | 0.492 | 0.494 |
 | inv_2 | A | 0.648 | 0.631 | 0.659 | 0.682 | 0.697 | 0.706 | 0.710 | 0.712 |
-| mux2i_1 | A0 | 0.448 | 0.499 | 0.527 | 0.544 | 0.555 | 0.564 | 0.571 | 0.577 |
-| mux2i_1 | A1 | 0.448 | 0.499 | 0.527 | 0.544 | 0.556 | 0.564 | 0.571 | 0.577 |
-| mux2i_1 | S{!A0&A1} | 0.546 | 0.556 | 0.560 | 0.559 | 0.555 | 0.550 | 0.545 | 0.539 |
-| mux2i_1 | S{A0&!A1} | 0.593 | 0.546 | 0.521 | 0.505 | 0.494 | 0.485 | 0.478 | 0.472 |
-| nand2_4 | A | 0.729 | 0.707 | 0.729 | 0.742 | 0.746 | 0.746 | 0.745 | 0.744 |
-| nand2_4 | B | 0.661 | 0.673 | 0.684 | 0.683 | 0.679 | 0.674 | 0.670 | 0.666 |
-| nor3_1 | A | 0.391 | 0.414 | 0.428 | 0.440 | 0.447 | 0.451 | 0.454 | 0.455 |
-| nor3_1 | B | 0.419 | 0.427 | 0.433 | 0.438 | 0.441 | 0.445 | 0.447 | 0.448 |
-| nor3_1 | C | 0.464 | 0.452 | 0.446 | 0.449 | 0.452 | 0.452 | 0.449 | 0.445 |
-| o21ai_2 | A1 | 0.517 | 0.531 | 0.535 | 0.536 | 0.538 | 0.539 | 0.540 | 0.540 |
-| o21ai_2 | A2 | 0.507 | 0.532 | 0.539 | 0.541 | 0.540 | 0.536 | 0.532 | 0.528 |
+| mux2i_1 | A0 | 0.448 | 0.499 | 0.527 | 0.544 | 0.556 | 0.564 | 0.571 | 0.577 |
+| mux2i_1 | A1 | 0.449 | 0.500 | 0.527 | 0.544 | 0.556 | 0.564 | 0.571 | 0.577 |
+| mux2i_1 | S{!A0&A1} | 0.546 | 0.556 | 0.559 | 0.559 | 0.555 | 0.550 | 0.545 | 0.540 |
+| mux2i_1 | S{A0&!A1} | 0.595 | 0.547 | 0.521 | 0.506 | 0.495 | 0.486 | 0.479 | 0.474 |
+| nand2_4 | A | 0.731 | 0.707 | 0.729 | 0.743 | 0.747 | 0.746 | 0.745 | 0.744 |
+| nand2_4 | B | 0.660 | 0.672 | 0.683 | 0.683 | 0.678 | 0.674 | 0.669 | 0.665 |
+| nor3_1 | A | 0.389 | 0.413 | 0.428 | 0.440 | 0.447 | 0.451 | 0.454 | 0.456 |
+| nor3_1 | B | 0.417 | 0.426 | 0.433 | 0.438 | 0.441 | 0.445 | 0.447 | 0.449 |
+| nor3_1 | C | 0.463 | 0.452 | 0.446 | 0.449 | 0.451 | 0.452 | 0.450 | 0.446 |
+| o21ai_2 | A1 | 0.517 | 0.532 | 0.536 | 0.537 | 0.539 | 0.540 | 0.541 | 0.541 |
+| o21ai_2 | A2 | 0.508 | 0.533 | 0.540 | 0.542 | 0.540 | 0.537 | 0.534 | 0.530 |
 | o21ai_2 | B1 | 1.036 | 0.920 | 0.890 | 0.873 | 0.856 | 0.841 | 0.829 | 0.819 |
 
 ## Non-monotonic shipped tables
@@ -159,20 +159,20 @@ The worst 10 pins and edges, each at its worst fan-out:
 
 | cell | pin | edge | point | extracted (ps) | plain (ps) | devices (ps) | extracted against plain | junction | wiring |
 |---|---|---|---|---|---|---|---|---|---|
-| a22oi_1 | B1 | tphl | FO1 | 77.41 | 44.45 | 56.72 | +33.0 ps, +74.1 % | +12.3 ps, +27.6 % | +20.7 ps, +36.5 % |
-| a22oi_1 | B2 | tphl | FO1 | 77.26 | 47.23 | 59.33 | +30.0 ps, +63.6 % | +12.1 ps, +25.6 % | +17.9 ps, +30.2 % |
-| a22oi_1 | A1 | tphl | FO1 | 90.88 | 56.04 | 70.31 | +34.8 ps, +62.2 % | +14.3 ps, +25.5 % | +20.6 ps, +29.3 % |
-| nor3_1 | C | tplh | FO1 | 136.80 | 86.84 | 103.44 | +50.0 ps, +57.5 % | +16.6 ps, +19.1 % | +33.4 ps, +32.3 % |
-| a22oi_1 | A2 | tphl | FO1 | 88.92 | 57.15 | 70.86 | +31.8 ps, +55.6 % | +13.7 ps, +24.0 % | +18.1 ps, +25.5 % |
-| nor3_1 | C | tphl | FO1 | 62.48 | 40.30 | 47.63 | +22.2 ps, +55.0 % | +7.3 ps, +18.2 % | +14.8 ps, +31.2 % |
-| nor3_1 | B | tphl | FO1 | 75.60 | 48.92 | 57.22 | +26.7 ps, +54.5 % | +8.3 ps, +17.0 % | +18.4 ps, +32.1 % |
-| nor3_1 | B | tplh | FO1 | 177.42 | 116.68 | 137.85 | +60.7 ps, +52.1 % | +21.2 ps, +18.1 % | +39.6 ps, +28.7 % |
-| nor3_1 | A | tphl | FO1 | 77.61 | 51.13 | 60.09 | +26.5 ps, +51.8 % | +9.0 ps, +17.5 % | +17.5 ps, +29.2 % |
-| a22oi_1 | B1 | tplh | FO1 | 146.47 | 97.58 | 117.36 | +48.9 ps, +50.1 % | +19.8 ps, +20.3 % | +29.1 ps, +24.8 % |
+| a22oi_1 | B1 | tphl | FO1 | 77.45 | 44.53 | 56.76 | +32.9 ps, +73.9 % | +12.2 ps, +27.5 % | +20.7 ps, +36.5 % |
+| a22oi_1 | B2 | tphl | FO1 | 77.39 | 47.40 | 59.49 | +30.0 ps, +63.3 % | +12.1 ps, +25.5 % | +17.9 ps, +30.1 % |
+| a22oi_1 | A1 | tphl | FO1 | 90.93 | 56.11 | 70.34 | +34.8 ps, +62.0 % | +14.2 ps, +25.4 % | +20.6 ps, +29.3 % |
+| nor3_1 | C | tplh | FO1 | 136.75 | 86.99 | 103.53 | +49.8 ps, +57.2 % | +16.5 ps, +19.0 % | +33.2 ps, +32.1 % |
+| a22oi_1 | A2 | tphl | FO1 | 89.05 | 57.28 | 70.98 | +31.8 ps, +55.5 % | +13.7 ps, +23.9 % | +18.1 ps, +25.5 % |
+| nor3_1 | C | tphl | FO1 | 62.48 | 40.29 | 47.61 | +22.2 ps, +55.1 % | +7.3 ps, +18.2 % | +14.9 ps, +31.2 % |
+| nor3_1 | B | tphl | FO1 | 75.67 | 48.82 | 57.10 | +26.9 ps, +55.0 % | +8.3 ps, +16.9 % | +18.6 ps, +32.5 % |
+| nor3_1 | A | tphl | FO1 | 77.67 | 51.07 | 60.05 | +26.6 ps, +52.1 % | +9.0 ps, +17.6 % | +17.6 ps, +29.3 % |
+| nor3_1 | B | tplh | FO1 | 177.43 | 116.95 | 137.95 | +60.5 ps, +51.7 % | +21.0 ps, +18.0 % | +39.5 ps, +28.6 % |
+| a22oi_1 | B1 | tplh | FO1 | 146.46 | 97.54 | 117.37 | +48.9 ps, +50.1 % | +19.8 ps, +20.3 % | +29.1 ps, +24.8 % |
 
-The largest junction part: a22oi_1 B1 tphl at FO1, +12.3 ps, +27.6 %.
+The largest junction part: a22oi_1 B1 tphl at FO1, +12.2 ps, +27.5 %.
 
-The largest wiring part: nor3_1 B tphl at FO8, +92.6 ps, +41.8 %.
+The largest wiring part: nor3_1 B tphl at FO8, +92.2 ps, +41.6 %.
 
 ## Logical-effort misses
 
@@ -182,4 +182,4 @@ Fits that miss, each in signoff/pending with its error (reports/fit.md): nand2_4
 
 ![kit error and asymmetry](findings.png)
 
-The first four panels: the extracted run against the shipped table, in % of the kit entry, along load at the middle slew of the kit's index, one line an arc. The fifth: tPHL/tPLH of each pin on the extracted benches across fan-out. Written with the report (python -m calef findings, build/data/fanout.csv of 2026-12-20 04:10 UTC, commit 8572e08).
+The first four panels: the extracted run against the shipped table, in % of the kit entry, along load at the middle slew of the kit's index, one line an arc. The fifth: tPHL/tPLH of each pin on the extracted benches across fan-out. Written with the report (python -m calef findings, build/data/fanout.csv of 2026-12-20 13:23 UTC, commit ba40c7a).
