@@ -113,7 +113,8 @@ def parts_not_standing(folder, rows):
 
 
 def test_every_locked_part_file_is_included_or_stands_as_a_part():
-    assert part_files(SIGNOFF) == sorted(PARTS), "copy the lock: rsync -rl --exclude pending ../shared/lock/ ."
+    assert part_files(SIGNOFF) == sorted(PARTS), \
+        "a locked part file is missing or unknown; copy the lock again (signoff lock compares it)"
     assert parts_not_standing(SIGNOFF, pending.read(PENDING)) == []
 
 
