@@ -63,18 +63,18 @@ def port_nodes(cfg, subckt_ports, pin_nodes):
     return " ".join(nodes)
 
 
-def window(cfg, slew_s, ramp_per_slew, load_f, bench=None):
-    """Stop time and step of one point, estimated from its slew and load (seconds).
-    A bench's own table in config (e.g. [fanout] window) overrides [sim] keys."""
-    s = dict(cfg["sim"], **(cfg.get(bench, {}).get("window", {}) if bench else {}))
+def window(cfg, slew_s, ramp_per_slew, load_f):
+    """Stop time and step of one point, estimated from its slew and load (seconds)."""
+    s = cfg["sim"]
     ramp = slew_s * ramp_per_slew
     stop = (s["ramp_start_ns"] + s["margin_ns"]) * 1e-9 + ramp \
         + s["settle_rc"] * s["window_ohms"] * (load_f + s["self_cap_pf"] * 1e-12)
-    return stop, step(cfg, stop, ramp, bench)
+    return stop, step(cfg, stop, ramp)
 
 
 def step(cfg, stop, ramp, bench=None):
-    """The tran step of a window: a share of the window, and at most a share of the ramp."""
+    """The tran step of a window: a share of the window, and at most a share of the ramp.
+    A bench's own table in config ([fanout] window) overrides [sim] keys."""
     s = dict(cfg["sim"], **(cfg.get(bench, {}).get("window", {}) if bench else {}))
     return min(stop / s["points_per_window"], max(ramp, 1e-12) / s["ramp_points"])
 
