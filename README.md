@@ -193,3 +193,8 @@ most 0.5 %, because the windows, and with them the time steps, are sized by the 
   alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again
   with a doubled window (4 of them twice). CPU time on this machine varies by up to a factor
   of two between runs of the same work, and more where other jobs share the cores.
+- CI cost: `.ci/run` on a clean clone of commit b8fc5ad with an empty HOME took 28.1
+  core-minutes (7.2 minutes on 8 cores): nldm 11.7, fanout 11.5 (none of its 33 decks ran
+  again), signoff with its two fault copies 1.2, pytest 2.0, the mapping step 0.01, the Cin
+  checks 0.07, the rest 1.7. On 2 cores that is about 14 minutes. The run before, at commit
+  7182fe6, took 21.0 core-minutes, with nldm at 5.7 for the same work.
