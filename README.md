@@ -196,5 +196,5 @@ most 0.5 %, because the windows, and with them the time steps, are sized by the 
 - CI cost: `.ci/run` on a clean clone of commit b8fc5ad with an empty HOME took 28.1
   core-minutes (7.2 minutes on 8 cores): nldm 11.7, fanout 11.5 (none of its 33 decks ran
   again), signoff with its two fault copies 1.2, pytest 2.0, the mapping step 0.01, the Cin
-  checks 0.07, the rest 1.7. On 2 cores that is about 14 minutes. The run before, at commit
-  7182fe6, took 21.0 core-minutes, with nldm at 5.7 for the same work.
+  checks 0.07, the rest 1.7. On 2 cores that is about 14 minutes. The clean-clone run of
+  commit 0f68d9b took 20.5 core-minutes, with nldm at 5.65 for the same work.
