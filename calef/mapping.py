@@ -8,16 +8,14 @@ import os
 import re
 import shutil
 import signal
-import string
 import subprocess
 import tempfile
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config
+from . import config, spice
 
-DECKS = config.ROOT / "decks"
 DESIGN = config.ROOT / "tests" / "cases" / "map_design.v"
 # a guard against a hung yosys, which fails the step when it fires
 TIMEOUT_S = 300
@@ -55,13 +53,11 @@ class Proof:
 
 
 def render(name, folder, **fields):
-    path = DECKS / name
-    if not path.is_file():
-        raise MapError(f"{path}: Yosys script template not found")
+    """A Yosys script template of decks/, filled in and written into the run folder."""
     try:
-        text = string.Template(path.read_text()).substitute(**fields)
-    except KeyError as e:
-        raise MapError(f"{path}: template field {e} not given") from None
+        text = spice.render(name, **fields)
+    except spice.RunError as e:
+        raise MapError(str(e)) from None
     script = Path(folder) / name
     script.write_text(text)
     return script

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from calef import checks, config
-from calef.benches import cin, fanout
+from calef.benches import fanout
 from conftest import need
 
 STATE = "A2&!B1&!B2"

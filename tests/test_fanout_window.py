@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from calef import config, kit, logic, spice
+from calef import config, kit, logic
 from calef.benches import cin, common, fanout
 from conftest import need
 
@@ -127,19 +127,23 @@ def a22oi_a1():
     return cfg, corner, hdr, p, state, fanout.own_tables(build, "a22oi_1")
 
 
-def test_first_window_holds_the_fo8_edge(tmp_path, a22oi_a1):
+@pytest.fixture(scope="module")
+def rule_run(a22oi_a1, tmp_path_factory):
+    """The FO8 deck in the rule's own first window, run once for the tests below."""
     cfg, corner, hdr, p, state, tables = a22oi_a1
-    _, window = fanout.simulate(cfg, corner, hdr, p, state, "extracted", [8], tmp_path / "rule", tables)
-    assert window.doublings == 0
-    assert window.first < window.half and window.second < window.half
+    return fanout.simulate(cfg, corner, hdr, p, state, "extracted", [8], tmp_path_factory.mktemp("rule"), tables)[1]
 
 
-def test_a_window_one_step_short_doubles(tmp_path, a22oi_a1):
+def test_first_window_holds_the_fo8_edge(rule_run):
+    assert rule_run.doublings == 0
+    assert rule_run.first < rule_run.half and rule_run.second < rule_run.half
+
+
+def test_a_window_one_step_short_doubles(tmp_path, a22oi_a1, rule_run):
     cfg, corner, hdr, p, state, tables = a22oi_a1
-    _, window = fanout.simulate(cfg, corner, hdr, p, state, "extracted", [8], tmp_path / "rule", tables)
     rule = fanout.point(cfg, hdr, corner, p, state, [8], tables)
     # the first half ends one step before the first edge has settled
-    half = window.first - rule.step
+    half = rule_run.first - rule.step
     short = replace(rule, params=dict(rule.params, tfall=half), stop=2 * half)
     _, again = fanout.simulate(cfg, corner, hdr, p, state, "extracted", [8], tmp_path / "short", tables, first=short)
     assert again.doublings == 1
