@@ -13,8 +13,8 @@ TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %
 TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
-.PHONY: all test kit extract cin nldm fanout fit findings liberty merge map report signoff pytest check-cin check-fit commit-lib clean
-all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamps/map
+.PHONY: all test kit extract cin nldm fanout fit findings idsat wires liberty merge map report signoff pytest check-cin check-fit commit-lib clean
+all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires
 
 .venv/stamp: pyproject.toml
 	$(PYTHON) -m venv .venv
@@ -46,6 +46,14 @@ build/stamps/fit: build/stamps/fanout $(SRC)
 build/stamps/findings: build/stamps/nldm build/stamps/fit $(SRC)
 	$(TIMED) $(CALEF) findings --corner $(CORNER) && touch $@
 
+# the ring pin is the one with the largest FO4 average of the fan-out benches
+build/stamps/idsat: build/stamps/fanout decks/idsat.sp $(SRC)
+	$(TIMED) $(CALEF) idsat --corner $(CORNER) && touch $@
+
+# the full job writes reports/wires.md and wires.png; any other scope writes build/reports/
+build/stamps/wires: build/stamps/idsat build/stamps/cin decks/wire.tcl decks/wire_rc.sp decks/wire_cell.sp $(SRC)
+	$(TIMED) $(CALEF) wires --corner $(CORNER) && touch $@
+
 build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
 	$(TIMED) $(CALEF) liberty --corner $(CORNER) && touch $@
 
@@ -65,6 +73,8 @@ nldm: build/stamps/nldm
 fanout: build/stamps/fanout
 fit: build/stamps/fit
 findings: build/stamps/findings
+idsat: build/stamps/idsat
+wires: build/stamps/wires
 liberty: build/stamps/liberty
 merge: $(LIB)
 map: build/stamps/map
@@ -73,7 +83,7 @@ report: reports/fanout.md
 # The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
 test: CELLS = ci
 test:
-	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires
 	$(call TIME_AS,check-cin) $(MAKE) check-cin
 	$(call TIME_AS,signoff) signoff run signoff/calef.toml
 	$(call TIME_AS,pytest) $(PY) -m pytest -q

@@ -46,6 +46,27 @@ def stage_fanout(cfg, corner, cells, args):
     fanout.run(cfg, corner, cells, args.jobs, full_pins=full_pins)
 
 
+def stage_idsat(cfg, corner, cells, args):
+    from .benches import idsat
+    for r in idsat.run(cfg, corner, cells, args.jobs):
+        print(f"[idsat] {r['cell']}.{r['pin']} {{{r['state']}}} {r['device']}: IDSAT {r['idsat_ma']} mA, "
+              f"R_eq {r['r_eq_ohm']} ohm", file=sys.stderr)
+
+
+def stage_wires(cfg, corner, cells, args):
+    from .report import wires as wires_report
+    from .wires import run
+    rows, wires, pins = run.run(cfg, corner, cells, args.jobs)
+    not_run = run.not_run(cfg, cells)
+    if not_run:
+        print(f"[wires] not run: {', '.join(not_run)} (outside the scope {args.cells})", file=sys.stderr)
+    print(f"[wires] {len(wires)} wires, ring pins {', '.join(f'{c}.{p.pin}' for c, p in pins.items())}; "
+          f"{len(rows)} delays in build/data/wires.csv", file=sys.stderr)
+    # the committed report comes from the full job alone; any other scope writes into the build
+    out = config.ROOT / "reports" if args.cells == "built" else config.BUILD / "reports"
+    print(f"[wires] {wires_report.run(cfg, corner, out, ci=args.cells == 'ci', not_run=not_run)}", file=sys.stderr)
+
+
 def stage_liberty(cfg, corner, cells, args):
     from .liberty import writer
     for c in cells:

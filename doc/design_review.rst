@@ -4,7 +4,7 @@ Review table
 Each row is a case from a review of the CALEF plan: the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
 review of the plan, R1 to R4 from the second review, T1 to T5 from the review of the changes
-that followed, and V1 to V5 from the review of the third round of changes. Rows U1 and U2 are
+that followed, and V1 to V5 from the review of the third round of changes. Rows U1 to U3 are
 cases met in use of the built project. A part that is not built yet is named by its row in
 signoff/pending, where it stands until it is built.
 
@@ -144,8 +144,12 @@ reproducibility of a step suffers.
      - high
      - The solver keeps the specified R_eq and reports its error; the R_eq/ln 2 figure of the
        heaviest network of each edge is held to its transistor run (as changed by T5).
-     - tests/test_review_cases.py (inv_2 extracted into 0.1 pF). The wires are not built yet
-       (part:wires).
+     - tests/test_review_cases.py (inv_2 extracted into 0.1 pF); tests/test_idsat.py
+       (test_r_eq_at_one_point_matches_the_sweep, test_source_resistance_takes_r_n_falling_and_r_p_rising);
+       tests/test_wire_gates.py (test_driver_bound, test_driver_needs_its_wire_capacitance,
+       test_driver_gate_takes_the_larger_magnitude); the ``driver`` row of signoff/calef.wires.toml,
+       judged by ``signoff run`` from the ``wires`` bench. At the grid's middle slew the row is
+       missed (case U3).
    * - T1
      - Magic writes the capacitor cards of one cell in a different order on each run, so a
        checksum of the netlist file fails on an unchanged tree.
@@ -190,7 +194,9 @@ reproducibility of a step suffers.
      - medium
      - The solver is driven by R_eq as specified and its error is a finding; the R_eq/ln 2
        figure stands beside it and the driver check holds it to 25 %.
-     - Not built yet (part:idsat, part:wires).
+     - build/data/wires.csv holds the R_eq and R_eq/ln 2 networks of every cell, edge and wire;
+       reports/wires.md sets the R_eq error against the transistor run beside the R_eq/ln 2 error
+       on every network (calef/report/wires.py; tests/test_report_wires.py).
    * - V1
      - The ring gate held only the ring pin's slowest state, while a22oi_1 tied the natural way
        (B1 = B2 = 0) runs 25 % faster than its lap predicts.
@@ -212,7 +218,8 @@ reproducibility of a step suffers.
        Elmore estimate and the SPEF share one c.
      - medium
      - r and c each have a hand check at one geometry against the technology file.
-     - Not built yet (part:wires).
+     - tests/test_wire_geometry.py (test_r_per_um_at_minimum_width_is_the_sheet_over_the_width,
+       test_wire_c_is_area_and_perimeter, test_a_wire_below_minimum_width_fails_drc_and_the_minimum_passes).
    * - V4
      - Committed ring rows keyed only by the Liberty and netlist checksums kept stale figures
        after a change to the wires, the writers or the decks.
@@ -226,7 +233,10 @@ reproducibility of a step suffers.
      - medium
      - The solver stamps each node's whole capacitance once, and the patch skips the last
        node's stamp.
-     - Not built yet (part:wires, fault:dropped_node_cap).
+     - calef/wires/mna.py adds the receiver's Cin to the far node before the stamp loop;
+       tests/test_mna.py (test_loaded_ladder_against_exact drops the last node's capacitance);
+       the fault ``dropped_node_cap`` of signoff/calef.toml fails the ``solver`` row (19 times its
+       allowance on the CI sample, worst on a loaded network; the bare wires alone 1.4 times).
    * - U1
      - ABC crashed on the written Liberty (``abc -liberty`` in Yosys 0.69: a segmentation fault
        in its Liberty reader), because a ``lu_table_template`` without an index gives ABC no
@@ -254,3 +264,18 @@ reproducibility of a step suffers.
      - tests/test_fanout_window.py (the window by hand on a table whose corners all differ;
        a22oi_1 A1 at FO8 finishes in its first window, and a window one step short of the edge
        is doubled); build/data/fanout_windows.csv.
+   * - U3
+     - The driver row fails as the wires are specified. With the transistor runs driven by a
+       ramp of the kit grid's middle slew (0.122 ns), the R_eq/ln 2 source misses the heaviest
+       network (metal1, 1 um by 1000 um, 107 fF) of nand2_4 by -33.6 % (rise) and -28.1 %
+       (fall) and of inv_2 by -25.3 % (fall), against the 25 % bound. The transistor run is the
+       no-wire run plus the linear wire delay within a few picoseconds on nand2_4: the linear
+       source carries none of the cell's own delay under its input edge, and at this slew the
+       no-wire run is 17 % (inv_2 fall) to 33 % (nand2_4 rise) of the total. The input edge of
+       case R4's deck, from which the bound's reasoning starts, lasts 16.7 ps.
+     - high
+     - None in this release. The input edge of the transistor runs, the wire lengths and the
+       bound are the specification's; none is changed to meet the row. The row stands failed
+       in ``signoff run`` until the specification settles the edge or the bound.
+     - The ``driver`` row of signoff/calef.wires.toml (``wires`` bench, full job: 33.6 %;
+       CI sample: 25.3 %); reports/wires.md, driver finding.

@@ -2,6 +2,7 @@
 never to the project itself. A copy holds calef, config and decks, links the build's inputs
 (build/kit, build/data, build/extracted) read-only and writes its own build/lib.
 """
+import json
 import os
 import re
 import shutil
@@ -177,3 +178,48 @@ def test_fit_checks_catch_fo2_for_fo4(fitted):
     assert "two-point solve" in done.stdout and "failed" in done.stdout
     # the least-squares fits do not use the two-point solve and still pass
     assert re.search(r"inv_2.A average \(extracted\) least-squares: .*: within", done.stdout)
+
+
+WIRE_FAULTS = {"elmore_factor": "calef/wires/elmore.py", "dropped_node_cap": "calef/wires/mna.py"}
+
+
+@pytest.mark.parametrize("name", sorted(WIRE_FAULTS))
+def test_wire_fault_patch_says_what_it_is(name):
+    text = (FAULTS / f"{name}.patch").read_text()
+    assert re.search("deliberate test bug", " ".join(text.split("\n")[:10]), re.I)
+    assert re.findall(r"^\+\+\+ b/(\S+)", text, re.M) == [WIRE_FAULTS[name]]
+
+
+def planted(tmp_path, name):
+    """The wires package of a copy with the fault applied, imported under its own name."""
+    shutil.copytree(config.ROOT / "calef", tmp_path / "calef", ignore=shutil.ignore_patterns("__pycache__"))
+    apply(FAULTS / f"{name}.patch", tmp_path)
+    probe = ("import json, sys; from calef.wires import elmore, mna; "
+             "net = mna.ladder_network(893.0, 84.76e-15, 20, 1500.0, 5e-15); "
+             "bare = mna.ladder_network(893.0, 84.76e-15, 20, 0.0, 0.0); "
+             "print(json.dumps([elmore.delay(893.0, 84.76e-15), mna.t50(net, 2000), mna.t50(bare, 2000)]))")
+    done = python(tmp_path, "-c", probe)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def clean_figures():
+    from calef.wires import elmore, mna
+    net = mna.ladder_network(893.0, 84.76e-15, 20, 1500.0, 5e-15)
+    bare = mna.ladder_network(893.0, 84.76e-15, 20, 0.0, 0.0)
+    return [elmore.delay(893.0, 84.76e-15), mna.t50(net, 2000), mna.t50(bare, 2000)]
+
+
+def test_elmore_factor_fault_moves_the_estimate_past_its_bound(tmp_path):
+    fault, clean = planted(tmp_path, "elmore_factor"), clean_figures()
+    assert fault[0] / clean[0] == pytest.approx(0.69 / 0.38)
+    assert fault[1:] == pytest.approx(clean[1:], rel=1e-12)
+
+
+def test_dropped_node_cap_fault_moves_the_solver_past_its_bound(tmp_path):
+    from calef.wires import gates
+    fault, clean = planted(tmp_path, "dropped_node_cap"), clean_figures()
+    assert fault[0] == clean[0]
+    # the loaded network and the bare wire each leave the solver's allowance
+    for k in (1, 2):
+        assert gates.solver_ratio(fault[k] * 1e12, clean[k] * 1e12) > 1

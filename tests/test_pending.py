@@ -51,7 +51,7 @@ def test_no_bound_is_widened_in_the_signoff_configuration():
     # a second review, case 1: the project's configuration adds no wider bound and no limits
     text = (config.ROOT / "signoff" / "calef.toml").read_text()
     assert "wider" not in text and "[limits]" not in text
-    assert 'include = "signoff/calef.limits.toml"' in text
+    assert "calef.limits.toml" in included(config.ROOT / "signoff" / "calef.toml")
 
 
 def test_every_arc_left_out_stands_on_the_list():
@@ -124,7 +124,8 @@ def test_a_part_file_neither_included_nor_listed_is_caught(tmp_path, name):
         (tmp_path / p).write_text((SIGNOFF / p).read_text())
     rows = {k: v for k, v in pending.read(PENDING).items() if k != PARTS[name]}
     assert parts_not_standing(tmp_path, rows) == ([] if name in included(SIGNOFF / "calef.toml") else [name])
-    (tmp_path / "calef.toml").write_text(f'include = ["signoff/calef.limits.toml", "signoff/{name}"]\n')
+    taken = sorted(included(SIGNOFF / "calef.toml") | {name})
+    (tmp_path / "calef.toml").write_text(f"include = {['signoff/' + p for p in taken]!r}\n".replace("'", '"'))
     assert parts_not_standing(tmp_path, rows) == []
 
 

@@ -1,0 +1,130 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..benches import common
+
+FIELDS = ["cell", "pin", "state", "edge", "metal", "width_um", "length_um", "wire_r_ohm", "wire_c_ff",
+          "source", "source_ohm", "load_ff", "method", "t50_ps"]
+STEP, R_EQ, R_EQ_LN2, CELL = "step", "r_eq", "r_eq_ln2", "cell"
+SOLVER, NGSPICE, ELMORE, TRANSISTOR = "solver", "ngspice", "elmore", "transistor"
+METHODS = {STEP: (SOLVER, NGSPICE, ELMORE), R_EQ: (SOLVER, NGSPICE), R_EQ_LN2: (SOLVER, NGSPICE), CELL: (TRANSISTOR,)}
+NO_WIRE = "none"
+NUMBERS = ("width_um", "length_um", "wire_r_ohm", "wire_c_ff", "source_ohm", "load_ff", "t50_ps")
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    pin: str
+    state: str
+    edge: str
+    metal: str
+    width_um: float
+    length_um: float
+    wire_r_ohm: float
+    wire_c_ff: float
+    source: str
+    source_ohm: float
+    load_ff: float
+    method: str
+    t50_ps: float
+
+    @property
+    def wire(self):
+        return (self.metal, self.width_um, self.length_um)
+
+    @property
+    def network(self):
+        """Everything but the method: the rows of one network share it."""
+        return (self.cell, self.edge, self.wire, self.source)
+
+
+def row(net, method, t50_s):
+    g = net.wire.geometry
+    return _format(net.cell, net.pin, net.state, net.edge, g.metal, g.width, g.length, net.wire.r_ohm,
+                   net.wire.c_f, net.source, net.r_source, net.load, method, t50_s)
+
+
+def cell_row(cell, pin, state, edge, wire, load_f, t50_s):
+    """A transistor run; `wire` None for the driver straight into the receiver."""
+    if wire is None:
+        return _format(cell, pin, state, edge, NO_WIRE, 0, 0, 0, 0, CELL, 0, load_f, TRANSISTOR, t50_s)
+    g = wire.geometry
+    return _format(cell, pin, state, edge, g.metal, g.width, g.length, wire.r_ohm, wire.c_f, CELL, 0, load_f,
+                   TRANSISTOR, t50_s)
+
+
+def _format(cell, pin, state, edge, metal, width, length, r, c, source, r_source, load, method, t50):
+    return dict(cell=cell, pin=pin, state=state, edge=edge, metal=metal, width_um=f"{width:g}",
+                length_um=f"{length:g}", wire_r_ohm=f"{r:.7g}", wire_c_ff=f"{c * 1e15:.7g}", source=source,
+                source_ohm=f"{r_source:.7g}", load_ff=f"{load * 1e15:.7g}", method=method,
+                t50_ps=f"{t50 * 1e12:.7g}")
+
+
+def write(path, rows, first_line=None):
+    key = lambda r: (r["cell"], r["edge"], r["metal"], float(r["width_um"]), float(r["length_um"]),
+                     r["source"], r["method"])
+    return common.write_table(path, FIELDS, sorted(rows, key=key), first_line=first_line)
+
+
+def read(path):
+    """wires.csv as Rows. A missing file, a garbled or duplicated line, a delay that is not a
+    positive finite number, a wire of zero or negative length or a source and method that do not
+    go together each fail, naming the file and the line."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: not found; run the wires stage (python -m calef wires)")
+    with open(path, newline="") as f:
+        lines = list(f)
+    body = [l for l in lines if not l.startswith("#")]
+    skipped = len(lines) - len(body)
+    reader = csv.DictReader(body)
+    if reader.fieldnames != FIELDS:
+        raise TableError(f"{path}: header {reader.fieldnames}, expected {FIELDS}")
+    out, seen = [], set()
+    for n, r in enumerate(reader, 2 + skipped):
+        if None in r or None in r.values():
+            raise TableError(f"{path}: line {n}: garbled line, {len(FIELDS)} fields expected")
+        try:
+            nums = {k: float(r[k]) for k in NUMBERS}
+        except ValueError:
+            raise TableError(f"{path}: line {n}: garbled number in {dict(r)}") from None
+        x = Row(**dict(r, **nums))
+        _check(path, n, x)
+        key = x.network + (x.method,)
+        if key in seen:
+            raise TableError(f"{path}: line {n}: a second {x.method} row of the same network")
+        seen.add(key)
+        out.append(x)
+    if not out:
+        raise TableError(f"{path}: no rows")
+    return out
+
+
+def _check(path, n, x):
+    where = f"{path}: line {n}:"
+    bad = [k for k in NUMBERS if not math.isfinite(getattr(x, k))]
+    if bad:
+        raise TableError(f"{where} {', '.join(bad)} not finite")
+    if x.t50_ps <= 0:
+        raise TableError(f"{where} delay {x.t50_ps} ps is not positive")
+    if x.method not in METHODS.get(x.source, ()):
+        raise TableError(f"{where} source {x.source!r} and method {x.method!r} do not go together")
+    if x.edge not in (common.RISE, common.FALL):
+        raise TableError(f"{where} edge {x.edge!r}")
+    if x.metal == NO_WIRE:
+        if x.source != CELL or any(getattr(x, k) != 0 for k in ("width_um", "length_um", "wire_r_ohm", "wire_c_ff")):
+            raise TableError(f"{where} a run with no wire must be a transistor run with zero geometry")
+        return
+    if x.length_um <= 0 or x.width_um <= 0:
+        raise TableError(f"{where} wire {x.width_um} um wide and {x.length_um} um long: a size must be positive")
+    if x.wire_r_ohm <= 0 or x.wire_c_ff <= 0:
+        raise TableError(f"{where} wire resistance and capacitance must be positive")
+    if x.source in (R_EQ, R_EQ_LN2) and x.source_ohm <= 0:
+        raise TableError(f"{where} source resistance {x.source_ohm} ohm is not positive")

@@ -8,8 +8,8 @@ stage, whether the library predicts what they will measure.
 
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
 nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
-Liberty, fan-out benches FO1 to FO8 on three netlist kinds, logical-effort fits and the findings
-against the shipped tables. Everything
+Liberty, fan-out benches FO1 to FO8 on three netlist kinds, logical-effort fits, the findings
+against the shipped tables, and the wire networks of the idsat and wires stages. Everything
 not built yet, and every figure not met, stands in `signoff/pending`, one row each, with its
 reason.
 
@@ -17,11 +17,11 @@ reason.
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, Liberty, mapping, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, idsat, wires, Liberty, mapping, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, liberty, merge, map, report); `J=N` sets
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, idsat, wires, liberty, merge, map, report); `J=N` sets
 the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
@@ -124,13 +124,58 @@ count and worst ten, the pin capacitances against the shipped ones, and where in
 own figure and is not worked out again. The full job writes `reports/`; any other scope (the CI
 sample, `--cells`) writes `build/reports/` and prints the cells, pins and netlists it did not run.
 
+The idsat and wires stages set a linear driver model, an RC solver and the Elmore rule against
+full transistor runs, because the team routes its rings with real wires. Each cell is taken on
+its ring pin: the negative_unate pin and side state with the largest FO4 average of the
+extracted fan-out benches (`calef.arcs.ring_pin`, which the rings will use too).
+
+- idsat (`python -m calef idsat`, decks/idsat.sp): a `.dc` sweep of the output node on the
+  extracted netlist, with the ring pin at VDD for the pull-down and at 0 for the pull-up and the
+  side inputs in the ring state. IDSAT_n is the current at V(Y) = VDD and IDSAT_p at V(Y) = 0;
+  R_eq = VDD/(2 IDSAT) (the fan-out paper, Section II.B, equations 5 to 7). R_n drives a falling
+  output and R_p a rising one. A current of the wrong sign fails the run.
+- Wires: metal1 and metal2, 0.14 um (the minimum width of the kit's Magic DRC, met1.1 and
+  met2.1) and 1.0 um wide, 50, 200, 500 and 1000 um long (config `[wires]`). Each wire is drawn
+  alone in Magic (decks/wire.tcl), DRC-checked (a wire with an error fails the stage) and
+  extracted. C is the wire's own `ext2spice` capacitor. Magic writes a node's lumped
+  resistance in whole ohms, so r per um is read from one 10000 um wire of each metal and width.
+  Each wire is a ladder of 20 pi sections.
+- Networks: each cell, output edge and wire, with a source of R_eq and of R_eq/ln 2 and the
+  receiver's Cin (the cell's own ring pin, rise or fall capacitance) at the far end; and each
+  bare wire, an ideal step onto its near end with the far end open. The 50 % delay is found by
+  the solver (calef/wires/mna.py, modified nodal analysis, 2000 fixed trapezoidal steps over
+  twice the far node's Elmore delay, the first step as two backward-Euler half steps), by
+  ngspice on the same network (decks/wire_rc.sp), by Elmore 0.38 r c L^2 on the bare wires
+  (the fan-out paper, Section II.D, equation 14), and by the transistor run (decks/wire_cell.sp):
+  the extracted cell under a ramp of the kit grid's middle slew, the ladder, and a receiver copy
+  of the cell loaded by one more copy. A run with no wire gives each cell's own delay.
+- Gates, in the locked signoff/calef.wires.toml, printed by the `wires` bench
+  (`python -m calef.wires.gates`, from build/data/wires.csv): `solver`, every network within
+  3 % or 1 ps of ngspice, bare wires included; `elmore`, every bare wire within 5 % of ngspice;
+  `driver`, for each cell and edge the network with the most wire capacitance (at least 80 fF)
+  solved with R_eq/ln 2, within 25 % of its transistor run. The faults `elmore_factor` (0.69 in
+  place of 0.38) and `dropped_node_cap` (the solver's stamp loop skips the far node) re-run the
+  wires stage alone in a copy and must fail `elmore` and `solver`.
+- The `driver` row fails. At the grid's middle slew the linear source carries none of the
+  cell's own delay under its input edge, which is 17 % to 33 % of the heaviest network's delay,
+  so nand2_4 misses by -33.6 % (rise) and -28.1 % (fall) and inv_2 by -25.3 % (fall). The row is
+  a gate and cannot stand in `signoff/pending`, and no bound, edge or length is changed to meet
+  it, so `signoff run` ends SIGNOFF FAIL until the specification settles the input edge or the
+  bound (doc/design_review.rst, case U3).
+
+The full job writes `reports/wires.md` and `reports/wires.png` (r and c, the drivers, the
+four delays of every network, the gates, the R_eq error against the transistor runs beside the
+R_eq/ln 2 error, and the close-versus-wide comparison of the fan-out paper, Section VIII,
+Table V); any other scope writes `build/reports/` and prints the cells it did not run. CI runs
+the CI sample.
+
 ## Where things are
 
     config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
     calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits,
-                           calef/findings the findings
+                           calef/findings the findings, calef/wires the wire networks
     decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl, Yosys scripts
-    signoff/               calef.toml, the locked calef.limits.toml, and pending
+    signoff/               calef.toml, the locked calef.limits.toml and part files, and pending
     liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
                            (generated; each file's first line names the generator)
     reports/               short reports, each naming its run
