@@ -80,13 +80,14 @@ merge: $(LIB)
 map: build/stamps/map
 report: reports/fanout.md
 
-# The fixed CI sample (config [ci]), sign-off, then the tests. signoff's last line decides.
+# The fixed CI sample (config [ci]), sign-off, then the tests, which run even where sign-off
+# fails; signoff's last line decides.
 test: CELLS = ci
 test:
 	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires
 	$(call TIME_AS,check-cin) $(MAKE) check-cin
-	$(call TIME_AS,signoff) signoff run signoff/calef.toml
-	$(call TIME_AS,pytest) $(PY) -m pytest -q
+	$(call TIME_AS,signoff) signoff run signoff/calef.toml; signoff=$$?; \
+	$(call TIME_AS,pytest) $(PY) -m pytest -q; tests=$$?; [ $$signoff -eq 0 ] && [ $$tests -eq 0 ]
 
 signoff: $(LIB)
 	signoff run signoff/calef.toml

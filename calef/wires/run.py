@@ -16,7 +16,7 @@ class WiresError(Exception):
 
 @dataclass(frozen=True)
 class Network:
-    """One linear network: a wire (None for none), its source and the load at its far end."""
+    """One linear network: a wire, its source and the load at its far end."""
     cell: str
     pin: str
     state: str
@@ -37,7 +37,7 @@ def source_ohms(r_eq, source):
     return {table.R_EQ: r_eq, table.R_EQ_LN2: r_eq / LN2}[source]
 
 
-def networks(cfg, wires, drives, cins, pins):
+def networks(wires, drives, cins, pins):
     """Bare wires (an ideal rising step onto the near end, the far end open), then for each
     cell, edge and wire the R_eq and R_eq / ln 2 sources with the receiver's Cin at the far end."""
     out = [Network("-", "-", "-", common.RISE, w, table.STEP, 0.0, 0.0) for w in wires]
@@ -98,7 +98,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
     geometry.write(build / "data" / "wire_rc.csv", wires,
                    first_line="r and c of each drawn wire, Magic's extraction (python -m calef wires)")
 
-    nets = networks(cfg, wires, drives, cins, pins)
+    nets = networks(wires, drives, cins, pins)
     jobs = [(n.name, lambda n=n: simulate_linear(cfg, corner, n, folder / "linear" / n.name)) for n in nets]
     spiced = common.pool(jobs, spice.workers(workers, 0, cfg), "wires linear")
     rows = []
