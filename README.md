@@ -233,6 +233,19 @@ most 0.5 %, because the windows, and with them the time steps, are sized by the 
     The largest wiring part is nor3_1 B tPHL at FO8, +92.2 ps (+41.6 % of the devices run).
   - Pin capacitance: the Cin bench gives every fall capacitance above the kit's, by 7.9 %
     (a22oi_1 A2) to 23.9 % (mux2i_1 A1); rise capacitances lie within -1.9 % to +13.1 %.
+- Wires (`reports/wires.md`, from the full job, `make`, on a clean clone of commit d62ea9c;
+  its idsat and wires stages took 0.09 and 2.17 core-minutes): the solver's worst figure is
+  0.00018 of its allowance of 3 % or 1 ps (nand2_4 fall, R_eq source, metal2 0.14 um by
+  1000 um), and the Elmore estimate lies +0.33 % to +0.34 % from ngspice on every bare wire
+  (bound 5 %). The `driver` figure of each cell and edge on metal1, 1 um by 1000 um (107 fF):
+  inv_2 -25.3 % fall and -21.6 % rise, nand2_4 -28.1 % and -33.6 %, nor3_1 -19.9 % and
+  -10.0 %, a22oi_1 -15.3 % and -14.4 %, o21ai_2 -21.5 % and -18.1 %, mux2i_1 -13.7 % and
+  -12.5 %; three of the twelve are past 25 % (case U3). The R_eq source itself misses every
+  transistor run by -37.6 % to -85.2 %. The wide wire is slower than the close one for every
+  cell, metal and length, by +1.5 % (nand2_4, metal2, 50 um) to +21.8 % (nor3_1, metal1,
+  1000 um), where the fan-out paper found the wide wire 27 % faster: the cells' R_eq of
+  1.3 kOhm to 22 kOhm outweighs the wire's 6 to 893 ohm, so the wide wire's added capacitance
+  costs more than its lower resistance saves.
 - Cost: the full job took 57.5 core-minutes (9.2 minutes on 8 cores). The fan-out stage took
   30.9 core-minutes, and none of its 70 decks ran again. The same stage at commit 7182fe6, run
   alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again
