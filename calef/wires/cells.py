@@ -1,4 +1,5 @@
 import math
+import sys
 
 from .. import config, kit, netlists, spice
 from ..benches import cin, common
@@ -50,7 +51,7 @@ def deck(cfg, corner, hdr, rp, out, wire, slew, points, build):
 
 
 def simulate(cfg, corner, hdr, rp, out, wire, slew, r_driver, load, folder, build):
-    """tPHL and tPLH (s) from the input's threshold to the far end's."""
+    """tPHL and tPLH (s) from the input's threshold to the far end's, and the doublings of the window."""
     ramp = slew * max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
     half = half_window(cfg, wire, r_driver, load, ramp)
     first = spice.Point({"slew": slew, "tfall": half}, 2 * half, common.step(cfg, 2 * half, ramp))
@@ -58,8 +59,9 @@ def simulate(cfg, corner, hdr, rp, out, wire, slew, r_driver, load, folder, buil
     def deck_of(pts):
         return deck(cfg, corner, hdr, rp, out, wire,
                     slew, [spice.Point(dict(q.params, tfall=q.stop / 2), q.stop, q.step) for q in pts], build)
-    res = common.run_points(cfg, deck_of, [first], folder, ["tphl", "tplh", "settle_first"])[0]
-    return res["tphl"], res["tplh"]
+    doublings = {}
+    res = common.run_points(cfg, deck_of, [first], folder, ["tphl", "tplh", "settle_first"], doublings=doublings)[0]
+    return res["tphl"], res["tplh"], doublings[0]
 
 
 def run(cfg, corner, pins, cins, drives, wires, folder, workers, build):
@@ -80,9 +82,12 @@ def run(cfg, corner, pins, cins, drives, wires, folder, workers, build):
                          simulate(cfg, corner, hdr, rp, out, wire, slew, r, load, folder / name, build)))
     n_tr = max(netlists.transistors(netlists.read("extracted", c, build)) for c in pins)
     got = common.pool(jobs, spice.workers(workers, 3 * n_tr, cfg), "wires cells")
+    again = sorted(name for name, res in got.items() if res[2])
+    print(f"[wires] {len(again)} of {len(got)} transistor decks ran again with a doubled window"
+          + (f": {', '.join(again)}" if again else ""), file=sys.stderr)
     rows = []
     for name, (cell, rp, wire, record) in meta.items():
-        tphl, tplh = got[name]
+        tphl, tplh, _ = got[name]
         rows.append(table.cell_row(cell, rp.pin, rp.when, common.FALL, wire, record["fall_capacitance"] * 1e-12, tphl))
         rows.append(table.cell_row(cell, rp.pin, rp.when, common.RISE, wire, record["rise_capacitance"] * 1e-12, tplh))
     return rows

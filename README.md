@@ -30,7 +30,9 @@ Cin, NLDM and their per-cell Liberty, and fan-out benches on every pin of theirs
 extracted netlist, with the plain and devices kinds on one pin of each. The merge takes these
 fresh files and the committed `liberty/cells/` files of the other three cells, so `signoff run`
 judges all six cells on every landing, and `[[rebuilt]]` compares each fresh sample file with
-its committed copy. The mapping step and `make check-cin` run before `signoff run`. `.ci/run`
+its committed copy. The idsat and wires stages run on the sample's three cells. The mapping
+step and `make check-cin` run before `signoff run`, and pytest runs after it even where it
+fails. `.ci/run`
 installs what it uses, runs `make test`, prints `signoff/pending` and the core-minutes of each
 stage.
 
