@@ -65,6 +65,9 @@ def stage_wires(cfg, corner, cells, args):
     # the committed report comes from the full job alone; any other scope writes into the build
     out = config.ROOT / "reports" if args.cells == "built" else config.BUILD / "reports"
     print(f"[wires] {wires_report.run(cfg, corner, out, ci=args.cells == 'ci', not_run=not_run)}", file=sys.stderr)
+    from .wires import gates
+    for name, worst in gates.figures(config.BUILD / "data" / "wires.csv", cfg["wires"]["driver_min_wire_ff"]).items():
+        print(f"[wires] {name} = {worst.value:.4g}: {worst.what}", file=sys.stderr)
 
 
 def stage_liberty(cfg, corner, cells, args):

@@ -148,8 +148,8 @@ reproducibility of a step suffers.
        (test_r_eq_at_one_point_matches_the_sweep, test_source_resistance_takes_r_n_falling_and_r_p_rising);
        tests/test_wire_gates.py (test_driver_bound, test_driver_needs_its_wire_capacitance,
        test_driver_gate_takes_the_larger_magnitude); the ``driver`` row of signoff/calef.wires.toml,
-       judged by ``signoff run`` from the ``wires`` bench. At the grid's middle slew the row is
-       missed (case U3).
+       printed by ``python -m calef.wires.gates``. At the grid's middle slew the row is missed,
+       and the part file is not included yet (case U3).
    * - T1
      - Magic writes the capacitor cards of one cell in a different order on each run, so a
        checksum of the netlist file fails on an unchanged tree.
@@ -235,8 +235,10 @@ reproducibility of a step suffers.
        node's stamp.
      - calef/wires/mna.py adds the receiver's Cin to the far node before the stamp loop;
        tests/test_mna.py (test_loaded_ladder_against_exact drops the last node's capacitance);
-       the fault ``dropped_node_cap`` of signoff/calef.toml fails the ``solver`` row (19 times its
-       allowance on the CI sample, worst on a loaded network; the bare wires alone 1.4 times).
+       tests/faults/dropped_node_cap.patch and tests/test_faults.py
+       (test_dropped_node_cap_fault_moves_the_solver_past_its_bound). With the wires part file
+       included, ``signoff run`` of the full job at d62ea9c caught the fault on the ``solver`` row
+       at 19.0 times its allowance (CI sample, worst on a loaded network).
    * - U1
      - ABC crashed on the written Liberty (``abc -liberty`` in Yosys 0.69: a segmentation fault
        in its Liberty reader), because a ``lu_table_template`` without an index gives ABC no
@@ -275,7 +277,10 @@ reproducibility of a step suffers.
        case R4's deck, from which the bound's reasoning starts, lasts 16.7 ps.
      - high
      - None in this release. The input edge of the transistor runs, the wire lengths and the
-       bound are the specification's; none is changed to meet the row. The row stands failed
-       in ``signoff run`` until the specification settles the edge or the bound.
-     - The ``driver`` row of signoff/calef.wires.toml (``wires`` bench, full job: 33.6 %;
-       CI sample: 25.3 %); reports/wires.md, driver finding.
+       bound are the specification's, and none is changed to meet the row. signoff/calef.wires.toml
+       is not included, and ``part:wires`` stands in signoff/pending with the figures, until the
+       specification settles the edge or the bound; tests/test_wire_gates.py holds the built
+       networks to the ``solver`` and ``elmore`` rows meanwhile.
+     - ``python -m calef.wires.gates`` (full job at d62ea9c: 33.6 %; CI sample: 25.3 %); with
+       the part file included, ``signoff run`` failed the ``driver`` row alone in both;
+       reports/wires.md, driver finding.

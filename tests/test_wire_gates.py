@@ -261,3 +261,16 @@ def test_command_fails_on_a_missing_file(tmp_path):
     proc = gates_command(tmp_path)
     assert proc.returncode != 0
     assert f"{tmp_path / 'data' / 'wires.csv'}: not found" in proc.stderr
+
+
+# the built networks against the locked solver and Elmore rows; they stand in for signoff's
+# judgement while the wires part file is not included (signoff/pending, part:wires)
+
+def test_built_networks_meet_the_solver_row():
+    rows = table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
+    assert gates.solver_gate(rows).value <= bound("solver_worst_ratio")
+
+
+def test_built_bare_wires_meet_the_elmore_row():
+    rows = table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
+    assert gates.elmore_gate(rows).value <= bound("elmore_worst_error_pct")
