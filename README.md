@@ -256,10 +256,12 @@ most 0.5 %, because the windows, and with them the time steps, are sized by the 
   alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again
   with a doubled window (4 of them twice). CPU time on this machine varies by up to a factor
   of two between runs of the same work, and more where other jobs share the cores.
-- CI cost: `.ci/run` on a clean clone of commit ebd43d0 with an empty HOME took 29.1
-  core-minutes (7.3 minutes on 8 cores): nldm 10.7, fanout 9.7, the idsat stage 0.08, the
-  wires stage 1.16, signoff with its four fault copies 3.7 (the two wire faults re-run the
-  wires stage), pytest 1.9, the rest 1.9. On 2 cores that is about 15 minutes. Its last
-  `signoff run` line was SIGNOFF FAIL, on the `driver` row alone (inv_2 fall, 25.33 %), and
-  pytest passed 619 tests with the one listed expected failure. The clean-clone run of commit
-  b8fc5ad, before the wires, took 28.1 core-minutes (signoff with two fault copies 1.2).
+- CI cost: `.ci/run` on a clean clone of commit 5ae887b with an empty HOME took 31.7
+  core-minutes (8.0 minutes on 8 cores): nldm 13.0, fanout 12.1, the idsat stage 0.08, the
+  wires stage 1.3, signoff with its two fault copies 1.1, pytest 2.2 (622 passed and the one
+  listed expected failure), the rest 1.8. On 2 cores that is about 16 minutes. Its last
+  `signoff run` line was SIGNOFF PASS. The run of commit ebd43d0, with the wires part file
+  included, took 29.1 core-minutes, of which signoff with four fault copies 3.7 (the two wire
+  faults re-run the wires stage), and ended SIGNOFF FAIL on the `driver` row alone (inv_2
+  fall, 25.33 %). CPU time on this machine varies between runs of the same work (nldm 10.7
+  and 13.0 core-minutes in these two).
