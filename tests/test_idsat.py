@@ -98,14 +98,14 @@ def tried(*rows):
 @pytest.mark.parametrize("a0, a1, picked", [(0.20, 0.30, "A1"), (0.30, 0.20, "A0")])
 def test_ring_pin_takes_the_largest_fo4_average(a0, a1, picked):
     got = arcs.ring_pin(tried(("A0", logic.NEGATIVE, "A1&!S", a0), ("A1", logic.NEGATIVE, "A0&S", a1)),
-                        "mux2i_1", MUX, MUX_PINS, "fanout_states.csv")
+                        "mux2i_1", "Y", MUX, MUX_PINS, "fanout_states.csv")
     assert (got.pin, got.fo4) == (picked, max(a0, a1))
 
 
 @pytest.mark.parametrize("first, second, when", [(0.20, 0.25, "A1&!S"), (0.25, 0.20, "!A1&!S")])
 def test_ring_pin_takes_the_largest_state_of_one_pin(first, second, when):
     got = arcs.ring_pin(tried(("A0", logic.NEGATIVE, "!A1&!S", first), ("A0", logic.NEGATIVE, "A1&!S", second)),
-                        "mux2i_1", MUX, MUX_PINS, "fanout_states.csv")
+                        "mux2i_1", "Y", MUX, MUX_PINS, "fanout_states.csv")
     assert (got.pin, got.when) == ("A0", when)
     assert got.state == {"A1": int(when == "A1&!S"), "S": 0}
 
@@ -113,13 +113,13 @@ def test_ring_pin_takes_the_largest_state_of_one_pin(first, second, when):
 def test_ring_pin_passes_over_a_larger_positive_unate_state():
     got = arcs.ring_pin(tried(("S", logic.POSITIVE, "A0&!A1", 0.90), ("S", logic.NEGATIVE, "!A0&A1", 0.30),
                               ("A0", logic.NEGATIVE, "A1&!S", 0.20)),
-                        "mux2i_1", MUX, MUX_PINS, "fanout_states.csv")
+                        "mux2i_1", "Y", MUX, MUX_PINS, "fanout_states.csv")
     assert (got.pin, got.when, got.fo4) == ("S", "!A0&A1", 0.30)
 
 
 def test_ring_pin_ties_go_to_the_first_in_sorted_order():
     got = arcs.ring_pin(tried(("A1", logic.NEGATIVE, "A0&S", 0.25), ("A0", logic.NEGATIVE, "A1&!S", 0.25)),
-                        "mux2i_1", MUX, MUX_PINS, "fanout_states.csv")
+                        "mux2i_1", "Y", MUX, MUX_PINS, "fanout_states.csv")
     assert got.pin == "A0"
 
 
@@ -131,7 +131,7 @@ def test_ring_pin_without_a_negative_unate_row_names_the_file(tmp_path):
         w.writerow(dict(cell="mux2i_1", pin="S", timing_sense=logic.POSITIVE, state="A0&!A1", kind="extracted",
                         fanout=fanout.PICK_FANOUT, figure="tavg", value="0.36", unit="ns", kept=1))
     with pytest.raises(arcs.ArcError, match=rf"{re.escape(str(path))}: no negative_unate FO4 average of mux2i_1"):
-        arcs.ring_pin(fanout.read_states(path), "mux2i_1", MUX, MUX_PINS, path)
+        arcs.ring_pin(fanout.read_states(path), "mux2i_1", "Y", MUX, MUX_PINS, path)
 
 
 # idsat.csv read

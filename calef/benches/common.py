@@ -144,6 +144,21 @@ def write_table(path, fields, rows, first_line=None):
     return path
 
 
+def read_table(path, fields, error, stage):
+    """The rows of a table that write_table wrote, each with its line in the file; a missing
+    file or another header raises `error` naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: not found; run the {stage} stage")
+    with open(path, newline="") as f:
+        lines = list(f)
+    body = [l for l in lines if not l.startswith("#")]
+    reader = csv.DictReader(body)
+    if reader.fieldnames != fields:
+        raise error(f"{path}: header {reader.fieldnames}, expected {fields}")
+    return list(enumerate(reader, 2 + len(lines) - len(body)))
+
+
 def write_csv(path, rows, fields, key, replaced=lambda r: True):
     """Write a stage's table sorted (a rebuild is byte-identical), through a temporary file so a
     failure loses nothing; rows already there stay unless `replaced` says this run renews them."""

@@ -51,14 +51,12 @@ def ring_pins(cfg, corner, cells, build=config.BUILD):
         outputs = [p for p, f in kc["pins"].items() if f["direction"] == "output"]
         if len(outputs) != 1:
             raise IdsatError(f"{cell}: the ring pin needs one output, the kit lists {outputs}")
-        out[cell] = arcs.ring_pin(tried, cell, kc["pins"][outputs[0]]["function"], kit.inputs(data, cell), path)
+        out[cell] = arcs.ring_pin(tried, cell, outputs[0], kc["pins"][outputs[0]]["function"],
+                                  kit.inputs(data, cell), path)
     return out
 
 
 def deck(cfg, corner, rp, build=config.BUILD):
-    data = kit.load(Path(build) / "kit" / f"{corner['name']}.json")
-    kc = data["cells"][rp.cell]
-    out = next(p for p, f in kc["pins"].items() if f["direction"] == "output")
     ports = netlists.ports(netlists.read("extracted", rp.cell, build))
     sides = {p: f"side_{p.lower()}" for p in rp.state}
     vdd = corner["vdd"]
@@ -66,8 +64,8 @@ def deck(cfg, corner, rp, build=config.BUILD):
         "idsat.sp", cell=config.full_name(cfg, rp.cell), pin=rp.pin, when=rp.when, kind="extracted",
         header=spice.model_header(cfg, corner), netlist=common.netlist_include("extracted", rp.cell, build),
         vdd=vdd, sides="\n".join(f"v{p.lower()} side_{p.lower()} 0 {vdd if v else 0}" for p, v in rp.state.items()),
-        down_ports=common.port_nodes(cfg, ports, dict(sides, **{rp.pin: "pin_on", out: "ydown"})),
-        up_ports=common.port_nodes(cfg, ports, dict(sides, **{rp.pin: "pin_off", out: "yup"})),
+        down_ports=common.port_nodes(cfg, ports, dict(sides, **{rp.pin: "pin_on", rp.out: "ydown"})),
+        up_ports=common.port_nodes(cfg, ports, dict(sides, **{rp.pin: "pin_off", rp.out: "yup"})),
         subckt=config.full_name(cfg, rp.cell), sweep_step=cfg["idsat"]["sweep_step"])
 
 

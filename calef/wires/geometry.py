@@ -1,4 +1,3 @@
-import csv
 import math
 import os
 import re
@@ -8,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import config, netlists
+from ..benches import common
 
 FIELDS = ["metal", "width_um", "length_um", "wire_r_ohm", "wire_c_ff", "r_ohm_per_um", "c_ff_per_um"]
 SHORT = {"metal1": "met1", "metal2": "met2"}
@@ -143,23 +143,14 @@ def write(path, wires, first_line):
     rows = [dict(metal=w.geometry.metal, width_um=f"{w.geometry.width:g}", length_um=f"{w.geometry.length:g}",
                  wire_r_ohm=f"{w.r_ohm:.6g}", wire_c_ff=f"{w.c_f * 1e15:.6g}",
                  r_ohm_per_um=f"{w.r_per_um:.6g}", c_ff_per_um=f"{w.c_per_um * 1e15:.6g}") for w in wires]
-    from ..benches import common
     return common.write_table(path, FIELDS, rows, first_line=first_line)
 
 
 def read(path):
     """wire_rc.csv: {Geometry: Wire}; a missing file or a garbled or non-positive row fails."""
     path = Path(path)
-    if not path.is_file():
-        raise GeometryError(f"{path}: not found; run the wires stage")
-    with open(path, newline="") as f:
-        lines = list(f)
-    body = [l for l in lines if not l.startswith("#")]
-    reader = csv.DictReader(body)
-    if reader.fieldnames != FIELDS:
-        raise GeometryError(f"{path}: header {reader.fieldnames}, expected {FIELDS}")
     out = {}
-    for n, r in enumerate(reader, 2 + len(lines) - len(body)):
+    for n, r in common.read_table(path, FIELDS, GeometryError, "wires"):
         try:
             g = Geometry(r["metal"], float(r["width_um"]), float(r["length_um"]))
             vals = [float(r[k]) for k in FIELDS[3:]]

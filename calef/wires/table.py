@@ -1,4 +1,3 @@
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,17 +77,8 @@ def read(path):
     positive finite number, a wire of zero or negative length or a source and method that do not
     go together each fail, naming the file and the line."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: not found; run the wires stage (python -m calef wires)")
-    with open(path, newline="") as f:
-        lines = list(f)
-    body = [l for l in lines if not l.startswith("#")]
-    skipped = len(lines) - len(body)
-    reader = csv.DictReader(body)
-    if reader.fieldnames != FIELDS:
-        raise TableError(f"{path}: header {reader.fieldnames}, expected {FIELDS}")
     out, seen = [], set()
-    for n, r in enumerate(reader, 2 + skipped):
+    for n, r in common.read_table(path, FIELDS, TableError, "wires"):
         if None in r or None in r.values():
             raise TableError(f"{path}: line {n}: garbled line, {len(FIELDS)} fields expected")
         try:
