@@ -1,12 +1,10 @@
-"""Side states and unateness from an output's Liberty `function` string.
-
-The grammar is Liberty's (Liberty Reference Manual, "function" simple
+"""The grammar is Liberty's (Liberty Reference Manual, "function" simple
 attribute of pin): NOT (`!X`, postfix `X'`) binds tightest, then AND
 (`&`, `*` or whitespace), then XOR (`^`), then OR (`|`, `+`).
 
 A side state is an assignment of a cell's other inputs under which the
-output follows the related pin; the timing arc is measured, and its
-Liberty `when` written, for each one.
+output follows the related pin. A pin with several has a timing group for
+each, its `when` naming every other input once: "A2&!B1&!B2".
 """
 
 from itertools import product
@@ -232,6 +230,44 @@ def side_states(expr, pin, pins=None):
     if not found:
         raise LogicError(e.text, f"pin {pin} has no sensitising state")
     return found
+
+
+def when_of(expr, pin, state, pins=None):
+    """The Liberty `when` of a side state {pin: 0 or 1} of `pin`'s arc; a state that names a
+    pin the function lacks, leaves one out, or under which the output does not follow `pin`
+    is refused."""
+    e = parse(expr)
+    pins = _pin_list(e, pin, pins)
+    others = [p for p in pins if p != pin]
+    if set(state) != set(others):
+        raise LogicError(e.text, f"state {state} of pin {pin} must give exactly the other pins {others}")
+    if any(v not in (0, 1) for v in state.values()):
+        raise LogicError(e.text, f"state {state} of pin {pin}: a value is not 0 or 1")
+    ordered = {p: state[p] for p in others}
+    if _eval(e.tree, {**ordered, pin: 0}) == _eval(e.tree, {**ordered, pin: 1}):
+        raise LogicError(e.text, f"state {_when(ordered)} does not sensitise pin {pin}")
+    return _when(ordered)
+
+
+def when_state(expr, pin, when, pins=None):
+    """The side state a Liberty `when` names for `pin`'s arc, read back: terms P or !P joined by
+    &, every other input once, and a state that sensitises `pin` (when_of's rules)."""
+    e = parse(expr)
+    pins = _pin_list(e, pin, pins)
+    state = {}
+    for term in str(when).replace(" ", "").split("&"):
+        m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", term)
+        if not m:
+            raise LogicError(e.text, f"when {when!r}: term {term!r} is not P or !P")
+        name = m.group(2)
+        if name not in pins or name == pin:
+            raise LogicError(e.text, f"when {when!r} names {name}, not a side input of pin {pin} "
+                                     f"(inputs {pins})")
+        if name in state:
+            raise LogicError(e.text, f"when {when!r} names {name} twice")
+        state[name] = 0 if m.group(1) else 1
+    when_of(e, pin, state, pins)
+    return state
 
 
 def timing_sense(expr, pin, pins=None):

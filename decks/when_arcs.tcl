@@ -1,5 +1,7 @@
 # OpenSTA 3.1: the timing arcs from one instance pin to another, and the path through them
-# for each edge at the first, with the side inputs held by set_case_analysis.
+# for each edge at the first, with the side inputs held by the netlist's constants (1'b0, 1'b1)
+# or by set_case_analysis. An arc whose `when` is false there, or a default arc beside a `when`
+# arc that is true there, is printed as disabled.
 # Called as: sta -no_init -exit decks/when_arcs.tcl
 # with CALEF_LIB (the Liberty), CALEF_VERILOG (a structural netlist), CALEF_TOP (its module),
 # CALEF_FROM and CALEF_TO (instance pins, u1/S and u1/Y), CALEF_CASE (port=value pairs held

@@ -366,7 +366,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, full_pins=None):
 def own_tables(build, cell):
     """The cell's own NLDM tables, slowest side state per entry, which size the windows."""
     try:
-        return writer.read_nldm(Path(build) / "data" / "nldm" / f"{cell}.csv")
+        return writer.default_groups(writer.read_nldm(Path(build) / "data" / "nldm" / f"{cell}.csv"))
     except writer.LibertyError as e:
         raise FanoutError(f"{e} (the fan-out windows are sized from the cell's own tables)") from None
 

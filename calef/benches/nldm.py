@@ -5,6 +5,11 @@ cell's two intervals are split and the new rows and columns are simulated. Each 
 each arc keeps its own index_1 and index_2. Grid points of the kit index take every side state;
 added points and centres take the state slowest on the kit grid, and that choice is confirmed at
 a fixed sample of centres.
+
+A pin with several sensitising side states also gets one arc a state, with that state's `when`:
+it starts on the default arc's final grid, keeps the runs that state already has there, and is
+refined by its own centre runs in the same way, so where a state needs no more points it takes
+the default's grid.
 """
 import itertools
 from pathlib import Path
@@ -47,6 +52,20 @@ def slowest_state(runs):
     transition goes with it, so a table entry is one real edge. A tie goes to the first
     state in sorted order."""
     return max(sorted(runs), key=lambda w: runs[w]["delay"])
+
+
+def state_arcs(arc):
+    """One arc a sensitising state of a default arc that has several, on the default's grid,
+    with the runs of that state the default arc made."""
+    if arc.when is not None or len(arc.states) < 2:
+        return []
+    out = []
+    for st in arc.states:
+        a = Arc(arc.cell, arc.pin, arc.related, arc.sense, st["when"], [st], arc.in_edge, arc.idx1, arc.idx2)
+        a.runs = {k: v for k, v in arc.runs.items() if k[0] == st["when"]}
+        a.slowest = st["when"]
+        out.append(a)
+    return out
 
 
 def arcs_of(cfg, kitcell, cell, subckt_ports):
@@ -215,8 +234,15 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
         a.slowest = max(a.states, key=lambda s: sum(
             r["delay"] for (w, _, _), r in a.runs.items() if w == s["when"]))["when"]
     refine(cfg, corner, hdr, arcs, folder, workers, build)
-    write(build, arcs, hdr)
-    return arcs
+    # one arc a state, from the default's final grid: its points that state has not run yet
+    states = [s for a in arcs for s in state_arcs(a)]
+    req = {(s, s.slowest): [(x, y) for x in s.idx1 for y in s.idx2 if (s.slowest, x, y) not in s.runs]
+           for s in states}
+    simulate(cfg, corner, hdr, {k: v for k, v in req.items() if v}, folder / "states" / "g0", workers,
+             "nldm state grid", build)
+    refine(cfg, corner, hdr, states, folder / "states", workers, build)
+    write(build, arcs + states, hdr)
+    return arcs + states
 
 
 def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
@@ -224,15 +250,20 @@ def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
     for k in range(1, cfg["nldm"]["refine_rounds"] + 2):
         # direct runs at the centre of every grid cell not yet checked
         probes = {a: [(b, ((b[0] + b[1]) / 2, (b[2] + b[3]) / 2)) for b in unchecked(a)] for a in arcs}
-        req = {(a, a.slowest): [c for _, c in pr] for a, pr in probes.items() if pr}
-        if not req:
+        probes = {a: pr for a, pr in probes.items() if pr}
+        if not probes:
             break
-        if k == 1:
-            # the slowest state is confirmed at a fixed sample of centres: every state is run there
-            for a, pr in probes.items():
+        req = {}
+        for a, pr in probes.items():
+            # a centre this state already ran (a state arc's, from its default arc) is not run again
+            req[(a, a.slowest)] = [c for _, c in pr]
+            if k == 1:
+                # the slowest state is confirmed at a fixed sample of centres: every state is run there
                 for st in a.states:
                     if st["when"] != a.slowest:
                         req[(a, st["when"])] = [c for _, c in confirm_sample(pr, cfg)]
+        req = {(a, w): [c for c in pts if (w,) + c not in a.runs] for (a, w), pts in req.items()}
+        req = {k: v for k, v in req.items() if v}
         simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}", build)
         if k == 1:
             for a, pr in probes.items():

@@ -35,9 +35,10 @@ class KitTable:
 
 
 def read_runs(path):
-    """A cell's NLDM runs on their grid, as the written Liberty takes them."""
+    """A cell's NLDM runs on their grid, as the written Liberty's groups without a state of their
+    own take them: the kit's tables have none."""
     try:
-        return writer.read_nldm(path)
+        return writer.default_groups(writer.read_nldm(path))
     except writer.LibertyError as err:
         raise FindingsError(str(err)) from None
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from .. import config, kit, netlists
+from .. import config, kit, logic, netlists
 from ..benches import cin, nldm
 
 GENERATOR = "calef.liberty.writer"
@@ -120,6 +120,14 @@ def read_nldm(path):
     return out
 
 
+def default_groups(tables):
+    """The tables of read_nldm less the state groups: a `when` group that stands beside a group
+    without one for the same pin, sense and edge. mux2i_1's S, whose two `when` groups are the
+    only ones of their sense, keeps them."""
+    plain = {k[:3] + k[4:] for k in tables if not k[3]}
+    return {k: v for k, v in tables.items() if not k[3] or k[:3] + k[4:] not in plain}
+
+
 def table(kind, i1, i2, vals):
     g = Group(kind, [template_name(len(i1), len(i2))])
     g.attributes += [Attribute("index_1", [_q(_nums(i1))]), Attribute("index_2", [_q(_nums(i2))]),
@@ -177,7 +185,13 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short, left_out_pins=
             oedge = in_edge if sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
             for fig, t in figs.items():
                 arcs[(rel, sense, when)][TABLES[(oedge, fig)]] = t
+        inputs = [p for p, f in kitcell["pins"].items() if f["direction"] == "input"]
         for (rel, sense, when), tabs in sorted(arcs.items()):
+            if when:
+                try:
+                    logic.when_state(facts["function"], rel, when, inputs)
+                except logic.LogicError as e:
+                    raise LibertyError(f"{full}: {pin} from {rel}: when \"{when}\": {e.reason}") from None
             tg = Group("timing", [])
             tg.attributes.append(Attribute("related_pin", _q(rel)))
             tg.attributes.append(Attribute("timing_sense", sense))

@@ -8,7 +8,7 @@ import csv
 from collections import Counter, defaultdict
 from pathlib import Path
 
-from .. import config, interp
+from .. import config, interp, kit
 from ..benches import nldm as nldm_bench
 from .tables import describe, stamp
 
@@ -89,6 +89,53 @@ def errors(rows, pct, ps):
     return out
 
 
+def spread(rows, kitcell):
+    """For each pin with state groups and each output edge: the fastest and slowest state's delay
+    and transition (ns) at the centre of the kit's own index of that table (the middle entry of
+    each axis, the upper middle of an even count), where every state runs. A list of (pin,
+    related, edge, figure, (slew, load), fastest state, its value, slowest state, its value)."""
+    states = defaultdict(dict)   # (pin, related, sense, edge) -> {when: {(slew, load): {figure: value}}}
+    default = defaultdict(set)
+    for r in rows:
+        if r["role"] != "grid":
+            continue
+        key = (r["pin"], r["related_pin"], r["timing_sense"], r["output_edge"])
+        pt = (float(r["slew"]), float(r["load"]))
+        if r["when"]:
+            states[key].setdefault(r["when"], {}).setdefault(pt, {})[r["figure"]] = float(r["value"])
+        else:
+            default[key].add(r["state"])
+    out = []
+    for key in sorted(states, key=lambda k: (k[1], k[3], k[2])):
+        if key not in default:
+            continue   # a `when` group with no default beside it is the pin's only group of its sense
+        pin, rel, sense, edge = key
+        by_state = states[key]
+        if set(by_state) != default[key]:
+            raise ValueError(f"{rel} -> {pin} {edge}: state groups {sorted(by_state)} are not the default's "
+                             f"states {sorted(default[key])}")
+        for fig in nldm_bench.FIGURES:
+            i1, i2 = nldm_bench.kit_index(kitcell, pin, rel, sense, f"cell_{edge}")
+            centre = (i1[len(i1) // 2], i2[len(i2) // 2])
+            try:
+                v = {w: by_state[w][centre][fig] for w in sorted(by_state)}
+            except KeyError:
+                raise ValueError(f"{rel} -> {pin} {edge}: a state group has no {fig} at the kit grid's "
+                                 f"centre {centre}") from None
+            fast = min(v, key=lambda w: v[w])
+            slow = max(v, key=lambda w: v[w])
+            out.append((pin, rel, edge, fig, centre, fast, v[fast], slow, v[slow]))
+    return out
+
+
+def spread_lines(cell, rows, kitcell):
+    lines = []
+    for pin, rel, edge, fig, (s, c), fast, vf, slow, vs in spread(rows, kitcell):
+        lines.append(f"| {cell} | {rel} -> {pin} | {TABLE[(edge, fig)]} | {s:.4g}, {c:.4g} | {{{fast}}} {vf * 1000:.2f} "
+                     f"| {{{slow}}} {vs * 1000:.2f} | {(vs - vf) * 1000:.2f} | {100 * (vs - vf) / vf:.1f} |")
+    return lines
+
+
 def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "nldm.md"):
     made = max((Path(build) / "data" / "nldm" / f"{c}.csv" for c in cells), key=lambda p: p.stat().st_mtime)
     lines = ["# NLDM grids and direct runs between points",
@@ -104,14 +151,19 @@ def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "n
              "Each entry of a table is the slowest side state that ran there. On the kit's own grid every",
              "state runs; added points and centre runs take the state slowest over the kit grid, and every",
              "state also runs at a fixed sample of centres to confirm that choice. The states column gives",
-             "the number of entries each state supplied.",
+             "the number of entries each state supplied. A state group (an arc with [when]) holds its",
+             "state alone: it starts on its default group's final grid, runs that state wherever it has",
+             "not run yet, and gains points by its own centre runs.",
              "",
              "| cell | arc | table | grid | states (entries) | centre runs | worst error | at slew (ns), load (pF) | table / run (ps) |",
              "|---|---|---|---|---|---|---|---|---|"]
+    data = kit.load(Path(build) / "kit" / "tt.json")
+    spreads = []
     for cell in cells:
         path = Path(build) / "data" / "nldm" / f"{cell}.csv"
         with open(path, newline="") as f:
             rows = list(csv.DictReader(f))
+        spreads += spread_lines(cell, rows, data["cells"][cell])
         by_table = grids(rows)
         for (key, n1, n2, n, e, s, c, est, v) in errors(rows, limits["arc_error_pct"], limits["arc_error_ps"]):
             _, pin, rel, when, oedge, fig = key
@@ -120,6 +172,17 @@ def run(cfg, cells, limits, build=config.BUILD, out=config.ROOT / "reports" / "n
             tv = f"{est * 1000:.2f} / {v * 1000:.2f}" if s is not None else "-"
             lines.append(f"| {cell} | {arc} | {TABLE[(oedge, fig)]} | {n1}x{n2} | {describe_states(by_table[key])} "
                          f"| {n} | {e:.2f} | {at} | {tv} |")
+    lines += ["", "## Side states of a pin",
+              "",
+              "A pin with several sensitising side states has, beside its default group (the slowest",
+              "state per entry), one timing group a state with `when`, from runs of that state alone. At",
+              "the kit grid's centre, each row gives the fastest and slowest state of one table and the",
+              "spread between them, in ps and in % of the fastest: what a default group makes of a ring",
+              "tied in its fastest state.",
+              "",
+              "| cell | arc | table | at slew (ns), load (pF) | fastest state (ps) | slowest state (ps) | spread (ps) | spread (%) |",
+              "|---|---|---|---|---|---|---|---|"]
+    lines += spreads or ["| (no pin of these cells has more than one state) | | | | | | | |"]
     lines += ["", "Not run here: signoff's own points between the grid (`signoff run`, check arcs)."]
     out.write_text("\n".join(lines) + "\n")
     return out
