@@ -203,7 +203,10 @@ reproducibility of a step suffers.
      - high
      - State arcs: a timing group with ``when`` for every sensitizing side state; rings built
        and gated in every inverting state of their pin, and CI holds a22oi_1's FO1 ring in each.
-     - Not built yet (part:state-arcs, part:rings).
+     - State groups built (19 beside their defaults; signoff ``arcs`` judges each against its own
+       state): tests/test_state_arcs.py (test_opensta_takes_the_tied_states_group_and_the_default_when_free
+       on tests/cases/a22oi_tied.v, test_state_group_entry_against_a_direct_run_of_that_state on
+       tests/cases/a22oi1_state_hand.sp). Rings not built yet (part:rings).
    * - V2
      - A locked part file could stay inert with nothing to build it, and the lock was copied too
        late for ``signoff run`` to pass its lock check.

@@ -311,3 +311,42 @@ def test_state_group_entry_against_a_direct_run_of_that_state(a22, tmp_path):
         t = a22[1][""]["tables"][name]
         i, j = t["index_1"].index(0.122474), t["index_2"].index(0.00666394)
         assert t["values"][i][j] * 1e-9 > 1.1 * m[name], name
+
+
+def test_state_on_a_plane_takes_the_default_grid_and_reruns_nothing_it_has(monkeypatch, tmp_path):
+    # a plane needs no point past the default's grid. The slowest state has every centre of the
+    # default's grid already, so it runs nothing; the other state runs the added point of that
+    # grid and the centres it lacks, and each state keeps the default's grid.
+    st = [{"when": w, "state": {}, "sense": "negative_unate"} for w in ("s0", "s1")]
+    a = nldm.Arc("c", "Y", "A", "negative_unate", None, st, "rise", [0.1, 0.2, 0.4], [0.01, 0.02])
+    a.slowest = "s1"
+
+    def value(w, x, y):
+        v = (20.0 + (5 if w == "s1" else 0) + 100 * x + 1000 * y) * 1e-12
+        return {"delay": v, "transition": v}
+    kit_grid = [(x, y) for x in (0.1, 0.4) for y in (0.01, 0.02)]
+    for w in ("s0", "s1"):
+        for x, y in kit_grid:
+            a.runs[(w, x, y)] = value(w, x, y)
+    # the added points, and the centres as the refinement computes them
+    centres = [((0.1 + 0.2) / 2, (0.01 + 0.02) / 2), ((0.2 + 0.4) / 2, (0.01 + 0.02) / 2)]
+    for x, y in [(0.2, 0.01), (0.2, 0.02)] + centres:
+        a.runs[("s1", x, y)] = value("s1", x, y)
+    asked = []
+
+    def fake(cfg, corner, hdr, requests, folder, workers, label, build=None):
+        for (arc, w), pts in requests.items():
+            asked.append((arc.when, w, sorted(pts)))
+            for x, y in pts:
+                arc.runs[(w, x, y)] = value(w, x, y)
+    monkeypatch.setattr(nldm, "simulate", fake)
+    states = nldm.refine_states(CFG_REFINE, None, None, [a], tmp_path, 1)
+    assert [(s.when, len(s.runs)) for s in states] == [("s0", 8), ("s1", 8)]
+    # first the points of the default's grid that s0 lacks, then the centres it lacks
+    assert asked == [("s0", "s0", [(0.2, 0.01), (0.2, 0.02)]), ("s0", "s0", centres)]
+    for s in states:
+        assert (s.idx1, s.idx2) == (a.idx1, a.idx2) and s.misses == []
+
+
+CFG_REFINE = {"limits": {"arc_error_pct": 5, "arc_error_ps": 2},
+              "nldm": {"refine_share": 0.5, "confirm_points": 2, "refine_rounds": 3}}

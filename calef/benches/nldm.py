@@ -234,15 +234,21 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
         a.slowest = max(a.states, key=lambda s: sum(
             r["delay"] for (w, _, _), r in a.runs.items() if w == s["when"]))["when"]
     refine(cfg, corner, hdr, arcs, folder, workers, build)
-    # one arc a state, from the default's final grid: its points that state has not run yet
+    states = refine_states(cfg, corner, hdr, arcs, folder / "states", workers, build)
+    write(build, arcs + states, hdr)
+    return arcs + states
+
+
+def refine_states(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
+    """The state arcs of refined default arcs: each runs its state at the points of the default's
+    final grid that lack it, then is refined as the defaults were."""
     states = [s for a in arcs for s in state_arcs(a)]
     req = {(s, s.slowest): [(x, y) for x in s.idx1 for y in s.idx2 if (s.slowest, x, y) not in s.runs]
            for s in states}
-    simulate(cfg, corner, hdr, {k: v for k, v in req.items() if v}, folder / "states" / "g0", workers,
+    simulate(cfg, corner, hdr, {k: v for k, v in req.items() if v}, folder / "g0", workers,
              "nldm state grid", build)
-    refine(cfg, corner, hdr, states, folder / "states", workers, build)
-    write(build, arcs + states, hdr)
-    return arcs + states
+    refine(cfg, corner, hdr, states, folder, workers, build)
+    return states
 
 
 def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):

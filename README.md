@@ -77,6 +77,21 @@ is multiplied by config `[fanout] window` table_margin (1.3). A deck whose edge 
 finished runs again with its window doubled, as before. The stage prints how many decks ran
 again and writes each deck's half-window and settling times to build/data/fanout_windows.csv.
 
+The nldm stage starts each table at the kit's own index for the cell and adds rows and columns
+where a direct run at a grid cell's centre misses the bilinear reading by more than half the arc
+bound (5 % or 2 ps). A pin whose output follows it in several side states (a22oi_1: three on
+each of A1, A2, B1 and B2; o21ai_2 B1: three; mux2i_1 A0 and A1: two each) gets a default
+timing group, whose every entry is the slowest state there, and beside it one timing group a
+state with `when` (the state as a Boolean of the other inputs, `A2&!B1&!B2`), from runs of that
+state alone: 19 state groups. A state group starts on its default's final grid, runs its state
+at the points that lack it, and adds points by its own centre runs, so that it never has fewer
+points than the default. The states come from the kit's `function`; the writer refuses a `when`
+that names a pin the cell lacks or a state under which the output does not follow the pin.
+mux2i_1's S keeps its two `when` groups, one for each timing_sense. OpenSTA takes a state's
+group where the netlist ties the other inputs (1'b0, 1'b1) or `set_case_analysis` holds them,
+and the default where they are free; tests/test_state_arcs.py shows it on tests/cases/a22oi_tied.v.
+The findings and the fan-out windows read the default groups alone, as the kit has no others.
+
 `python -m calef map` maps tests/cases/map_design.v, a small combinational design written
 for this purpose, onto the merged library of the corner with Yosys (`abc -liberty`,
 decks/map.ys). It then proves the mapped netlist equal to its source with a miter and
@@ -195,17 +210,29 @@ are byte-identical to those of the run before (commit 13606dd); the files differ
 index that every `lu_table_template` now carries. The fan-out figures moved by at most 1.7 %
 (mux2i_1 S fall slew at FO1 on the plain netlist, 41.10 ps to 41.81 ps) and the delays by at
 most 0.5 %, because the windows, and with them the time steps, are sized by the new rule.
-`reports/` holds the rest.
+`reports/` holds the rest. The state groups came later: the Liberty in `liberty/`,
+`reports/nldm.md` and the two sign-off figures below come from the full job on a clean clone
+of commit 15b2667 on 2026-12-20, whose default groups are identical to the run before, and whose
+fan-out, fit, findings and wires figures did not change.
 
 - Kit median error of delays and slews, tt, extracted (signoff `reference`, at most 10 %):
-  3.40 % over 7696 table entries of the six cells (kit_median_error_tt_extracted_pct);
-  inv_2 lies furthest from the kit, at 5.11 %. `reports/fanout.md` prints the figure again
-  from the last sign-off run of its build.
-- signoff `arcs`: 152 of 152 items within 5 % or 2 ps; `lock`, `liberty`, `logic`, `rebuilt`
-  and `faults` (the wrong-pin Cin fault and the FO2-for-FO4 fault caught) pass. Its last line
-  was SIGNOFF PASS.
+  3.92 % over 16154 table entries of the six cells (kit_median_error_tt_extracted_pct, run of
+  15b2667). signoff 1.6c compares every timing group with the kit's table of the same arc,
+  the 19 state groups included, so 8458 of these entries are state groups; before them, at
+  ba40c7a, it was 3.40 % over 7696 entries, and inv_2 lay furthest from the kit, at 5.11 %.
+  `reports/fanout.md` prints the figure again from the last sign-off run of its build.
+- signoff `arcs` (run of 15b2667): 304 of 304 items within 5 % or 2 ps, 152 of them on the
+  state groups (each judged against its own state; the worst is a22oi_1 A2 in A1&!B1&!B2, rise
+  slew between grid points, +1.98 ps, +2.2 %); `lock`, `liberty`, `logic`, `rebuilt` and `faults`
+  (the wrong-pin Cin fault and the FO2-for-FO4 fault caught) pass. Its last line was SIGNOFF PASS.
 - Direct runs between grid points: `reports/nldm.md` (CALEF's own centre runs, worst 0.50 of
   the arc bound) and signoff's `arcs` check. No arc missed, so none is left out of the library.
+- Side states (`reports/nldm.md`, at the centre of the kit's index): the largest spread
+  between a pin's fastest and slowest state is, for a22oi_1, B2 cell_rise, 64.62 ps (+34.7 %
+  over the fastest, B1 = 1 with A1 = A2 = 0) and B1 rise_transition, 71.11 ps (+46.3 %); for
+  o21ai_2, B1 cell_fall, 18.96 ps (+28.0 %); for mux2i_1, A0 cell_rise, 29.89 ps (+16.9 %).
+  With B1 = B2 = 0, a22oi_1's cell_rise from A1 is 204.11 ps, and its default group gives
+  257.17 ps (+26.0 %).
 - Input capacitance of every pin and the closest pair of pins of each cell: `reports/cin.md`.
   On the extracted netlist the second method agrees with the Cin bench within 0.80 % on every
   pin, edge and fan-out but one, nor3_1 C falling (+1.47 % to +1.55 %). At the checked point,
@@ -256,6 +283,11 @@ most 0.5 %, because the windows, and with them the time steps, are sized by the 
   alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again
   with a doubled window (4 of them twice). CPU time on this machine varies by up to a factor
   of two between runs of the same work, and more where other jobs share the cores.
+- State groups' cost: they add 3887 ngspice runs to the nldm stage's 8876 (a22oi_1 2102,
+  o21ai_2 1139, mux2i_1 646). In the full job of 15b2667 the nldm stage took 37.0
+  core-minutes (6.5 minutes on 8 cores), against 26.9 (4.3 minutes) in the full job of d62ea9c,
+  and the whole job 80.6 core-minutes (13.9 minutes), against 63.6 (10.4 minutes); its fan-out
+  stage, whose work did not change, took 38.3 core-minutes against 31.9.
 - CI cost: `.ci/run` on a clean clone of commit 5ae887b with an empty HOME took 31.7
   core-minutes (8.0 minutes on 8 cores): nldm 13.0, fanout 12.1, the idsat stage 0.08, the
   wires stage 1.3, signoff with its two fault copies 1.1, pytest 2.2 (622 passed and the one

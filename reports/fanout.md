@@ -1,6 +1,6 @@
 # Fan-out benches FO1 to FO8
 
-Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-20 13:23 UTC, sources at commit ba40c7a; corner tt (1.8 V, 25 C).
+Made by `python -m calef report` from build/data/fanout.csv of the run of 2026-12-20 16:24 UTC, sources at commit 15b2667; corner tt (1.8 V, 25 C).
 Cells reported: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1. Each bench has an input ramp of the kit grid's middle slew into a shaping stage at the same fan-out, and gives both edges at FO1 to FO8. A pin keeps, for each timing_sense it has, the side state of that sense with the largest FO4 average on the extracted netlist. The table below lists what the build holds.
 
 ## Runs
@@ -308,4 +308,4 @@ Plain: the kit's subcircuit (no junction capacitance); devices: the extracted de
 | mux2i_1 | S | negative_unate | 370.7 | 292.8 | 307.9 | +26.6 % | +5.2 % | +21.4 % |
 | mux2i_1 | S | positive_unate | 364.8 | 278.3 | 299.0 | +31.0 % | +7.4 % | +23.6 % |
 
-The kit median error, from the last `signoff run signoff/calef.toml` (2026-12-20 13:36 UTC): 3.40 % (extracted, tt).
+The kit median error, from the last `signoff run signoff/calef.toml` (2026-12-20 16:29 UTC): 3.92 % (extracted, tt).
