@@ -269,7 +269,7 @@ def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
                     if st["when"] != a.slowest:
                         req[(a, st["when"])] = [c for _, c in confirm_sample(pr, cfg)]
         req = {(a, w): [c for c in pts if (w,) + c not in a.runs] for (a, w), pts in req.items()}
-        req = {k: v for k, v in req.items() if v}
+        req = {key: pts for key, pts in req.items() if pts}
         simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}", build)
         if k == 1:
             for a, pr in probes.items():
