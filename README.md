@@ -291,9 +291,9 @@ fan-out, fit, findings and wires figures did not change.
 - CI cost with the state groups: `.ci/run` on a clean clone of commit 4302066 with an empty
   HOME took 29.5 core-minutes (7.6 minutes on 8 cores): nldm 12.7, fanout 10.3, signoff 1.2,
   pytest 2.2 (651 passed and the one listed expected failure); SIGNOFF PASS. Its nldm stage
-  made 7466 ngspice runs for the three sample cells, against 4718 without the state groups, in
-  about the core-minutes of the two runs below (10.7 and 13.0): the CPU time of the same work
-  varies between runs on this machine by more than the state groups add.
+  made 7466 ngspice runs for the three sample cells, against 4718 without the state groups,
+  and took 12.7 core-minutes, against 10.7 and 13.0 in the two runs below: on this machine the
+  CPU time of a stage does not follow its count of runs closely.
 - CI cost: `.ci/run` on a clean clone of commit 5ae887b with an empty HOME took 31.7
   core-minutes (8.0 minutes on 8 cores): nldm 13.0, fanout 12.1, the idsat stage 0.08, the
   wires stage 1.3, signoff with its two fault copies 1.1, pytest 2.2 (622 passed and the one
