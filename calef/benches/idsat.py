@@ -1,4 +1,3 @@
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -106,15 +105,8 @@ def read(path, vdd):
     """idsat.csv: {(cell, edge): Drive}. A garbled row, or an R_eq that is not VDD / (2 IDSAT)
     of its own row, fails naming the file."""
     path = Path(path)
-    if not path.is_file():
-        raise IdsatError(f"{path}: not found; run the idsat stage")
-    with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        if reader.fieldnames != FIELDS:
-            raise IdsatError(f"{path}: header {reader.fieldnames}, expected {FIELDS}")
-        rows = list(reader)
     out = {}
-    for n, r in enumerate(rows, 2):
+    for n, r in common.read_table(path, FIELDS, IdsatError, "idsat"):
         try:
             idsat, r_eq = float(r["idsat_ma"]) * 1e-3, float(r["r_eq_ohm"])
         except (TypeError, ValueError):

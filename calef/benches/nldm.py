@@ -261,13 +261,13 @@ def refine(cfg, corner, hdr, arcs, folder, workers, build=config.BUILD):
             break
         req = {}
         for a, pr in probes.items():
-            # a centre this state already ran (a state arc's, from its default arc) is not run again
             req[(a, a.slowest)] = [c for _, c in pr]
             if k == 1:
                 # the slowest state is confirmed at a fixed sample of centres: every state is run there
                 for st in a.states:
                     if st["when"] != a.slowest:
                         req[(a, st["when"])] = [c for _, c in confirm_sample(pr, cfg)]
+        # a point this state already ran (a state arc's, from its default arc) is not run again
         req = {(a, w): [c for c in pts if (w,) + c not in a.runs] for (a, w), pts in req.items()}
         req = {key: pts for key, pts in req.items() if pts}
         simulate(cfg, corner, hdr, req, folder / f"c{k}", workers, f"nldm centres {k}", build)

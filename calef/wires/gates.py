@@ -23,11 +23,7 @@ def worst(items):
     items = list(items)
     if not items:
         raise GateError("nothing to judge")
-    best = items[0]
-    for item in items[1:]:
-        if item[0] > best[0]:
-            best = item
-    return Worst(*best)
+    return Worst(*max(items, key=lambda item: item[0]))
 
 
 def pairs(rows, source_in, a, b):
