@@ -25,8 +25,9 @@ all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamp
 build/kit/$(CORNER).json: .venv/stamp calef/kit.py config/sky130hd.toml
 	$(TIMED) $(CALEF) kit --corner $(CORNER)
 
+# every mission cell, whatever the scope: the committed wire rows' checksums cover each netlist
 build/stamps/extract: .venv/stamp build/kit/$(CORNER).json decks/extract.tcl calef/netlists.py
-	$(TIMED) $(CALEF) extract && mkdir -p build/stamps && touch $@
+	$(TIMED) $(PY) -m calef $(if $(J),-j $(J)) --cells built extract && mkdir -p build/stamps && touch $@
 
 build/stamps/cin: build/stamps/extract decks/cin.sp $(SRC)
 	$(TIMED) $(CALEF) cin --corner $(CORNER) && touch $@

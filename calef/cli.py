@@ -54,19 +54,28 @@ def stage_idsat(cfg, corner, cells, args):
 
 
 def stage_wires(cfg, corner, cells, args):
+    from . import kit
+    from .report import tables
     from .report import wires as wires_report
-    from .wires import run
-    rows, wires, pins = run.run(cfg, corner, cells, args.jobs)
+    from .wires import gates, run, table
+    rows, wires, drivers = run.run(cfg, corner, cells, args.jobs)
     not_run = run.not_run(cfg, cells)
     if not_run:
         print(f"[wires] not run: {', '.join(not_run)} (outside the scope {args.cells})", file=sys.stderr)
-    print(f"[wires] {len(wires)} wires, ring pins {', '.join(f'{c}.{p.pin}' for c, p in pins.items())}; "
-          f"{len(rows)} delays in build/data/wires.csv", file=sys.stderr)
-    # the committed report comes from the full job alone; any other scope writes into the build
-    out = config.ROOT / "reports" if args.cells == "built" else config.BUILD / "reports"
+    path = config.BUILD / "data" / "wires.csv"
+    print(f"[wires] {len(wires)} wires, ring pins {', '.join(f'{c}.{d.ring.pin}' for c, d in drivers.items())}; "
+          f"{len(rows)} delays in {path}", file=sys.stderr)
+    # the committed report and table come from the full job alone; any other scope writes into the build
+    full = args.cells == "built"
+    out = config.ROOT / "reports" if full else config.BUILD / "reports"
+    if full:
+        committed = run.commit(path, config.ROOT / "reports" / "wires.csv",
+                               f"run of {tables.stamp(path)}, sources at commit {tables.describe()}")
+        print(f"[wires] {committed}", file=sys.stderr)
     print(f"[wires] {wires_report.run(cfg, corner, out, ci=args.cells == 'ci', not_run=not_run)}", file=sys.stderr)
-    from .wires import gates
-    for name, worst in gates.figures(config.BUILD / "data" / "wires.csv", cfg["wires"]["driver_min_wire_ff"]).items():
+    first = gates.first_slews(kit.load(config.BUILD / "kit" / f"{corner['name']}.json"), list(drivers))
+    got = gates.figures(table.read(path), cfg["wires"]["driver_min_wire_ff"], first)
+    for name, worst in got.items():
         print(f"[wires] {name} = {worst.value:.4g}: {worst.what}", file=sys.stderr)
 
 

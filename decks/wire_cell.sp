@@ -1,5 +1,5 @@
 * CALEF wire bench: ${cell} pin ${pin}, side state {${when}}, extracted netlist, ${wire}
-* a ramp of the grid's middle slew drives the cell, whose output drives the wire; its far end
+* a ramp of one slew of the kit grid (20 to 80 %) drives the cell, whose output drives the wire; its far end
 * drives a copy of the cell on the same pin, loaded by one more copy as in the fan-out bench.
 * the pulse rises at ${t0} and falls at tfall, so one tran gives both edges.
 ${header}

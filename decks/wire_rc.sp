@@ -1,6 +1,6 @@
 * CALEF linear wire network: ${what}
 * the source steps from ${v_from} V to ${v_to} V at t = 0: uic skips the operating point, so every
-* ladder node starts at ${v_from} V. ${segments} pi sections, node capacitances summed.
+* ladder node starts at ${v_from} V. ${sections}.
 vsrc ${src} 0 ${v_to}
 ${source}
 ${ladder}

@@ -479,3 +479,48 @@ def test_record_is_the_extracted_kind_only():
     # extracted netlist, so another kind's larger Cin must not enter the record
     other = [dict(r, kind="plain", value=2 * r["value"]) for r in ROWS]
     assert checks.record_check(CASE, ROWS + other, CELLS, TOL) == checks.record_check(CASE, ROWS, CELLS, TOL)
+
+
+# the kit grid's first and middle slews
+
+GRID = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+ARC = "sky130_fd_sc_hd__inv_2: cell_rise of A -> Y"
+
+
+def kit_cell(index="absent", tables=None):
+    """A kit JSON cell of inv_2 whose first arc's cell_rise has this index_1."""
+    rise = {} if index == "absent" else {"index_1": index}
+    arc = {"pin": "Y", "related_pin": "A", "tables": {"cell_rise": rise} if tables is None else tables}
+    return {"name": "sky130_fd_sc_hd__inv_2", "timing": [arc]}
+
+
+@pytest.mark.parametrize("index", [GRID, GRID[::-1]])
+def test_first_slew_is_the_least_of_the_index(index):
+    assert cin.first_slew(kit_cell(index)) == 0.01
+    assert cin.middle_slew(kit_cell(index)) == 0.122474
+    assert cin.slew_index(kit_cell(index)) == GRID
+
+
+@pytest.mark.parametrize("index, reason", [
+    ("absent", "index_1 None is not a list of two or more slews"),
+    ([0.01], "index_1 [0.01] is not a list of two or more slews"),
+    ([0.01, "0.05", 1.5], "holds a slew that is not a positive number"),
+    ([0.01, None, 1.5], "holds a slew that is not a positive number"),
+    ([0.01, float("nan"), 1.5], "holds a slew that is not a positive number"),
+    ([0.0, 0.05, 1.5], "holds a slew that is not a positive number"),
+    ([-0.01, 0.05, 1.5], "holds a slew that is not a positive number"),
+])
+@pytest.mark.parametrize("pick", [cin.first_slew, cin.middle_slew])
+def test_a_bad_slew_index_names_the_cell_and_the_table(pick, index, reason):
+    with pytest.raises(cin.CinError, match=rf"^{re.escape(ARC)}: .*{re.escape(reason)}"):
+        pick(kit_cell(index))
+
+
+def test_an_arc_without_cell_rise_names_the_table():
+    with pytest.raises(cin.CinError, match=rf"^{re.escape(ARC)}: index_1 None"):
+        cin.first_slew(kit_cell(tables={"cell_fall": {"index_1": GRID}}))
+
+
+def test_a_cell_without_timing_is_named():
+    with pytest.raises(cin.CinError, match=r"^sky130_fd_sc_hd__inv_2: no timing group with a cell_rise table"):
+        cin.first_slew({"name": "sky130_fd_sc_hd__inv_2", "timing": []})

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -223,3 +224,64 @@ def test_dropped_node_cap_fault_moves_the_solver_past_its_bound(tmp_path):
     # the loaded network and the bare wire each leave the solver's allowance
     for k in (1, 2):
         assert gates.solver_ratio(fault[k] * 1e12, clean[k] * 1e12) > 1
+
+
+# each wire fault on the build's networks: the committed check still holds, the figure moves
+
+WIRE_PROBE = """
+import dataclasses, json, sys
+from pathlib import Path
+from calef import config
+from calef.wires import elmore, gates, geometry, linear, table
+build = Path(sys.argv[1])
+cfg = config.load()
+count = gates.judged(cfg, config.corner(cfg, "tt"), build, Path(sys.argv[2]))[1]
+drawn = geometry.read(build / "data" / "wire_rc.csv")
+
+def again(r):
+    wire = None if r.metal == table.NO_WIRE else drawn[geometry.Geometry(*r.wire)]
+    if r.method == table.ELMORE:
+        return dataclasses.replace(r, t50_ps=elmore.delay(wire.r_ohm, wire.c_f) * 1e12)
+    if r.method == table.SOLVER:
+        net = linear.Network(r.cell, r.pin, r.state, r.edge, wire, r.source, r.source_ohm, r.load_ff * 1e-15)
+        return dataclasses.replace(r, t50_ps=linear.solve(cfg, net) * 1e12)
+    return r
+
+rows = [again(r) for r in table.read(build / "data" / "wires.csv")]
+print(json.dumps({"networks": count, "solver_worst_ratio": gates.solver_gate(rows).value,
+                  "elmore_worst_error_pct": gates.elmore_gate(rows).value}))
+"""
+
+
+def wire_bounds():
+    with open(config.ROOT / "signoff" / "calef.wires.toml", "rb") as f:
+        return {s["figure"].split(".")[1]: s["max"] for s in tomllib.load(f)["spec"]}
+
+
+def wire_probe(root):
+    """The build's solver and Elmore rows made again by the copy at root, against the build's
+    ngspice rows, once its own gates bench has held the committed table to its rendering."""
+    from calef.wires import gates
+    committed = gates.COMMITTED if gates.COMMITTED.is_file() else need(config.BUILD / "data" / "wires.csv", "wires")
+    done = python(root, "-c", WIRE_PROBE, str(config.BUILD), str(committed))
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+@pytest.fixture(scope="module")
+def clean_wires():
+    return wire_probe(config.ROOT)
+
+
+@pytest.mark.parametrize("name, moved", [("elmore_factor", "elmore_worst_error_pct"),
+                                         ("dropped_node_cap", "solver_worst_ratio")])
+def test_wire_fault_moves_its_figure_on_the_build(tmp_path, clean_wires, name, moved):
+    root = copy_project(tmp_path, linked=())
+    apply(FAULTS / f"{name}.patch", root)
+    fault = wire_probe(root)
+    bounds = wire_bounds()
+    # the fault leaves every rendered network as it was, so the committed check does not stop it
+    assert fault["networks"] == clean_wires["networks"] > 0
+    for figure in ("solver_worst_ratio", "elmore_worst_error_pct"):
+        assert clean_wires[figure] <= bounds[figure], (figure, clean_wires)
+        assert (fault[figure] > bounds[figure]) == (figure == moved), (figure, fault)

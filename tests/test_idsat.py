@@ -1,11 +1,15 @@
 import csv
+import dataclasses
+import math
 import re
 import string
+import tomllib
 
 import pytest
 
-from calef import arcs, config, logic, netlists, spice
+from calef import arcs, config, kit, logic, netlists, spice
 from calef.benches import fanout, idsat
+from calef.wires import cells, gates, geometry, linear, table
 from conftest import need
 
 CASES = config.ROOT / "tests" / "cases"
@@ -183,3 +187,93 @@ def test_a_missing_file_is_named(tmp_path):
     path = tmp_path / "idsat.csv"
     with pytest.raises(idsat.IdsatError, match=rf"{re.escape(str(path))}: not found"):
         idsat.read(path, 1.8)
+
+
+# R_eq as the source of the linear wire networks
+
+def test_r_eq_ln2_source_by_hand():
+    # 1000 ohm / ln 2; a source of R_eq ln 2 in its place would be 693.147 ohm
+    assert linear.source_ohms(1000.0, table.R_EQ_LN2) == pytest.approx(1442.695, abs=1e-3)
+    assert linear.source_ohms(1000.0, table.R_EQ) == 1000.0
+
+
+@pytest.mark.parametrize("r_n, r_p", [(1500.0, 3600.0), (3600.0, 1500.0)])
+def test_each_edge_drives_its_networks_with_its_own_r_eq(r_n, r_p):
+    ring = arcs.RingPin("inv_2", "A", "Y", "", {}, 0.0)
+    driver = cells.Driver(ring, {"fall": r_n, "rise": r_p}, {"fall": 2.1e-15, "rise": 2.3e-15})
+    wire = geometry.Wire(geometry.Geometry("metal1", 1.0, 1000.0), 125.0, 107e-15)
+    nets = [n for n in linear.networks([wire], {"inv_2": driver}) if n.source != table.STEP]
+    assert sorted((n.edge, n.wire is None, n.source) for n in nets) == sorted(
+        (e, w, s) for e in ("fall", "rise") for w in (True, False) for s in (table.R_EQ, table.R_EQ_LN2))
+    for n in nets:
+        r_eq = {"fall": r_n, "rise": r_p}[n.edge]
+        assert n.r_source == pytest.approx(r_eq * (1.442695 if n.source == table.R_EQ_LN2 else 1), rel=1e-6)
+        assert n.load == {"fall": 2.1e-15, "rise": 2.3e-15}[n.edge]
+
+
+def built_wire_rows():
+    return table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
+
+
+def test_every_linear_source_of_the_build_is_its_r_eq():
+    cfg = config.load()
+    drives = idsat.read(need(config.BUILD / "data" / "idsat.csv", "idsat"), config.corner(cfg, "tt")["vdd"])
+    rows = [r for r in built_wire_rows() if r.source in table.LINEAR]
+    assert {(r.source, r.edge) for r in rows} == {(s, e) for s in table.LINEAR for e in ("fall", "rise")}
+    for r in rows:
+        r_eq = drives[(r.cell, r.edge)].r_eq
+        want = r_eq if r.source == table.R_EQ else r_eq / math.log(2)
+        assert r.source_ohm == pytest.approx(want, rel=1e-6), gates.describe(r)
+
+
+def first_slews(rows):
+    return gates.first_slews(kit.load(need(config.BUILD / "kit" / "tt.json", "kit")),
+                             sorted({r.cell for r in rows if r.source == table.CELL}))
+
+
+def solved_again(rows, scale=1.0, swapped=False):
+    """{row: row solved again} of each cell and edge's heaviest R_eq / ln 2 network of the build,
+    its source times `scale`, or the other edge's source in its place."""
+    cfg = config.load()
+    drawn = geometry.read(need(config.BUILD / "data" / "wire_rc.csv", "wires"))
+    figures = gates.driver_figures(rows, cfg["wires"]["driver_min_wire_ff"], first_slews(rows))
+    heaviest = {(cell, edge): heavy for cell, edge, heavy, _, _ in figures}
+    out = {}
+    for (cell, edge), heavy in heaviest.items():
+        other = heaviest[(cell, "rise" if edge == "fall" else "fall")]
+        source = (other if swapped else heavy).source_ohm * scale
+        net = linear.Network(cell, heavy.pin, heavy.state, edge, drawn[geometry.Geometry(*heavy.wire)],
+                             table.R_EQ_LN2, source, heavy.load_ff * 1e-15)
+        out[heavy] = dataclasses.replace(heavy, source_ohm=source, t50_ps=linear.solve(cfg, net) * 1e12)
+    return out
+
+
+def driver_figure(rows, **change):
+    again = solved_again(rows, **change)
+    return gates.driver_gate([again.get(r, r) for r in rows], config.load()["wires"]["driver_min_wire_ff"],
+                             first_slews(rows)).value
+
+
+def test_heaviest_network_solved_again_is_its_row():
+    again = solved_again(built_wire_rows())
+    assert again
+    for row, new in again.items():
+        assert new.t50_ps == pytest.approx(row.t50_ps, rel=1e-5), gates.describe(row)
+
+
+def driver_bound():
+    with open(config.ROOT / "signoff" / "calef.wires.toml", "rb") as f:
+        return {s["figure"]: s["max"] for s in tomllib.load(f)["spec"]}["wires.driver_worst_error_pct"]
+
+
+def test_true_r_eq_meets_the_driver_row():
+    assert driver_figure(built_wire_rows()) <= driver_bound()
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_r_eq_off_by_two_fails_the_driver_row(scale):
+    assert driver_figure(built_wire_rows(), scale=scale) > driver_bound()
+
+
+def test_r_n_and_r_p_swapped_fail_the_driver_row():
+    assert driver_figure(built_wire_rows(), swapped=True) > driver_bound()

@@ -1,3 +1,6 @@
+import ast
+import re
+
 import pytest
 
 from calef import config, kit, netlists
@@ -81,18 +84,46 @@ def test_nldm_csv_garbled_or_holed_fails(tmp_path):
     head = "cell,pin,related_pin,timing_sense,when,input_edge,output_edge,kind,state,role,slew,load,figure,value,unit\n"
     p = tmp_path / "c.csv"
     p.write_text(head + "c,Y,A,negative_unate,,rise,fall,extracted,,grid,0.1,abc,delay,0.01,ns\n")
-    with pytest.raises(writer.LibertyError, match="garbled"):
-        writer.read_nldm(p)
+    with pytest.raises(nldm.NldmError, match="garbled"):
+        nldm.read_nldm(p)
     rows = [f"c,Y,A,negative_unate,,rise,fall,extracted,,grid,{s},{c},{fig},0.01,ns\n"
             for s, c in ((0.1, 0.1), (0.1, 0.2), (0.2, 0.1)) for fig in ("delay", "transition")]
     p.write_text(head + "".join(rows))
-    with pytest.raises(writer.LibertyError, match="missing"):
-        writer.read_nldm(p)
+    with pytest.raises(nldm.NldmError, match="missing"):
+        nldm.read_nldm(p)
     p.write_text(head + "".join(rows[:-1]))
-    with pytest.raises(writer.LibertyError, match="lacks its delay or transition"):
-        writer.read_nldm(p)
-    with pytest.raises(writer.LibertyError, match="not found"):
-        writer.read_nldm(tmp_path / "none.csv")
+    with pytest.raises(nldm.NldmError, match="lacks its delay or transition"):
+        nldm.read_nldm(p)
+    with pytest.raises(nldm.NldmError, match="not found"):
+        nldm.read_nldm(tmp_path / "none.csv")
+
+
+def test_writer_gives_a_reader_failure_as_its_own(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "load", lambda path: {"cells": {"inv_1": {}}})
+    cfg = {"kit": {"prefix": "nokit__"}}
+    want = f"{tmp_path / 'data' / 'nldm' / 'inv_1.csv'}: not found; run the nldm stage"
+    with pytest.raises(writer.LibertyError, match=re.escape(want)):
+        writer.write_cell(cfg, {"name": "tt"}, "inv_1", tmp_path)
+
+
+def imported(path, package):
+    """The modules a file imports, its relative imports made absolute from its package."""
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if isinstance(node, ast.Import):
+            yield from (a.name for a in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            base = package.split(".")[:len(package.split(".")) + 1 - node.level] if node.level else []
+            module = ".".join(base + ([node.module] if node.module else []))
+            yield module
+            yield from (f"{module}.{a.name}" for a in node.names)
+
+
+def test_no_bench_imports_the_liberty_package():
+    # the writer imports the benches, so a bench that read through it would close a cycle
+    found = [(path.name, name) for path in sorted((config.ROOT / "calef" / "benches").glob("*.py"))
+             for name in imported(path, "calef.benches")
+             if name == "calef.liberty" or name.startswith("calef.liberty.")]
+    assert found == []
 
 
 def nand_case():

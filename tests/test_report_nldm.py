@@ -65,3 +65,35 @@ def test_added_points_in_two_states_fail():
     points = next(iter(nldm.grids(grid).values()))
     with pytest.raises(ValueError, match="several states"):
         nldm.states_taken(points)
+
+
+# a 4 x 4 kit index: its centre is index 2 of each axis, (0.4, 0.04), not the lower middle (0.2, 0.02)
+SLEWS, LOADS = [0.1, 0.2, 0.4, 0.8], [0.01, 0.02, 0.04, 0.08]
+EVEN = {"timing": [{"pin": "Y", "related_pin": "A", "timing_sense": "negative_unate",
+                    "tables": {"cell_fall": {"index_1": SLEWS, "index_2": LOADS}}}]}
+
+
+def state_rows(delays):
+    """Default and state groups of pin A, from {state: {(slew, load): delay ns}}; each transition
+    is twice its delay."""
+    out = []
+    for w, points in delays.items():
+        for (s, c), d in points.items():
+            for when in ("", w):
+                base = dict(cell="c", pin="Y", related_pin="A", timing_sense="negative_unate", when=when,
+                            output_edge="fall", state=w, role="grid", slew=str(s), load=str(c))
+                out += [dict(base, figure="delay", value=str(d)), dict(base, figure="transition", value=str(2 * d))]
+    return out
+
+
+@pytest.mark.parametrize("faster", ["s0", "s1"])
+def test_spread_takes_the_upper_middle_of_an_even_index(faster):
+    # `faster` is the faster state at the centre alone; every point has its own values
+    slower = "s1" if faster == "s0" else "s0"
+    quick = {(s, c): 0.01 + s + c for s in SLEWS for c in LOADS}
+    delays = {faster: {pt: v + 0.005 for pt, v in quick.items()}, slower: dict(quick)}
+    delays[faster][(0.4, 0.04)], delays[slower][(0.4, 0.04)] = 0.45, 0.455
+    got = nldm.spread(state_rows(dict(sorted(delays.items()))), EVEN)
+    assert [g[3:] for g in got] == [
+        ("delay", (0.4, 0.04), faster, pytest.approx(0.45), slower, pytest.approx(0.455)),
+        ("transition", (0.4, 0.04), faster, pytest.approx(0.90), slower, pytest.approx(0.91))]

@@ -24,29 +24,52 @@ def test_r4_linear_req_makes_the_wire_delay_short(tmp_path):
     assert abs(scaled - m["tphl"]) < abs(linear - m["tphl"])
 
 
-def test_wire_transistor_run_by_a_second_deck(tmp_path):
-    # inv_2 into metal1, 1 um by 1000 um: the deck written here by hand against the wires
-    # stage's transistor run of the same network, both edges; the ramp lasts the grid's middle
-    # slew over the 20 % to 80 % share of the swing
+def hand_wire_run(folder, case, slew_of, ramp_points=None):
+    """inv_2 into metal1, 1 um by 1000 um, by the hand deck `case` under the grid's slew that
+    slew_of picks; the ramp lasts that slew over the 20 % to 80 % share of the swing, and a deck
+    with a step takes ramp_points of them a ramp. Gives the deck's tPHL and tPLH (s) and the
+    wires stage's transistor rows of that network and slew (ps)."""
     from calef import kit
-    from calef.benches import cin
-    from calef.wires import geometry, table
+    from calef.wires import geometry, render, table
     from conftest import need
     cfg = config.load()
     corner = config.corner(cfg, "tt")
     wire = geometry.read(need(config.BUILD / "data" / "wire_rc.csv", "wires"))[geometry.Geometry("metal1", 1.0, 1000.0)]
-    rows = {(r.edge, r.method): r.t50_ps for r in table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
-            if r.cell == "inv_2" and r.wire == ("metal1", 1.0, 1000.0)}
-    data = kit.load(config.BUILD / "kit" / "tt.json")
-    ramp = cin.middle_slew(data["cells"]["inv_2"]) * data["header"]["units"]["time_s"] / 0.6
+    data = kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))
+    slew = slew_of(data["cells"]["inv_2"]) * data["header"]["units"]["time_s"]
+    rows = {r.edge: r.t50_ps for r in table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
+            if r.cell == "inv_2" and r.wire == ("metal1", 1.0, 1000.0) and r.method == table.TRANSISTOR
+            and r.slew_ps == render.slew_key(slew)}
+    assert sorted(rows) == ["fall", "rise"], f"wires.csv: no transistor run of inv_2 under {slew * 1e12:g} ps"
+    ramp = slew / 0.6
+    fields = {}
+    if ramp_points:
+        fields["step"] = f"{ramp / ramp_points:.3g}"
+        assert float(fields["step"]) <= ramp / ramp_points
     n = cfg["wires"]["segments"]
     sections = []
     for k in range(n):
         sections += [f"r{k} n{k} n{k + 1} {wire.r_ohm / n:.9g}",
                      f"ca{k} n{k} 0 {wire.c_f / n / 2:.9g}", f"cb{k} n{k + 1} 0 {wire.c_f / n / 2:.9g}"]
-    deck = string.Template((CASES / "wire_inv2_hand.sp").read_text()).substitute(
+    deck = string.Template((CASES / case).read_text()).substitute(
         header=spice.model_header(cfg, corner), netlist=netlists.path("extracted", "inv_2"),
-        ramp=f"{ramp:.6g}", sections="\n".join(sections), last=n)
-    m = spice.parse(spice.run(deck, tmp_path / "wire"), "wire_inv2_hand.sp", 1, ["tphl", "tplh"])[0]
-    assert m["tphl"] * 1e12 == pytest.approx(rows[("fall", table.TRANSISTOR)], rel=0.005)
-    assert m["tplh"] * 1e12 == pytest.approx(rows[("rise", table.TRANSISTOR)], rel=0.005)
+        ramp=f"{ramp:.6g}", sections="\n".join(sections), last=n, **fields)
+    m = spice.parse(spice.run(deck, folder), case, 1, ["tphl", "tplh"])[0]
+    return m, rows
+
+
+def test_wire_transistor_run_by_a_second_deck(tmp_path):
+    # the wires stage's transistor run under the grid's middle slew, both edges
+    from calef.benches import cin
+    m, rows = hand_wire_run(tmp_path / "wire", "wire_inv2_hand.sp", cin.middle_slew)
+    assert m["tphl"] * 1e12 == pytest.approx(rows["fall"], rel=0.005)
+    assert m["tplh"] * 1e12 == pytest.approx(rows["rise"], rel=0.005)
+
+
+def test_first_slew_transistor_run_by_a_second_deck(tmp_path):
+    # the first slew's ramp is about 17 ps; the hand deck holds a twentieth of it as its step
+    # over the whole run, where the stage's step is a share of its window alone
+    from calef.benches import cin
+    m, rows = hand_wire_run(tmp_path / "wire", "wire_inv2_first_hand.sp", cin.first_slew, ramp_points=20)
+    assert m["tphl"] * 1e12 == pytest.approx(rows["fall"], rel=0.005)
+    assert m["tplh"] * 1e12 == pytest.approx(rows["rise"], rel=0.005)

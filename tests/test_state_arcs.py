@@ -139,7 +139,7 @@ def test_default_entry_is_the_largest_over_the_state_groups(tmp_path, slow):
         rows += nldm_rows("", w, vals[w]) + nldm_rows(w, w, vals[w])
     p = tmp_path / "c.csv"
     p.write_text(HEAD + "".join(rows))
-    tables = writer.read_nldm(p)
+    tables = nldm.read_nldm(p)
     default = tables[("Y", "A", "negative_unate", "", "rise")]["delay"][2]
     mine = {w: tables[("Y", "A", "negative_unate", w, "rise")]["delay"][2] for w in ("s0", "s1")}
     assert default[1][1] == pytest.approx(max(mine["s0"][1][1], mine["s1"][1][1])) == pytest.approx(vals[slow][(0.2, 0.02)])
@@ -147,14 +147,14 @@ def test_default_entry_is_the_largest_over_the_state_groups(tmp_path, slow):
     for w in ("s0", "s1"):
         assert mine[w] == [[vals[w][(s, c)] for c in (0.01, 0.02)] for s in (0.1, 0.2)]
     # the kit's tables and the fan-out windows take the default group alone
-    assert set(writer.default_groups(tables)) == {("Y", "A", "negative_unate", "", "rise")}
+    assert set(nldm.default_groups(tables)) == {("Y", "A", "negative_unate", "", "rise")}
 
 
 def test_default_groups_keep_a_when_group_that_stands_alone():
     # mux2i_1's S: one `when` group of each sense and no default beside either
     t = {("Y", "S", "positive_unate", "A0&!A1", "rise"): 1, ("Y", "S", "negative_unate", "!A0&A1", "rise"): 2,
          ("Y", "A0", "negative_unate", "", "rise"): 3, ("Y", "A0", "negative_unate", "A1&!S", "rise"): 4}
-    assert writer.default_groups(t) == {k: v for k, v in t.items() if v != 4}
+    assert nldm.default_groups(t) == {k: v for k, v in t.items() if v != 4}
 
 
 def a22_case(whens):

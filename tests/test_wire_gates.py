@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import hashlib
 import re
 import subprocess
 import sys
@@ -14,11 +15,16 @@ from conftest import need
 LONG = dict(metal="metal1", width_um=1.0, length_um=1000.0, wire_r_ohm=125.0, wire_c_ff=107.0)
 LONG_WIRE = (LONG["metal"], LONG["width_um"], LONG["length_um"])
 SHORT = dict(metal="metal1", width_um=1.0, length_um=50.0, wire_r_ohm=6.25, wire_c_ff=5.42714)
-BARE = dict(cell="-", pin="-", state="-", edge="rise", source=table.STEP, source_ohm=0.0, load_ff=0.0)
+NONE = dict(metal=table.NO_WIRE, width_um=0.0, length_um=0.0, wire_r_ohm=0.0, wire_c_ff=0.0)
+BARE = dict(cell="-", pin="-", state="-", edge="rise", source=table.STEP, source_ohm=0.0, load_ff=0.0, slew_ps=0.0)
+FIRST, MIDDLE = 10.0, 122.474    # ps, the grid's first and middle slews
+FIRST_SLEWS = {"inv_2": FIRST, "nand2_4": FIRST}
 
 
 def row(method, t50_ps, wire=LONG, **given):
-    return table.Row(**dict(BARE, **wire, **dict(given, method=method, t50_ps=t50_ps)))
+    """One row; its checksum is made from its network, so the rows of one network share it."""
+    r = table.Row(**dict(BARE, **wire, **dict(given, method=method, t50_ps=t50_ps, checksum="")))
+    return dataclasses.replace(r, checksum=hashlib.sha256(repr(r.network).encode()).hexdigest())
 
 
 def bare(ngspice, solver=None, elmore=None, wire=LONG):
@@ -26,12 +32,20 @@ def bare(ngspice, solver=None, elmore=None, wire=LONG):
             row(table.ELMORE, ngspice if elmore is None else elmore, wire)]
 
 
+def linear(cell, edge, solver, wire=LONG):
+    """The R_eq / ln 2 source's solver and ngspice rows of one cell, edge and wire."""
+    given = dict(cell=cell, pin="A", state="", edge=edge, load_ff=2.0, source=table.R_EQ_LN2, source_ohm=2000.0)
+    return [row(table.SOLVER, solver, wire, **given), row(table.NGSPICE, solver, wire, **given)]
+
+
+def transistor(cell, edge, run, wire=LONG, slew=FIRST):
+    return row(table.TRANSISTOR, run, wire, cell=cell, pin="A", state="", edge=edge, load_ff=2.0,
+               source=table.CELL, source_ohm=0.0, slew_ps=slew)
+
+
 def driven(cell, edge, solver, run, wire=LONG):
-    """One cell and edge: the R_eq / ln 2 source's solver and ngspice rows and the transistor run."""
-    who = dict(cell=cell, pin="A", state="", edge=edge, load_ff=2.0)
-    linear = dict(who, source=table.R_EQ_LN2, source_ohm=2000.0)
-    return [row(table.SOLVER, solver, wire, **linear), row(table.NGSPICE, solver, wire, **linear),
-            row(table.TRANSISTOR, run, wire, **dict(who, source=table.CELL, source_ohm=0.0))]
+    """One cell and edge: the R_eq / ln 2 source's rows and the transistor run under the first slew."""
+    return linear(cell, edge, solver, wire) + [transistor(cell, edge, run, wire)]
 
 
 def bound(name):
@@ -102,16 +116,64 @@ def test_elmore_gate_takes_the_larger_magnitude(long_pct, short_pct, worst_lengt
 def test_driver_gate_takes_the_larger_magnitude(inv_pct, nand_pct, winner):
     rows = driven("inv_2", "fall", 100.0 * (1 + inv_pct / 100), 100.0) + \
         driven("nand2_4", "rise", 200.0 * (1 + nand_pct / 100), 200.0)
-    got = gates.driver_gate(rows, min_wire_ff())
+    got = gates.driver_gate(rows, min_wire_ff(), FIRST_SLEWS)
     assert got.value == pytest.approx(max(abs(inv_pct), abs(nand_pct)))
     assert got.what.startswith(f"{winner}, source r_eq_ln2")
 
 
-def test_driver_judges_the_heaviest_wire_not_the_worst():
+@pytest.mark.parametrize("order", [1, -1])
+def test_driver_judges_the_heaviest_wire_not_the_worst(order):
     rows = driven("inv_2", "fall", 110.0, 100.0) + driven("inv_2", "fall", 300.0, 100.0, wire=SHORT)
-    [(cell, edge, heavy, run, error)] = gates.driver_figures(rows, min_wire_ff())
+    [(cell, edge, heavy, run, error)] = gates.driver_figures(rows[::order], min_wire_ff(), FIRST_SLEWS)
     assert (cell, edge, heavy.wire, run.t50_ps) == ("inv_2", "fall", LONG_WIRE, 100.0)
     assert error == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_driver_takes_the_heavier_of_two_long_wires(order):
+    # two wires past the least capacitance, the heavier one 1 fF more; each in turn the heavier
+    lighter = dict(LONG, metal="metal2", wire_c_ff=106.0)
+    rows = driven("inv_2", "fall", 110.0, 100.0) + driven("inv_2", "fall", 150.0, 100.0, wire=lighter)
+    [figure] = gates.driver_figures(rows[::order], min_wire_ff(), FIRST_SLEWS)
+    assert figure[2].wire == LONG_WIRE and figure[4] == pytest.approx(10.0)
+    heavier = dict(lighter, wire_c_ff=108.0)
+    rows = driven("inv_2", "fall", 110.0, 100.0) + driven("inv_2", "fall", 150.0, 100.0, wire=heavier)
+    [figure] = gates.driver_figures(rows[::order], min_wire_ff(), FIRST_SLEWS)
+    assert figure[2].wire == ("metal2", 1.0, 1000.0) and figure[4] == pytest.approx(50.0)
+
+
+# the driver check takes the first slew's transistor run
+
+@pytest.mark.parametrize("first, middle, value", [(100.0, 150.0, 0.0), (150.0, 100.0, 100 / 3)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_driver_takes_the_first_slew_run(first, middle, value, order):
+    # the R_eq / ln 2 source gives 100 ps; a run of 150 ps is 33 % past it, one of 100 ps on it
+    rows = linear("inv_2", "fall", 100.0) + [transistor("inv_2", "fall", first),
+                                             transistor("inv_2", "fall", middle, slew=MIDDLE)]
+    [(_, _, _, run, error)] = gates.driver_figures(rows[::order], min_wire_ff(), FIRST_SLEWS)
+    assert (run.slew_ps, run.t50_ps) == (FIRST, first)
+    got = gates.driver_gate(rows[::order], min_wire_ff(), FIRST_SLEWS).value
+    assert got == pytest.approx(value)
+    assert (got <= bound("driver_worst_error_pct")) == (first == 100.0)
+
+
+def test_driver_without_its_first_slew_run_names_it():
+    rows = linear("inv_2", "fall", 110.0) + [transistor("inv_2", "fall", 100.0, slew=MIDDLE)]
+    with pytest.raises(gates.GateError, match=re.escape(
+            "inv_2 fall: no transistor run of inv_2 fall, source r_eq_ln2, metal1 1 um x 1000 um "
+            "under the first slew, 10 ps")):
+        gates.driver_figures(rows, min_wire_ff(), FIRST_SLEWS)
+
+
+def test_driver_without_a_first_slew_of_the_cell_names_it():
+    with pytest.raises(gates.GateError, match="nand2_4: no first slew of the kit grid"):
+        gates.driver_figures(driven("nand2_4", "rise", 110.0, 100.0), min_wire_ff(), {"inv_2": FIRST})
+
+
+def test_driver_leaves_out_the_network_with_no_wire():
+    rows = driven("inv_2", "fall", 110.0, 100.0) + driven("inv_2", "fall", 300.0, 20.0, wire=NONE)
+    [figure] = gates.driver_figures(rows, min_wire_ff(), FIRST_SLEWS)
+    assert figure[2].wire == LONG_WIRE
 
 
 # each gate just inside and just past its bound
@@ -133,19 +195,28 @@ def test_elmore_bound(pct, passes):
 
 @pytest.mark.parametrize("pct, passes", [(24.9, True), (25.1, False), (-24.9, True), (-25.1, False)])
 def test_driver_bound(pct, passes):
-    value = gates.driver_gate(driven("inv_2", "fall", 300.0 * (1 + pct / 100), 300.0), min_wire_ff()).value
+    value = gates.driver_gate(driven("inv_2", "fall", 300.0 * (1 + pct / 100), 300.0), min_wire_ff(),
+                              FIRST_SLEWS).value
     assert (value <= bound("driver_worst_error_pct")) == passes, value
 
 
-def test_driver_needs_its_wire_capacitance():
+def test_driver_refuses_a_heaviest_wire_just_under_its_least():
     least = min_wire_ff()
-    light = dict(LONG, wire_c_ff=least - 0.1)
-    with pytest.raises(gates.GateError, match=rf"inv_2 fall: the heaviest wire holds {least - 0.1:.4g} fF, "
-                                              rf"less than the {least:g} fF"):
-        gates.driver_figures(driven("inv_2", "fall", 110.0, 100.0, wire=light), least)
+    light = dict(LONG, wire_c_ff=least - 0.001)
+    with pytest.raises(gates.GateError, match=rf"inv_2 fall: the heaviest wire holds .* fF, "
+                                              rf"less than the {least:g} fF the driver check needs"):
+        gates.driver_figures(driven("inv_2", "fall", 110.0, 100.0, wire=light), least, FIRST_SLEWS)
     enough = dict(LONG, wire_c_ff=least)
-    [figure] = gates.driver_figures(driven("inv_2", "fall", 110.0, 100.0, wire=enough), least)
+    [figure] = gates.driver_figures(driven("inv_2", "fall", 110.0, 100.0, wire=enough), least, FIRST_SLEWS)
     assert figure[2].wire_c_ff == least
+
+
+def test_driver_refusal_names_the_capacitance_held():
+    # 79.999 fF as wires.csv holds it, not rounded up to the least it falls short of
+    least = min_wire_ff()
+    light = dict(LONG, wire_c_ff=least - 0.001)
+    with pytest.raises(gates.GateError, match=rf"the heaviest wire holds {least - 0.001:g} fF, less than"):
+        gates.driver_figures(driven("inv_2", "fall", 110.0, 100.0, wire=light), least, FIRST_SLEWS)
 
 
 def test_a_network_lacking_a_method_fails():
@@ -157,7 +228,14 @@ def test_a_network_lacking_a_method_fails():
 def test_driver_without_its_transistor_run_fails():
     rows = driven("inv_2", "fall", 110.0, 100.0)[:2]
     with pytest.raises(gates.GateError, match="inv_2 fall: no transistor run"):
-        gates.driver_figures(rows, min_wire_ff())
+        gates.driver_figures(rows, min_wire_ff(), FIRST_SLEWS)
+
+
+def test_figures_gives_the_three_figures():
+    got = gates.figures(bare(100.0, 101.5, 102.0) + driven("inv_2", "fall", 120.0, 100.0), min_wire_ff(), FIRST_SLEWS)
+    assert {k: w.value for k, w in got.items()} == {
+        "solver_worst_ratio": pytest.approx(0.5), "elmore_worst_error_pct": pytest.approx(2.0),
+        "driver_worst_error_pct": pytest.approx(20.0)}
 
 
 # wires.csv read
@@ -191,23 +269,64 @@ def test_a_missing_wires_csv_is_named(tmp_path):
         table.read(path)
 
 
-@pytest.mark.parametrize("field, text, reason", [
-    ("t50_ps", "fast", "garbled number"),
-    ("wire_c_ff", "1e-3x", "garbled number"),
-    ("t50_ps", "nan", "t50_ps not finite"),
-    ("t50_ps", "inf", "t50_ps not finite"),
-    ("t50_ps", "-inf", "t50_ps not finite"),
-    ("wire_r_ohm", "nan", "wire_r_ohm not finite"),
-    ("t50_ps", "0", "delay 0.0 ps is not positive"),
-    ("t50_ps", "-5", "delay -5.0 ps is not positive"),
-    ("length_um", "0", "wire 1.0 um wide and 0.0 um long: a size must be positive"),
-    ("length_um", "-50", "wire 1.0 um wide and -50.0 um long: a size must be positive"),
-    ("edge", "up", "edge 'up'"),
-    ("method", "transistor", "source 'step' and method 'transistor' do not go together"),
+SLEW_REASON = "input slew {} ps: a transistor run needs one, a linear network none"
+
+
+@pytest.mark.parametrize("line, field, text, reason", [
+    (1, "t50_ps", "fast", "garbled number"),
+    (1, "wire_c_ff", "1e-3x", "garbled number"),
+    (1, "slew_ps", "quick", "garbled number"),
+    (1, "t50_ps", "nan", "t50_ps not finite"),
+    (1, "t50_ps", "inf", "t50_ps not finite"),
+    (1, "t50_ps", "-inf", "t50_ps not finite"),
+    (1, "wire_r_ohm", "nan", "wire_r_ohm not finite"),
+    (1, "t50_ps", "0", "delay 0.0 ps is not positive"),
+    (1, "t50_ps", "-5", "delay -5.0 ps is not positive"),
+    (1, "length_um", "0", "wire 1.0 um wide and 0.0 um long: a size must be positive"),
+    (1, "length_um", "-50", "wire 1.0 um wide and -50.0 um long: a size must be positive"),
+    (1, "edge", "up", "edge 'up'"),
+    (1, "method", "transistor", "source 'step' and method 'transistor' do not go together"),
+    (1, "checksum", "", "checksum '' is not a SHA-256 in hex"),
+    (1, "checksum", "0" * 63, f"checksum '{'0' * 63}' is not a SHA-256 in hex"),
+    (1, "checksum", "0" * 65, f"checksum '{'0' * 65}' is not a SHA-256 in hex"),
+    (1, "checksum", "0" * 63 + "g", f"checksum '{'0' * 63}g' is not a SHA-256 in hex"),
+    (5, "slew_ps", "0", SLEW_REASON.format(0.0)),
+    (5, "slew_ps", "-10", SLEW_REASON.format(-10.0)),
+    (3, "slew_ps", "10", SLEW_REASON.format(10.0)),
+    (1, "slew_ps", "10", SLEW_REASON.format(10.0)),
 ])
-def test_a_bad_field_names_the_file_and_the_line(tmp_path, field, text, reason):
-    path = wires_csv(tmp_path / "wires.csv", good_rows(), (1, field, text))
-    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line 4: {re.escape(reason)}"):
+def test_a_bad_field_names_the_file_and_the_line(tmp_path, line, field, text, reason):
+    # lines 0 to 2 are the bare wire's, 3 and 4 the R_eq / ln 2 network's, 5 the transistor run
+    path = wires_csv(tmp_path / "wires.csv", good_rows(), (line, field, text))
+    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line {line + 3}: {re.escape(reason)}"):
+        table.read(path)
+
+
+def test_a_checksum_its_network_does_not_share_names_the_line(tmp_path):
+    path = wires_csv(tmp_path / "wires.csv", good_rows(), (1, "checksum", "0" * 64))
+    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line 4: a checksum that the other rows "
+                                               rf"of its network do not carry"):
+        table.read(path)
+
+
+def no_wire_rows():
+    return linear("inv_2", "fall", 20.0, wire=NONE) + [transistor("inv_2", "fall", 30.0, wire=NONE)]
+
+
+def test_a_network_with_no_wire_is_read(tmp_path):
+    rows = good_rows() + no_wire_rows()
+    assert table.read(wires_csv(tmp_path / "wires.csv", rows)) == rows
+
+
+@pytest.mark.parametrize("rows, field, text", [
+    (lambda: bare(100.0, wire=NONE), None, None),
+    (no_wire_rows, "width_um", "1"),
+    (no_wire_rows, "wire_c_ff", "107"),
+])
+def test_a_network_with_no_wire_needs_a_source_and_no_geometry(tmp_path, rows, field, text):
+    path = wires_csv(tmp_path / "wires.csv", rows(), (0, field, text) if field else None)
+    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line 3: a network with no wire needs a "
+                                               rf"cell's source and zero geometry"):
         table.read(path)
 
 
@@ -217,7 +336,7 @@ def test_a_line_of_the_wrong_field_count_names_the_file(tmp_path, spoil):
     lines = path.read_text().splitlines()
     lines[3] = spoil(lines[3])
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line 4: garbled line, 14 fields expected"):
+    with pytest.raises(table.TableError, match=rf"{re.escape(str(path))}: line 4: garbled line, 16 fields expected"):
         table.read(path)
 
 
@@ -228,43 +347,61 @@ def test_a_second_row_of_a_network_names_the_line(tmp_path):
         table.read(path)
 
 
-# the command line
+def test_one_run_under_two_slews_is_two_networks(tmp_path):
+    rows = good_rows() + [transistor("inv_2", "fall", 130.0, slew=MIDDLE)]
+    assert table.read(wires_csv(tmp_path / "wires.csv", rows)) == rows
 
-def gates_command(build):
-    return subprocess.run([sys.executable, "-m", "calef.wires.gates", "--build", str(build)], cwd=config.ROOT,
+
+# the command line; it reads the build's kit before either table
+
+def gates_command(build, committed=None):
+    extra = ["--committed", str(committed)] if committed else []
+    return subprocess.run([sys.executable, "-m", "calef.wires.gates", "--build", str(build), *extra], cwd=config.ROOT,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
-def test_command_prints_the_three_figures(tmp_path):
+def build_with_kit(tmp_path):
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "tt.json").symlink_to(need(config.BUILD / "kit" / "tt.json", "kit"))
     (tmp_path / "data").mkdir()
-    wires_csv(tmp_path / "data" / "wires.csv", good_rows())
-    proc = gates_command(tmp_path)
-    assert proc.returncode == 0, proc.stderr
-    got = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in proc.stdout.splitlines())
-    # the solver is 1.5 ps off where 3 ps is allowed, Elmore 2 % and the driver 20 % long
-    assert {k: float(v) for k, v in got.items()} == {
-        "solver_worst_ratio": pytest.approx(0.5), "elmore_worst_error_pct": pytest.approx(2.0),
-        "driver_worst_error_pct": pytest.approx(20.0)}
+    return tmp_path
 
 
 @pytest.mark.parametrize("field, text", [("t50_ps", "fast"), ("length_um", "0")])
 def test_command_fails_on_a_garbled_file(tmp_path, field, text):
-    (tmp_path / "data").mkdir()
-    path = wires_csv(tmp_path / "data" / "wires.csv", good_rows(), (0, field, text))
-    proc = gates_command(tmp_path)
+    build = build_with_kit(tmp_path)
+    path = wires_csv(build / "data" / "wires.csv", good_rows(), (0, field, text))
+    proc = gates_command(build)
     assert proc.returncode != 0
     assert proc.stdout == ""
     assert f"{path}: line 3:" in proc.stderr
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
+    build = build_with_kit(tmp_path)
+    proc = gates_command(build)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert f"{build / 'data' / 'wires.csv'}: not found" in proc.stderr
+
+
+def test_command_fails_on_a_missing_committed_file(tmp_path):
+    build = build_with_kit(tmp_path)
+    wires_csv(build / "data" / "wires.csv", good_rows())
+    proc = gates_command(build, tmp_path / "committed.csv")
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert f"{tmp_path / 'committed.csv'}: not found" in proc.stderr
+
+
+def test_command_fails_on_a_missing_kit(tmp_path):
     proc = gates_command(tmp_path)
     assert proc.returncode != 0
-    assert f"{tmp_path / 'data' / 'wires.csv'}: not found" in proc.stderr
+    assert proc.stdout == ""
+    assert str(tmp_path / "kit" / "tt.json") in proc.stderr
 
 
-# the built networks against the locked solver and Elmore rows; they stand in for signoff's
-# judgement while the wires part file is not included (signoff/pending, part:wires)
+# the build's own rows against the locked bounds
 
 def test_built_networks_meet_the_solver_row():
     rows = table.read(need(config.BUILD / "data" / "wires.csv", "wires"))

@@ -37,9 +37,30 @@ def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points, build=c
         control=spice.control(points))
 
 
+def slew_index(kitcell):
+    """The kit's index_1 of the cell's first cell_rise table (ns), in rising order. A missing
+    index, or one that is not at least two positive numbers, fails naming the table."""
+    try:
+        arc = kitcell["timing"][0]
+        where = f"{kitcell['name']}: cell_rise of {arc['related_pin']} -> {arc['pin']}"
+    except (KeyError, IndexError, TypeError):
+        raise CinError(f"{kitcell.get('name', 'a kit cell')}: no timing group with a cell_rise table") from None
+    idx = arc.get("tables", {}).get("cell_rise", {}).get("index_1")
+    if not isinstance(idx, list) or len(idx) < 2:
+        raise CinError(f"{where}: index_1 {idx!r} is not a list of two or more slews")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0 for v in idx):
+        raise CinError(f"{where}: index_1 {idx} holds a slew that is not a positive number")
+    return sorted(idx)
+
+
 def middle_slew(kitcell):
-    idx = kitcell["timing"][0]["tables"]["cell_rise"]["index_1"]
+    idx = slew_index(kitcell)
     return idx[len(idx) // 2]
+
+
+def first_slew(kitcell):
+    """The least slew of the kit's index, the grid's nearest to an ideal step."""
+    return slew_index(kitcell)[0]
 
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):

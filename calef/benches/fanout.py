@@ -14,7 +14,6 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import config, interp, kit, logic, netlists, spice
-from ..liberty import writer
 from . import cin, common, nldm
 
 FIELDS = ["cell", "pin", "timing_sense", "state", "kind", "fanout", "figure", "value", "unit"]
@@ -366,8 +365,8 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, full_pins=None):
 def own_tables(build, cell):
     """The cell's own NLDM tables, slowest side state per entry, which size the windows."""
     try:
-        return writer.default_groups(writer.read_nldm(Path(build) / "data" / "nldm" / f"{cell}.csv"))
-    except writer.LibertyError as e:
+        return nldm.default_groups(nldm.read_nldm(Path(build) / "data" / "nldm" / f"{cell}.csv"))
+    except nldm.NldmError as e:
         raise FanoutError(f"{e} (the fan-out windows are sized from the cell's own tables)") from None
 
 

@@ -11,13 +11,19 @@ it starts on the default arc's final grid, keeps the runs that state already has
 refined by its own centre runs in the same way, so where a state needs no more points it takes
 the default's grid.
 """
+import csv
 import itertools
+from collections import defaultdict
 from pathlib import Path
 
 from .. import config, interp, kit, logic, netlists, spice
 from . import common
 
 FIGURES = ("delay", "transition")
+
+
+class NldmError(Exception):
+    pass
 
 
 class Arc:
@@ -52,6 +58,54 @@ def slowest_state(runs):
     transition goes with it, so a table entry is one real edge. A tie goes to the first
     state in sorted order."""
     return max(sorted(runs), key=lambda w: runs[w]["delay"])
+
+
+def read_nldm(path):
+    """Grid rows of a cell's NLDM CSV -> {(pin, related, sense, when, input_edge): {figure: (i1, i2, v)}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise NldmError(f"{path}: not found; run the nldm stage")
+    runs = defaultdict(lambda: defaultdict(dict))
+    with open(path, newline="") as f:
+        for r in csv.DictReader(f):
+            if r["role"] != "grid":
+                continue
+            try:
+                key = (r["pin"], r["related_pin"], r["timing_sense"], r["when"], r["input_edge"])
+                point = (float(r["slew"]), float(r["load"]))
+                runs[(key, point)][r["state"]][r["figure"]] = float(r["value"])
+            except (KeyError, ValueError):
+                raise NldmError(f"{path}: garbled row {r}") from None
+    acc = defaultdict(dict)
+    for (key, point), by_state in runs.items():
+        if any(set(v) != set(FIGURES) for v in by_state.values()):
+            raise NldmError(f"{path}: {key} at {point}: a state lacks its delay or transition")
+        # per entry, the slowest side state, whose transition goes with its delay
+        taken = by_state[slowest_state(by_state)]
+        for fig in FIGURES:
+            acc[key].setdefault(fig, {})[point] = taken[fig]
+    out = {}
+    for key, figs in acc.items():
+        out[key] = {}
+        for fig, pts in figs.items():
+            i1 = sorted({s for s, _ in pts})
+            i2 = sorted({c for _, c in pts})
+            if len(i1) < 2 or len(i2) < 2:
+                raise NldmError(f"{path}: {key} {fig}: a grid needs two points an axis")
+            try:
+                vals = [[pts[(s, c)] for c in i2] for s in i1]
+            except KeyError as e:
+                raise NldmError(f"{path}: {key} {fig}: grid point {e} missing") from None
+            out[key][fig] = (i1, i2, vals)
+    return out
+
+
+def default_groups(tables):
+    """The tables of read_nldm less the state groups: a `when` group that stands beside a group
+    without one for the same pin, sense and edge. mux2i_1's S, whose two `when` groups are the
+    only ones of their sense, keeps them."""
+    plain = {k[:3] + k[4:] for k in tables if not k[3]}
+    return {k: v for k, v in tables.items() if not k[3] or k[:3] + k[4:] not in plain}
 
 
 def state_arcs(arc):

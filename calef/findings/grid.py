@@ -6,9 +6,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..benches import common
+from ..benches import common, nldm
 from ..fit import logical_effort as le
-from ..liberty import writer
 from .table import FindingsError
 
 # shipped table -> (figure of the runs, output edge)
@@ -38,8 +37,8 @@ def read_runs(path):
     """A cell's NLDM runs on their grid, as the written Liberty's groups without a state of their
     own take them: the kit's tables have none."""
     try:
-        return writer.default_groups(writer.read_nldm(path))
-    except writer.LibertyError as err:
+        return nldm.default_groups(nldm.read_nldm(path))
+    except nldm.NldmError as err:
         raise FindingsError(str(err)) from None
 
 

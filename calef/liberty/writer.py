@@ -9,7 +9,6 @@ and fails on one without them; templates of one shape are then equal in every ce
 max_transition and max_capacitance are the last index values that all of a pin's own tables
 share, so STA flags use past the characterised range.
 """
-import csv
 from collections import defaultdict
 from pathlib import Path
 
@@ -19,7 +18,6 @@ from .. import config, kit, logic, netlists
 from ..benches import cin, nldm
 
 GENERATOR = "calef.liberty.writer"
-FIGURES = ("delay", "transition")
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
 
@@ -78,54 +76,6 @@ def template(n1, n2):
                      Attribute("index_1", [_q(_nums(placeholder(n1)))]),
                      Attribute("index_2", [_q(_nums(placeholder(n2)))])]
     return g
-
-
-def read_nldm(path):
-    """Grid rows of a cell's NLDM CSV -> {(pin, related, sense, when, input_edge): {figure: (i1, i2, v)}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: not found; run the nldm stage")
-    runs = defaultdict(lambda: defaultdict(dict))
-    with open(path, newline="") as f:
-        for r in csv.DictReader(f):
-            if r["role"] != "grid":
-                continue
-            try:
-                key = (r["pin"], r["related_pin"], r["timing_sense"], r["when"], r["input_edge"])
-                point = (float(r["slew"]), float(r["load"]))
-                runs[(key, point)][r["state"]][r["figure"]] = float(r["value"])
-            except (KeyError, ValueError):
-                raise LibertyError(f"{path}: garbled row {r}") from None
-    acc = defaultdict(dict)
-    for (key, point), by_state in runs.items():
-        if any(set(v) != set(FIGURES) for v in by_state.values()):
-            raise LibertyError(f"{path}: {key} at {point}: a state lacks its delay or transition")
-        # per entry, the slowest side state, whose transition goes with its delay
-        taken = by_state[nldm.slowest_state(by_state)]
-        for fig in FIGURES:
-            acc[key].setdefault(fig, {})[point] = taken[fig]
-    out = {}
-    for key, figs in acc.items():
-        out[key] = {}
-        for fig, pts in figs.items():
-            i1 = sorted({s for s, _ in pts})
-            i2 = sorted({c for _, c in pts})
-            if len(i1) < 2 or len(i2) < 2:
-                raise LibertyError(f"{path}: {key} {fig}: a grid needs two points an axis")
-            try:
-                vals = [[pts[(s, c)] for c in i2] for s in i1]
-            except KeyError as e:
-                raise LibertyError(f"{path}: {key} {fig}: grid point {e} missing") from None
-            out[key][fig] = (i1, i2, vals)
-    return out
-
-
-def default_groups(tables):
-    """The tables of read_nldm less the state groups: a `when` group that stands beside a group
-    without one for the same pin, sense and edge. mux2i_1's S, whose two `when` groups are the
-    only ones of their sense, keeps them."""
-    plain = {k[:3] + k[4:] for k in tables if not k[3]}
-    return {k: v for k, v in tables.items() if not k[3] or k[:3] + k[4:] not in plain}
 
 
 def table(kind, i1, i2, vals):
@@ -245,7 +195,10 @@ def write_cell(cfg, corner, cell, build=config.BUILD):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     full = config.full_name(cfg, cell)
     kc = data["cells"][cell]
-    tables = read_nldm(build / "data" / "nldm" / f"{cell}.csv")
+    try:
+        tables = nldm.read_nldm(build / "data" / "nldm" / f"{cell}.csv")
+    except nldm.NldmError as e:
+        raise LibertyError(str(e)) from None
     left_out = omitted(build, cell)
     # a timing group whose either edge misses is left out whole (it stands in signoff/pending)
     dropped = {k for k in tables if any(arc_key(cell, k[:4] + (e,)) in left_out for e in ("rise", "fall"))}

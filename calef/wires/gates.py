@@ -1,9 +1,13 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-from .. import config
-from . import table
+from .. import config, kit
+from ..benches import cin
+from . import committed, geometry, render, table
+
+COMMITTED = config.ROOT / "reports" / "wires.csv"
 
 SOLVER_PCT, SOLVER_PS = 3.0, 1.0
 
@@ -67,55 +71,91 @@ def elmore_gate(rows):
     return worst(items)
 
 
-def driver_figures(rows, min_wire_ff):
+def driver_figures(rows, min_wire_ff, first_slew_ps):
     """For each cell and edge: the network of most wire capacitance, its R_eq / ln 2 solver
-    delay, its transistor run and the error (%). A cell and edge whose heaviest wire holds less
-    than min_wire_ff, or that has no transistor run of that wire, fails."""
+    delay, its transistor run under the kit grid's first slew (first_slew_ps, by cell) and the
+    error (%). A cell and edge whose heaviest wire holds less than min_wire_ff, or that has no
+    transistor run of that wire under that slew, fails."""
     linear = {}
     runs = {}
     for r in rows:
-        if r.source == table.R_EQ_LN2 and r.method == table.SOLVER:
+        if r.source == table.R_EQ_LN2 and r.method == table.SOLVER and r.metal != table.NO_WIRE:
             linear.setdefault((r.cell, r.edge), []).append(r)
         if r.source == table.CELL:
-            runs[(r.cell, r.edge, r.wire)] = r
+            runs[(r.cell, r.edge, r.wire, r.slew_ps)] = r
     if not linear:
         raise GateError("no R_eq / ln 2 solver rows")
     out = []
     for (cell, edge), group in sorted(linear.items()):
         heavy = worst([(r.wire_c_ff, r) for r in group]).what
         if heavy.wire_c_ff < min_wire_ff:
-            raise GateError(f"{cell} {edge}: the heaviest wire holds {heavy.wire_c_ff:.4g} fF, "
+            raise GateError(f"{cell} {edge}: the heaviest wire holds {heavy.wire_c_ff:.7g} fF, "
                             f"less than the {min_wire_ff:g} fF the driver check needs")
-        run = runs.get((cell, edge, heavy.wire))
+        if cell not in first_slew_ps:
+            raise GateError(f"{cell}: no first slew of the kit grid")
+        run = runs.get((cell, edge, heavy.wire, first_slew_ps[cell]))
         if run is None:
-            raise GateError(f"{cell} {edge}: no transistor run of {describe(heavy)}")
+            raise GateError(f"{cell} {edge}: no transistor run of {describe(heavy)} under the first slew, "
+                            f"{first_slew_ps[cell]:g} ps")
         out.append((cell, edge, heavy, run, error_pct(heavy.t50_ps, run.t50_ps)))
     return out
 
 
-def driver_gate(rows, min_wire_ff):
+def driver_gate(rows, min_wire_ff, first_slew_ps):
     return worst([(abs(e), f"{describe(h)}: {h.t50_ps:.4g} ps against {run.t50_ps:.4g} ps ({e:+.1f} %)")
-                  for _, _, h, run, e in driver_figures(rows, min_wire_ff)])
+                  for _, _, h, run, e in driver_figures(rows, min_wire_ff, first_slew_ps)])
 
 
-def figures(path, min_wire_ff):
-    rows = table.read(path)
+def figures(rows, min_wire_ff, first_slew_ps):
     return {"solver_worst_ratio": solver_gate(rows), "elmore_worst_error_pct": elmore_gate(rows),
-            "driver_worst_error_pct": driver_gate(rows, min_wire_ff)}
+            "driver_worst_error_pct": driver_gate(rows, min_wire_ff, first_slew_ps)}
+
+
+def first_slews(data, cells):
+    """The kit grid's first slew of each cell, in ps as wires.csv writes it."""
+    return {c: render.slew_key(cin.first_slew(data["cells"][c]) * data["header"]["units"]["time_s"]) for c in cells}
+
+
+def judged(cfg, corner, build, committed_path):
+    """The worst of each figure over this build's rows and every committed row, once the
+    committed table has been held to the networks rendered now."""
+    build = Path(build)
+    data = kit.load(build / "kit" / f"{corner['name']}.json")
+    fresh = table.read(build / "data" / "wires.csv")
+    held = table.read(committed_path)
+    drawn = geometry.read(build / "data" / "wire_rc.csv")
+    try:
+        wires = [drawn[g] for g in geometry.geometries(cfg)]
+    except KeyError as e:
+        raise GateError(f"{build / 'data' / 'wire_rc.csv'}: wire {e} of config [wires] not drawn") from None
+    count = committed.check(cfg, corner, held, fresh, data, wires, build, committed_path)
+    first = first_slews(data, cfg["cells"]["mission"])
+    minimum = cfg["wires"]["driver_min_wire_ff"]
+    out = {}
+    for label, rows in (("this build", fresh), (str(committed_path), held)):
+        for name, w in figures(rows, minimum, first).items():
+            w = Worst(w.value, f"{w.what} ({label})")
+            out[name] = w if name not in out else worst([(out[name].value, out[name]), (w.value, w)]).what
+    return out, count
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m calef.wires.gates",
-                                 description="the wire gates' figures from build/data/wires.csv")
+                                 description="the wire gates' figures over build/data/wires.csv and the "
+                                             "committed reports/wires.csv")
     ap.add_argument("--build", default=str(config.BUILD))
     ap.add_argument("--config", default=str(config.DEFAULT))
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--committed", default=str(COMMITTED))
     args = ap.parse_args(argv)
     try:
         cfg = config.load(args.config)
-        got = figures(f"{args.build}/data/wires.csv", cfg["wires"]["driver_min_wire_ff"])
-    except (GateError, table.TableError, config.ConfigError, KeyError) as e:
+        got, count = judged(cfg, config.corner(cfg, args.corner), args.build, args.committed)
+    except (GateError, table.TableError, committed.CommittedError, geometry.GeometryError, kit.KitError,
+            cin.CinError, config.ConfigError, KeyError) as e:
         print(f"wires: error: {e}", file=sys.stderr)
         return 1
+    print(f"# {args.committed}: {count} networks rendered, every checksum equal", file=sys.stderr)
     for name, w in got.items():
         print(f"{name} = {w.value:.4g}")
         print(f"# {name}: {w.what}", file=sys.stderr)

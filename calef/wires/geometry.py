@@ -164,15 +164,21 @@ def read(path):
     return out
 
 
-def ladder_nodes(segments, near, far):
+def ladder_nodes(segments, near, far, wire=True):
+    """The ladder's nodes from near to far; with no wire, the near end shorted to the far one."""
     if segments < 1:
         raise GeometryError(f"a ladder of {segments} segments has no section")
+    if not wire:
+        return [near, far]
     return [near] + [f"w{k}" for k in range(1, segments)] + [far]
 
 
 def ladder_cards(wire, segments, near, far):
     """The wire as `segments` pi sections: each section's resistance in series, half its
-    capacitance at each end, so the end nodes hold C/2N and the inner ones C/N (summed per node)."""
+    capacitance at each end, so the end nodes hold C/2N and the inner ones C/N (summed per node).
+    With no wire (None), a 0 V source joins the two ends."""
+    if wire is None:
+        return [f"vnowire {near} {far} 0"]
     nodes = ladder_nodes(segments, near, far)
     r, c = wire.r_ohm / segments, wire.c_f / segments
     cards = [f"rw{k} {a} {b} {r:.9g}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]

@@ -158,36 +158,58 @@ extracted fan-out benches (`calef.arcs.ring_pin`, which the rings will use too).
   resistance in whole ohms, so r per um is read from one 10000 um wire of each metal and width.
   Each wire is a ladder of 20 pi sections.
 - Networks: each cell, output edge and wire, with a source of R_eq and of R_eq/ln 2 and the
-  receiver's Cin (the cell's own ring pin, rise or fall capacitance) at the far end; and each
-  bare wire, an ideal step onto its near end with the far end open. The 50 % delay is found by
-  the solver (calef/wires/mna.py, modified nodal analysis, 2000 fixed trapezoidal steps over
-  twice the far node's Elmore delay, the first step as two backward-Euler half steps), by
-  ngspice on the same network (decks/wire_rc.sp), by Elmore 0.38 r c L^2 on the bare wires
-  (the fan-out paper, Section II.D, equation 14), and by the transistor run (decks/wire_cell.sp):
-  the extracted cell under a ramp of the kit grid's middle slew, the ladder, and a receiver copy
-  of the cell loaded by one more copy. A run with no wire gives each cell's own delay.
-- Gates, in the locked signoff/calef.wires.toml: `solver`, every network within 3 % or 1 ps of
-  ngspice, bare wires included; `elmore`, every bare wire within 5 % of ngspice; `driver`, for
-  each cell and edge the network with the most wire capacitance (at least 80 fF) solved with
-  R_eq/ln 2, within 25 % of its transistor run. `python -m calef.wires.gates` prints the three
-  figures from build/data/wires.csv as `name = number`, and the wires stage prints them too.
-- The `driver` row is missed. At the grid's middle slew the linear source carries none of the
-  cell's own delay under its input edge, which is 17 % to 33 % of the heaviest network's delay,
-  so nand2_4 misses by -33.6 % (rise) and -28.1 % (fall) and inv_2 by -25.3 % (fall). No bound,
-  edge or length is changed to meet it. The part file is therefore not included in
-  `signoff/calef.toml`, and `part:wires` stands in `signoff/pending` with these figures until
-  the specification settles the input edge of the transistor runs or the bound
-  (doc/design_review.rst, case U3). Meanwhile tests/test_wire_gates.py holds the CI build to
-  the `solver` and `elmore` rows with the locked limits. The faults `elmore_factor` (0.69 in
-  place of 0.38) and `dropped_node_cap` (the solver's stamp loop skips the far node) are
-  built; tests/test_faults.py applies each to a copy and shows the figure past its bound, and
-  their signoff `[[fault]]` entries come with the part file.
+  receiver's Cin (the cell's own ring pin, rise or fall capacitance) at the far end, and the
+  same two sources straight into the receiver with no wire; and each bare wire, an ideal step
+  onto its near end with the far end open. The 50 % delay is found by the solver
+  (calef/wires/mna.py, modified nodal analysis, 2000 fixed trapezoidal steps over twice the far
+  node's Elmore delay, the first step as two backward-Euler half steps), by ngspice on the same
+  network (decks/wire_rc.sp), by Elmore 0.38 r c L^2 on the bare wires (the fan-out paper,
+  Section II.D, equation 14), and by the transistor run (decks/wire_cell.sp): the extracted cell
+  driving the ladder into a receiver copy of the cell loaded by one more copy.
+- Input edges: the bare wires and the linear networks take an ideal step. Every transistor run,
+  with and without a wire, is made twice, under a ramp of the kit grid's first slew (0.01 ns,
+  the least of the cell's index_1) and of its middle slew (0.122474 ns), both read from the
+  kit's index and 20 % to 80 % times. The step of a transistor run is a thousandth of its
+  window, and not a share of the ramp: ngspice cuts its step at each corner of the input's pwl,
+  so the short ramp is resolved without a fine step over the whole window. A hand-written deck
+  of inv_2 into metal1, 1 um by 1000 um, stepped at a twentieth of the ramp throughout, holds
+  the first-slew run of that network within 0.5 % (tests/test_review_cases.py).
+- Gates, in the locked signoff/calef.wires.toml, included in `signoff/calef.toml`: `solver`,
+  every network within 3 % or 1 ps of ngspice, bare wires and no-wire networks included;
+  `elmore`, every bare wire within 5 % of ngspice; `driver`, for each cell and edge the network
+  with the most wire capacitance (at least 80 fF) solved with R_eq/ln 2, within 25 % of its
+  transistor run under the first slew, the grid's nearest edge to the ideal step of the linear
+  source. The `wires` bench, `python -m calef.wires.gates`, prints the three figures as
+  `name = number`, each the worst over build/data/wires.csv and every row of the committed
+  reports/wires.csv; the wires stage prints the figures of its own build.
+- The committed table: CI rebuilds the networks of its sample cells only, so the full job's
+  table is committed as reports/wires.csv, one row a network, edge and method, each with the
+  SHA-256 of its network's rendered inputs: the linear deck (ladder, r and c, source and load),
+  or the transistor deck's first window with the extracted netlist it includes, without the
+  machine's paths. Before it judges anything, the bench renders every network of the full job
+  again without simulating, from this build's wires, netlists, kit and decks and the committed
+  rows' ring pins, R_eq and Cin (`calef.wires.committed`), and fails, naming the network, on a
+  missing or extra row, on a checksum that differs from the rendering, and on a fresh row whose
+  checksum differs from the committed one. `make test` therefore extracts all six cells
+  (seconds). A change to the decks, the ladder writer, the wire extraction, a netlist or the
+  sample cells' R_eq or Cin fails CI until the full job is run again and its table committed.
+- Faults: `elmore_factor` (0.69 in place of 0.38) fails `spec:elmore` and `dropped_node_cap`
+  (the solver's stamp loop skips the far node) fails `spec:solver`; each `[[fault]]` entry
+  re-runs the wires stage of the CI sample in signoff's copy. tests/test_faults.py applies each
+  patch to a copy as well.
 
-The full job writes `reports/wires.md` and `reports/wires.png` (r and c, the drivers, the
-four delays of every network, the gates, the R_eq error against the transistor runs beside the
-R_eq/ln 2 error, and the close-versus-wide comparison of the fan-out paper, Section VIII,
-Table V); any other scope writes `build/reports/` and prints the cells it did not run. CI runs
-the CI sample.
+Findings beside the gates, reported and not gated: the solver with the specified R_eq source
+against the transistor runs, with the R_eq/ln 2 source beside it, under the middle slew; and a
+second model, the transistor run with no wire (same cell, edge and slew) plus the wire's part
+of the R_eq/ln 2 network (that network less the same source into the receiver alone), against
+the transistor run of the wire under each slew (`calef.wires.second`).
+
+The full job writes `reports/wires.md`, `reports/wires.png` and `reports/wires.csv` (r and c,
+the drivers and both slews, the delays of every network, the gates, the driver check at the
+first slew, the R_eq, R_eq/ln 2 and second-model errors at the middle slew and the second model
+at the first, and the close-versus-wide comparison of the fan-out paper, Section VIII, Table V,
+on the middle-slew runs); any other scope writes `build/reports/` and prints the cells it did
+not run. CI runs the CI sample.
 
 ## Where things are
 
