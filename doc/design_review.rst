@@ -291,8 +291,8 @@ reproducibility of a step suffers.
        test_r_n_and_r_p_swapped_fail_the_driver_row); tests/test_review_cases.py (the first-slew
        run of inv_2 against tests/cases/wire_inv2_first_hand.sp, stepped at a twentieth of the
        ramp throughout, within 0.5 %); tests/test_wire_second.py (the second model by hand);
-       ``python -m calef.wires.gates`` and ``signoff run`` (faults 4 of 4); reports/wires.md,
-       driver check.
+       ``python -m calef.wires.gates`` (full job at b4f13ba: 20.08 %, nand2_4 rise) and
+       ``signoff run`` (faults 4 of 4); reports/wires.md, driver check.
    * - U4
      - CI re-ran the wire networks of its sample cells only, so the other cells' figures,
        nand2_4's driver case among them, were held by nothing.

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import config, kit
+from .. import config, kit, netlists, spice
 from ..benches import cin
 from . import committed, geometry, render, table
 
@@ -152,7 +152,7 @@ def main(argv=None):
         cfg = config.load(args.config)
         got, count = judged(cfg, config.corner(cfg, args.corner), args.build, args.committed)
     except (GateError, table.TableError, committed.CommittedError, geometry.GeometryError, kit.KitError,
-            cin.CinError, config.ConfigError, KeyError) as e:
+            cin.CinError, config.ConfigError, spice.RunError, netlists.NetlistError, KeyError) as e:
         print(f"wires: error: {e}", file=sys.stderr)
         return 1
     print(f"# {args.committed}: {count} networks rendered, every checksum equal", file=sys.stderr)

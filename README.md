@@ -287,19 +287,25 @@ fan-out, fit, findings and wires figures did not change.
     The largest wiring part is nor3_1 B tPHL at FO8, +92.2 ps (+41.6 % of the devices run).
   - Pin capacitance: the Cin bench gives every fall capacitance above the kit's, by 7.9 %
     (a22oi_1 A2) to 23.9 % (mux2i_1 A1); rise capacitances lie within -1.9 % to +13.1 %.
-- Wires (`reports/wires.md`, from the full job, `make`, on a clean clone of commit d62ea9c;
-  its idsat and wires stages took 0.09 and 2.17 core-minutes): the solver's worst figure is
+- Wires (`reports/wires.md` and `reports/wires.csv`, from the full job, `make`, on a clean clone
+  of commit b4f13ba on 2026-12-20; its idsat and wires stages took 0.11 and 4.17 core-minutes,
+  against 0.09 and 2.17 at d62ea9c, before the first-slew runs): the solver's worst figure is
   0.00018 of its allowance of 3 % or 1 ps (nand2_4 fall, R_eq source, metal2 0.14 um by
   1000 um), and the Elmore estimate lies +0.33 % to +0.34 % from ngspice on every bare wire
-  (bound 5 %). The `driver` figure of each cell and edge on metal1, 1 um by 1000 um (107 fF):
-  inv_2 -25.3 % fall and -21.6 % rise, nand2_4 -28.1 % and -33.6 %, nor3_1 -19.9 % and
-  -10.0 %, a22oi_1 -15.3 % and -14.4 %, o21ai_2 -21.5 % and -18.1 %, mux2i_1 -13.7 % and
-  -12.5 %; three of the twelve are past 25 % (case U3). The R_eq source itself misses every
-  transistor run by -37.6 % to -85.2 %. The wide wire is slower than the close one for every
-  cell, metal and length, by +1.5 % (nand2_4, metal2, 50 um) to +21.8 % (nor3_1, metal1,
-  1000 um), where the fan-out paper found the wide wire 27 % faster: the cells' R_eq of
-  1.3 kOhm to 22 kOhm outweighs the wire's 6 to 893 ohm, so the wide wire's added capacitance
-  costs more than its lower resistance saves.
+  (bound 5 %). The `driver` figure of each cell and edge on metal1, 1 um by 1000 um (107 fF),
+  under the first slew (fall, rise): inv_2 -8.7 % and -12.2 %, nand2_4 -14.1 % and -20.1 %,
+  nor3_1 -11.0 % and -8.5 %, a22oi_1 -10.6 % and -12.0 %, o21ai_2 -13.1 % and -14.0 %,
+  mux2i_1 -9.0 % and -10.1 %; the worst is 20.08 % (nand2_4 rise, bound 25 %). Under the
+  middle slew the same networks miss by up to -33.6 % (nand2_4 rise), as case U3 records. The
+  R_eq source itself misses every middle-slew run by -37.6 % to -85.2 %, and R_eq/ln 2 by
+  -10.0 % to -78.8 %. The second model lies within -22.3 % (inv_2 fall, metal2 1 um by 200 um)
+  to +2.4 % of the middle-slew runs and within -8.3 % (inv_2 rise, metal1 1 um by 500 um) to
+  +6.7 % of the first-slew runs. The wide wire is slower than the close one for every cell,
+  metal and length, by +1.5 % (nand2_4, metal2, 50 um) to +21.7 % (nor3_1, metal1, 1000 um),
+  where the fan-out paper found the wide wire 27 % faster: the cells' R_eq of 1.3 kOhm to
+  22 kOhm outweighs the wire's 6 to 893 ohm, so the wide wire's added capacitance costs more
+  than its lower resistance saves. The full job of b4f13ba took 90.6 core-minutes (15.1
+  minutes on 8 cores); its Liberty is byte-identical to the committed files.
 - Cost: the full job took 57.5 core-minutes (9.2 minutes on 8 cores). The fan-out stage took
   30.9 core-minutes, and none of its 70 decks ran again. The same stage at commit 7182fe6, run
   alone on that commit's full build, took 46.1 core-minutes, and 51 of its 70 decks ran again

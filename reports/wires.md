@@ -1,6 +1,6 @@
 # Wire delays
 
-Made from the wires stage (`python -m calef wires`): build/data/wires.csv of 2026-12-20 18:14 UTC, build/data/wire_rc.csv of 2026-12-20 18:13 UTC and build/data/idsat.csv of 2026-12-20 18:11 UTC, with the slews of build/kit/tt.json, sources at commit 2607ce5-dirty; corner tt (1.8 V, 25 C). Cells: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1.
+Made from the wires stage (`python -m calef wires`): build/data/wires.csv of 2026-12-20 18:52 UTC, build/data/wire_rc.csv of 2026-12-20 18:51 UTC and build/data/idsat.csv of 2026-12-20 18:51 UTC, with the slews of build/kit/tt.json, sources at commit b4f13ba; corner tt (1.8 V, 25 C). Cells: inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2 and mux2i_1.
 
 Each wire is drawn alone in Magic, checked against the kit's DRC and extracted, and it is simulated as a ladder of 20 pi sections. A bare wire is driven by an ideal step at its near end with its far end open. Each cell drives the wire from its ring pin in its ring state, and the far end carries a receiver, a copy of the cell loaded by one more copy. The linear runs replace the cell by a resistor, R_eq or R_eq/ln 2, and the receiver by its input capacitance from the Cin bench, on every wire and with no wire, where the resistor drives the capacitance alone. They are solved by modified nodal analysis (the solver) and by ngspice on the same network. The bare wires and the linear runs take an ideal step, and their delay is the far end's 50 % crossing after it. The transistor runs simulate the extracted cell on every wire and with no wire, driven once by a ramp of the kit grid's first slew (0.01 ns) and once by a ramp of its middle slew (0.122474 ns), and their delay is taken from the input's threshold to the far end's.
 
@@ -425,4 +425,4 @@ The wide wire is slower than the close one on 48 of the 48 rows.
 
 ![transistor-run delay against wire length](wires.png)
 
-The average delay of the transistor runs under the middle slew (0.122474 ns) against wire length, one panel a metal, one line a cell and width (solid close, dashed wide); length 0 is the run with no wire. Written with the report (build/data/wires.csv of 2026-12-20 18:14 UTC, commit 2607ce5-dirty).
+The average delay of the transistor runs under the middle slew (0.122474 ns) against wire length, one panel a metal, one line a cell and width (solid close, dashed wide); length 0 is the run with no wire. Written with the report (build/data/wires.csv of 2026-12-20 18:52 UTC, commit b4f13ba).
