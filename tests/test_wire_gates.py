@@ -411,3 +411,24 @@ def test_built_networks_meet_the_solver_row():
 def test_built_bare_wires_meet_the_elmore_row():
     rows = table.read(need(config.BUILD / "data" / "wires.csv", "wires"))
     assert gates.elmore_gate(rows).value <= bound("elmore_worst_error_pct")
+
+
+# the worst over this build and the committed table
+
+def table_with_driver(pct):
+    """A whole table whose driver figure is pct (%), inv_2 fall on the long wire."""
+    return bare(100.0) + driven("inv_2", "fall", 100.0 * (1 + pct / 100), 100.0)
+
+
+@pytest.mark.parametrize("fresh_pct, committed_pct, label", [(-12.0, -21.0, "committed"), (-21.0, -12.0, "fresh")])
+def test_the_worst_over_both_tables_in_either_order(fresh_pct, committed_pct, label):
+    got = gates.over((("fresh", table_with_driver(fresh_pct)), ("committed", table_with_driver(committed_pct))),
+                     min_wire_ff(), FIRST_SLEWS)["driver_worst_error_pct"]
+    assert got.value == pytest.approx(21.0)
+    assert got.what.endswith(f"({label})")
+
+
+def test_a_tie_over_both_tables_names_the_first():
+    got = gates.over((("fresh", table_with_driver(-15.0)), ("committed", table_with_driver(-15.0))),
+                     min_wire_ff(), FIRST_SLEWS)["driver_worst_error_pct"]
+    assert got.what.endswith("(fresh)")

@@ -130,13 +130,18 @@ def judged(cfg, corner, build, committed_path):
         raise GateError(f"{build / 'data' / 'wire_rc.csv'}: wire {e} of config [wires] not drawn") from None
     count = committed.check(cfg, corner, held, fresh, data, wires, build, committed_path)
     first = first_slews(data, cfg["cells"]["mission"])
-    minimum = cfg["wires"]["driver_min_wire_ff"]
+    return over((("this build", fresh), (str(committed_path), held)), cfg["wires"]["driver_min_wire_ff"], first), count
+
+
+def over(tables, min_wire_ff, first_slew_ps):
+    """Each figure's worst over several (label, rows) tables, the label added to what it names;
+    a tie goes to the first table given."""
     out = {}
-    for label, rows in (("this build", fresh), (str(committed_path), held)):
-        for name, w in figures(rows, minimum, first).items():
+    for label, rows in tables:
+        for name, w in figures(rows, min_wire_ff, first_slew_ps).items():
             w = Worst(w.value, f"{w.what} ({label})")
             out[name] = w if name not in out else worst([(out[name].value, out[name]), (w.value, w)]).what
-    return out, count
+    return out
 
 
 def main(argv=None):

@@ -316,6 +316,12 @@ fan-out, fit, findings and wires figures did not change.
   core-minutes (6.5 minutes on 8 cores), against 26.9 (4.3 minutes) in the full job of d62ea9c,
   and the whole job 80.6 core-minutes (13.9 minutes), against 63.6 (10.4 minutes); its fan-out
   stage, whose work did not change, took 38.3 core-minutes against 31.9.
+- CI cost with the wires part included: `.ci/run` on a clean clone of commit 7e88292 with an
+  empty HOME took 42.1 core-minutes (11.6 minutes on 8 cores): nldm 16.4, fanout 11.4, the
+  wires stage 2.1 (its first-slew runs double its transistor decks, 102 for the sample), signoff
+  with its four fault copies 5.8 (the two wire faults re-run the wires stage), pytest 4.5 (755
+  passed and the one listed expected failure). `signoff run` ended SIGNOFF PASS with `spec` 3 of
+  3 and `faults` 4 of 4. On 2 cores that is about 21 minutes.
 - CI cost with the state groups: `.ci/run` on a clean clone of commit 4302066 with an empty
   HOME took 29.5 core-minutes (7.6 minutes on 8 cores): nldm 12.7, fanout 10.3, signoff 1.2,
   pytest 2.2 (651 passed and the one listed expected failure); SIGNOFF PASS. Its nldm stage
