@@ -1,12 +1,9 @@
-import math
 import sys
 from dataclasses import dataclass
 
 from .. import arcs, config, kit, netlists, spice
 from ..benches import cin, common
-from . import geometry, mna, table
-
-LN2 = math.log(2)
+from . import geometry, linear, mna, table
 
 
 @dataclass(frozen=True)
@@ -66,7 +63,7 @@ def first_point(cfg, corner, hdr, run):
     ngspice cuts its step at each corner of the input's pwl, so a short ramp is resolved without
     holding a fine step over the whole window."""
     ramp = run.slew * max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
-    r_driver = max(run.driver.r_eq.values()) / LN2
+    r_driver = linear.source_ohms(max(run.driver.r_eq.values()), table.R_EQ_LN2)
     half = half_window(cfg, run.wire, r_driver, max(run.driver.cin.values()), ramp)
     return spice.Point({"slew": run.slew, "tfall": half}, 2 * half, 2 * half / cfg["sim"]["points_per_window"])
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import config, kit, netlists, spice
 from ..benches import cin
+from . import cells as cellruns
 from . import committed, geometry, render, table
 
 COMMITTED = config.ROOT / "reports" / "wires.csv"
@@ -113,7 +114,7 @@ def figures(rows, min_wire_ff, first_slew_ps):
 
 def first_slews(data, cells):
     """The kit grid's first slew of each cell, in ps as wires.csv writes it."""
-    return {c: render.slew_key(cin.first_slew(data["cells"][c]) * data["header"]["units"]["time_s"]) for c in cells}
+    return {c: render.slew_key(first) for c, (first, _) in cellruns.slews(data, cells).items()}
 
 
 def judged(cfg, corner, build, committed_path):

@@ -6,7 +6,7 @@ from .. import arcs, config, kit, logic, netlists
 from ..benches import common
 from . import cells, linear, table
 
-NO_WIRE = (table.NO_WIRE, 0.0, 0.0)
+NO_WIRE = table.NO_WIRE_KEY
 INPUTS = ("pin", "state", "metal", "width_um", "length_um", "wire_r_ohm", "wire_c_ff", "source", "source_ohm",
           "load_ff", "slew_ps")
 

@@ -5,9 +5,6 @@ from ..benches import cin, common, idsat
 from . import cells as cellruns
 from . import elmore, geometry, linear, render, table
 
-EDGES = (common.FALL, common.RISE)
-
-
 class WiresError(Exception):
     pass
 
@@ -19,12 +16,12 @@ def drivers_of(cfg, corner, cells, build):
     pins = idsat.ring_pins(cfg, corner, cells, build)
     out = {}
     for cell, rp in pins.items():
-        for edge in EDGES:
-            if drives.get((cell, edge)) is None or drives[(cell, edge)].pin != rp.pin:
-                raise WiresError(f"{build / 'data' / 'idsat.csv'}: no {edge} row of {cell}.{rp.pin}; run the idsat stage")
+        r_eq = {e: idsat.source_resistance(drives, cell, e, build / "data" / "idsat.csv") for e in linear.EDGES}
+        if any(drives[(cell, e)].pin != rp.pin for e in linear.EDGES):
+            raise WiresError(f"{build / 'data' / 'idsat.csv'}: its rows of {cell} are not of the ring pin {rp.pin}; "
+                             f"run the idsat stage")
         record = cin.lookup(cins, cell, rp.pin)
-        out[cell] = cellruns.Driver(rp, {e: drives[(cell, e)].r_eq for e in EDGES},
-                           {e: record[f"{e}_capacitance"] * 1e-12 for e in EDGES})
+        out[cell] = cellruns.Driver(rp, r_eq, {e: record[f"{e}_capacitance"] * 1e-12 for e in linear.EDGES})
     return out
 
 
@@ -57,7 +54,7 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
     data = kit.load(build / "kit" / f"{corner['name']}.json")
     rows += cellruns.run(cfg, corner, drivers, wires, cellruns.slews(data, drivers), folder / "cells", workers, build)
     rows = render.stamp(cfg, corner, rows, wires, data, build)
-    path = table.write(build / "data" / "wires.csv", rows,
+    table.write(build / "data" / "wires.csv", rows,
                        first_line="the 50 % delay of each wire network four ways (python -m calef wires)")
     return rows, wires, drivers
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from . import table
 
-NO_WIRE = (table.NO_WIRE, 0.0, 0.0)
+NO_WIRE = table.NO_WIRE_KEY
 
 
 class SecondModelError(Exception):

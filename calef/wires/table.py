@@ -11,6 +11,7 @@ STEP, R_EQ, R_EQ_LN2, CELL = "step", "r_eq", "r_eq_ln2", "cell"
 SOLVER, NGSPICE, ELMORE, TRANSISTOR = "solver", "ngspice", "elmore", "transistor"
 METHODS = {STEP: (SOLVER, NGSPICE, ELMORE), R_EQ: (SOLVER, NGSPICE), R_EQ_LN2: (SOLVER, NGSPICE), CELL: (TRANSISTOR,)}
 NO_WIRE = "none"
+NO_WIRE_KEY = (NO_WIRE, 0.0, 0.0)   # Row.wire of a network with no wire
 _CHECKSUM = re.compile(r"[0-9a-f]{64}")
 NUMBERS = ("width_um", "length_um", "wire_r_ohm", "wire_c_ff", "source_ohm", "load_ff", "slew_ps", "t50_ps")
 LINEAR = (R_EQ, R_EQ_LN2)
