@@ -79,6 +79,29 @@ def stage_wires(cfg, corner, cells, args):
         print(f"[wires] {name} = {worst.value:.4g}: {worst.what}", file=sys.stderr)
 
 
+def stage_rings(cfg, corner, cells, args):
+    from .report import rings as rings_report
+    from .report import tables
+    from .rings import gates, run, table
+    rows, rings, not_run = run.run(cfg, corner, cells, args.jobs, ci=args.cells == "ci")
+    for line in not_run:
+        print(f"[rings] not run: {line}", file=sys.stderr)
+    path = config.BUILD / "data" / "rings.csv"
+    print(f"[rings] {len(rings)} rings; {path}", file=sys.stderr)
+    # the committed table and report come from the full job alone; any other scope writes into the build
+    full = args.cells == "built"
+    if full:
+        out = run.commit(path, config.ROOT / "reports" / "rings.csv",
+                         f"run of {tables.stamp(path)}, sources at commit {tables.describe()}")
+        print(f"[rings] {out}", file=sys.stderr)
+    outside = [c for c in cfg["cells"]["mission"] if c not in cells]
+    folder = config.ROOT / "reports" if full else config.BUILD / "reports"
+    print(f"[rings] {rings_report.run(cfg, corner, path, folder, ci=args.cells == 'ci', not_run=outside)}",
+          file=sys.stderr)
+    worst = gates.worst_lap((("this build", table.read(path)),))
+    print(f"[rings] worst_lap_error_pct = {worst.value:.4g}: {worst.what}", file=sys.stderr)
+
+
 def stage_liberty(cfg, corner, cells, args):
     from .liberty import writer
     for c in cells:

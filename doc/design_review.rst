@@ -4,9 +4,9 @@ Review table
 Each row is a case from a review of the CALEF plan: the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
 review of the plan, R1 to R4 from the second review, T1 to T5 from the review of the changes
-that followed, and V1 to V5 from the review of the third round of changes. Rows U1 to U8 are
-cases met in use of the built project. A part that is not built yet is named by its row in
-signoff/pending, where it stands until it is built.
+that followed, V1 to V5 from the review of the third round of changes, and W2 from the review
+of the wires build. Rows U1 to U12 are cases met in use of the built project. A part that is
+not built yet is named by its row in signoff/pending, where it stands until it is built.
 
 Severity is high where a gate could pass a wrong model or a part could not run at all, medium
 where a report, a figure or the budget would be wrong, and low where only the cost or the
@@ -27,7 +27,8 @@ reproducibility of a step suffers.
      - high
      - Rings use the slowest negative_unate state (``!A0&A1`` for S); the ring builder refuses,
        by name, a loop that does not invert an odd number of times.
-     - ``calef.logic.inverting_states``, tests/test_logic.py
+     - ``calef.logic.inverting_states``; ``calef.rings.netlist.checked``, tests/test_rings.py
+       (test_ring_of_a_bad_stage_count_is_refused, test_ring_on_mux2i_s_that_does_not_invert_is_refused).
        (test_mux2i_select_is_non_unate). The ring builder is not built yet (part:rings).
    * - D2
      - The kit's plain netlist has no junction capacitance, so a gate on plain benches against
@@ -131,7 +132,11 @@ reproducibility of a step suffers.
      - high
      - CI holds every row of the committed rings.csv to 10 % and fails on a missing row or on
        checksums that differ from the fresh build.
-     - Not built yet (part:rings).
+     - The ``rings`` bench (``python -m calef.rings.gates``) takes the worst lap error over the
+       rings of the build and every committed row, after rendering every ring of the full job;
+       tests/test_ring_committed.py (test_the_bench_prints_the_worst_lap_over_both_tables,
+       test_a_missing_row_is_named, test_a_changed_checksum_is_named); fault
+       ``lap_at_stage_pin`` fails ``spec:ring_laps`` (tests/test_faults.py).
    * - R3
      - The written Liberty had no load or slew limits, so STA extrapolated without a violation.
      - medium
@@ -206,7 +211,10 @@ reproducibility of a step suffers.
      - State groups built (19 beside their defaults; signoff ``arcs`` judges each against its own
        state): tests/test_state_arcs.py (test_opensta_takes_the_tied_states_group_and_the_default_when_free
        on tests/cases/a22oi_tied.v, test_state_group_entry_against_a_direct_run_of_that_state on
-       tests/cases/a22oi1_state_hand.sp). Rings not built yet (part:rings).
+       tests/cases/a22oi1_state_hand.sp). Rings built in every inverting state of the ring pin,
+       the side pins tied in the ngspice ring and in the lap's Verilog; CI builds a22oi_1's FO1
+       close ring at N = 5 in each of its three states (config ``[ci] rings``);
+       tests/test_rings.py (test_a22oi_rings_on_a2_in_its_three_inverting_states).
    * - V2
      - A locked part file could stay inert with nothing to build it, and the lock was copied too
        late for ``signoff run`` to pass its lock check.
@@ -229,7 +237,12 @@ reproducibility of a step suffers.
      - medium
      - Each row of rings.csv and paths.csv carries one checksum of the ring's or bench's
        rendered inputs; CI renders every one without simulating and fails on a difference.
-     - Not built yet (part:rings, part:timed-paths).
+     - rings.csv: the checksum covers the ngspice deck with its ladders and first window, the
+       extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with its settings and the
+       digests of the project and kit Liberty (``calef.rings.render``);
+       tests/test_ring_committed.py
+       (test_a_change_to_the_ladder_writer_alone_changes_every_ring_with_a_wire). paths.csv not
+       built yet (part:timed-paths).
    * - V5
      - The dropped-capacitance fault could survive the solver gate where the receiver's Cin is
        stamped apart from the ladder.
@@ -336,3 +349,48 @@ reproducibility of a step suffers.
      - medium
      - Every committed row's inputs are held to the row its network renders now.
      - tests/test_wire_committed.py (test_a_committed_input_unlike_its_rendering_is_named).
+   * - U9
+     - An SDF written by OpenSTA from a lap of a22oi_1 gave, read back, a period other than the
+       lap's own: the state groups had no ``sdf_cond``, so write_sdf gave their IOPATHs no COND
+       and each one, read back, annotated every group of its pin.
+     - medium
+     - The Liberty writer gives every ``when`` group its ``sdf_cond`` and writes a pin's default
+       group after its state groups, so that the default's unconditional IOPATH comes first in
+       the SDF and each COND IOPATH then annotates its own group. Every lap of the rings stage
+       is read back from its SDF by a fresh OpenSTA and must give the same period.
+     - tests/test_ring_sdf.py (test_the_lap_of_a_state_ring_reads_back_from_its_sdf in each
+       state, test_without_sdf_cond_the_state_groups_read_back_as_one,
+       test_every_state_group_carries_its_sdf_cond_and_comes_before_the_default).
+   * - U10
+     - OpenSTA 3.1.0 here crashed (segmentation fault) when a lap's arrival or slew property was
+       read before any report had timed the design.
+     - low
+     - decks/lap.tcl times the design with a report before it reads a property; a crash fails
+       the ring, naming its log.
+     - Every lap of the rings stage; tests/test_rings.py (test_lap_log_gives_the_lap_delays).
+   * - U11
+     - The second simulation of the ring period against the FO1 fan-out bench assumed the
+       bench's stage saw a ring's own edge, but the bench's shaping stage is driven by a ramp of
+       the grid's middle slew, so its tPLH and tPHL are 10.7 % and 4.1 % longer than the ring's.
+     - low
+     - The case stays as a listed expected failure; the ring's period is also held to N times
+       its own stage delays, which come from other crossings.
+     - tests/test_ring_committed.py (test_the_inv_2_ring_without_wires_against_its_fo1_bench,
+       expected failure listed in signoff/pending as test:rings.fo1-bench-second-simulation;
+       test_the_ring_period_is_n_stage_delays_of_each_edge).
+   * - U12
+     - A job that failed in a stage's pool of workers let every queued job run to its end
+       before the stage stopped.
+     - low
+     - The pool drops the jobs not yet started at the first failure.
+     - ``calef.benches.common.pool``.
+   * - W2
+     - OpenSTA passes on the largest slew over every group of the driven pin, so a ring in a
+       fast state is timed with a slow state's edge.
+     - medium
+     - Side pins are tied as constants in the lap's Verilog; each lap also runs on the ring's
+       state view.
+     - Ties built (calef.rings.netlist.verilog; tests/test_rings.py
+       test_lap_verilog_stages_dummies_and_ties). State views not built yet
+       (part:ring-state-views).
+

@@ -181,14 +181,15 @@ def test_fit_checks_catch_fo2_for_fo4(fitted):
     assert re.search(r"inv_2.A average \(extracted\) least-squares: .*: within", done.stdout)
 
 
-WIRE_FAULTS = {"elmore_factor": "calef/wires/elmore.py", "dropped_node_cap": "calef/wires/mna.py"}
+PART_FAULTS = {"elmore_factor": "calef/wires/elmore.py", "dropped_node_cap": "calef/wires/mna.py",
+               "lap_at_stage_pin": "calef/rings/lap.py"}
 
 
-@pytest.mark.parametrize("name", sorted(WIRE_FAULTS))
-def test_wire_fault_patch_says_what_it_is(name):
+@pytest.mark.parametrize("name", sorted(PART_FAULTS))
+def test_part_fault_patch_says_what_it_is(name):
     text = (FAULTS / f"{name}.patch").read_text()
     assert re.search("deliberate test bug", " ".join(text.split("\n")[:10]), re.I)
-    assert re.findall(r"^\+\+\+ b/(\S+)", text, re.M) == [WIRE_FAULTS[name]]
+    assert re.findall(r"^\+\+\+ b/(\S+)", text, re.M) == [PART_FAULTS[name]]
 
 
 def planted(tmp_path, name):
@@ -285,3 +286,23 @@ def test_wire_fault_moves_its_figure_on_the_build(tmp_path, clean_wires, name, m
     for figure in ("solver_worst_ratio", "elmore_worst_error_pct"):
         assert clean_wires[figure] <= bounds[figure], (figure, clean_wires)
         assert (fault[figure] > bounds[figure]) == (figure == moved), (figure, fault)
+
+
+def test_lap_at_stage_pin_fault_shortens_the_lap_past_the_ring_bound(tmp_path):
+    """The committed three-stage lap log read by a copy with the fault: its period falls to one
+    stage's, a third of the lap, far past the ring lap bound."""
+    from calef.rings import lap
+    log = config.ROOT / "tests" / "cases" / "rings" / "lap.log"
+    shutil.copytree(config.ROOT / "calef", tmp_path / "calef", ignore=shutil.ignore_patterns("__pycache__"))
+    apply(FAULTS / "lap_at_stage_pin.patch", tmp_path)
+    probe = ("import sys; from pathlib import Path; from calef.rings import lap; "
+             "log = Path(sys.argv[1]); passes, paths = lap.parse(log.read_text(), log, 'x2/A', 'xend/A'); "
+             "print(lap.figures(passes, paths, 'x2/A', 'xend/A', 1.0, 5, log).period)")
+    done = python(tmp_path, "-c", probe, str(log))
+    assert done.returncode == 0, done.stderr
+    passes, paths = lap.parse(log.read_text(), log, "x2/A", "xend/A")
+    clean = lap.figures(passes, paths, "x2/A", "xend/A", 1.0, 5, log).period
+    assert float(done.stdout) / clean == pytest.approx(1 / 3, rel=1e-6)
+    with open(config.ROOT / "signoff" / "calef.rings.toml", "rb") as f:
+        bound = tomllib.load(f)["spec"][0]["max"]
+    assert abs(float(done.stdout) / clean - 1) * 100 > bound

@@ -117,10 +117,15 @@ def pool(jobs, workers, label):
     out = {}
     with cf.ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(fn): name for name, fn in jobs}
-        for k, fut in enumerate(cf.as_completed(futs), 1):
-            name = futs[fut]
-            out[name] = fut.result()
-            print(f"[{label}] {k}/{len(jobs)} {name}", file=sys.stderr, flush=True)
+        try:
+            for k, fut in enumerate(cf.as_completed(futs), 1):
+                name = futs[fut]
+                out[name] = fut.result()
+                print(f"[{label}] {k}/{len(jobs)} {name}", file=sys.stderr, flush=True)
+        except BaseException:
+            # the first failure stops the stage: jobs not yet started are dropped
+            ex.shutdown(wait=True, cancel_futures=True)
+            raise
     return out
 
 
@@ -142,6 +147,16 @@ def write_table(path, fields, rows, first_line=None):
         w.writerows(rows)
     tmp.replace(path)
     return path
+
+
+def commit_table(path, out, first_line):
+    """A stage's table copied, its own comment lines dropped, to a committed file that opens with
+    `first_line` as a # comment; through a temporary file, so a failure leaves the old one."""
+    body = [l for l in Path(path).read_text().splitlines(keepends=True) if not l.startswith("#")]
+    tmp = Path(out).with_suffix(".tmp")
+    tmp.write_text(f"# {first_line}\n" + "".join(body))
+    tmp.replace(out)
+    return out
 
 
 def read_table(path, fields, error, stage):

@@ -136,7 +136,12 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short, left_out_pins=
             for fig, t in figs.items():
                 arcs[(rel, sense, when)][TABLES[(oedge, fig)]] = t
         inputs = [p for p, f in kitcell["pins"].items() if f["direction"] == "input"]
-        for (rel, sense, when), tabs in sorted(arcs.items()):
+        # A pin's `when` groups come before its default group. OpenSTA 3.1.0 writes an
+        # instance's IOPATHs in the reverse order of the Liberty's groups, and its SDF reader
+        # lets a later IOPATH override an earlier one, so the default's unconditional IOPATH
+        # must come first for an SDF to annotate every state group with its own delays.
+        order = sorted(arcs, key=lambda k: (k[0], k[1], not k[2], k[2]))
+        for (rel, sense, when), tabs in ((k, arcs[k]) for k in order):
             if when:
                 try:
                     logic.when_state(facts["function"], rel, when, inputs)
@@ -148,6 +153,7 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short, left_out_pins=
             tg.attributes.append(Attribute("timing_type", "combinational"))
             if when:
                 tg.attributes.append(Attribute("when", _q(when)))
+                tg.attributes.append(Attribute("sdf_cond", _q(sdf_cond(when))))
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind not in tabs:
                     raise LibertyError(f"{full}: {pin} from {rel}: no {kind} table")
@@ -155,6 +161,15 @@ def cell_group(cfg, full, kitcell, area, cin_rows, tables, short, left_out_pins=
             g.groups.append(tg)
         c.groups.append(g)
     return c
+
+
+def sdf_cond(when):
+    """The SDF condition of a `when` of terms P and !P joined by &, which write_sdf gives as COND."""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        terms.append(f"{term[1:]} == 1'b0" if term.startswith("!") else f"{term} == 1'b1")
+    return " && ".join(terms)
 
 
 def sizes(cellg):

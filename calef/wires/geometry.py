@@ -164,25 +164,26 @@ def read(path):
     return out
 
 
-def ladder_nodes(segments, near, far, wire=True):
-    """The ladder's nodes from near to far; with no wire, the near end shorted to the far one."""
+def ladder_nodes(segments, near, far, wire=True, tag=""):
+    """The ladder's nodes from near to far; with no wire, the near end shorted to the far one.
+    `tag` ends each inner node's name, so that several ladders share a deck."""
     if segments < 1:
         raise GeometryError(f"a ladder of {segments} segments has no section")
     if not wire:
         return [near, far]
-    return [near] + [f"w{k}" for k in range(1, segments)] + [far]
+    return [near] + [f"w{k}{tag}" for k in range(1, segments)] + [far]
 
 
-def ladder_cards(wire, segments, near, far):
+def ladder_cards(wire, segments, near, far, tag=""):
     """The wire as `segments` pi sections: each section's resistance in series, half its
     capacitance at each end, so the end nodes hold C/2N and the inner ones C/N (summed per node).
-    With no wire (None), a 0 V source joins the two ends."""
+    With no wire (None), a 0 V source joins the two ends. `tag` ends every card and inner node name."""
     if wire is None:
-        return [f"vnowire {near} {far} 0"]
-    nodes = ladder_nodes(segments, near, far)
+        return [f"vnowire{tag} {near} {far} 0"]
+    nodes = ladder_nodes(segments, near, far, tag=tag)
     r, c = wire.r_ohm / segments, wire.c_f / segments
-    cards = [f"rw{k} {a} {b} {r:.9g}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]
+    cards = [f"rw{k}{tag} {a} {b} {r:.9g}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]
     for k, node in enumerate(nodes):
         share = c / 2 if k in (0, segments) else c
-        cards.append(f"cw{k} {node} 0 {share:.9g}")
+        cards.append(f"cw{k}{tag} {node} 0 {share:.9g}")
     return cards

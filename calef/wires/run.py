@@ -61,13 +61,9 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD):
 
 def commit(path, out, run_name):
     """The full job's table, copied to the committed reports/wires.csv with its run named."""
-    text = Path(path).read_text().splitlines(keepends=True)
-    body = [l for l in text if not l.startswith("#")]
-    tmp = Path(out).with_suffix(".tmp")
-    tmp.write_text(f"# the 50 % delay of each wire network of the full job, {run_name} (python -m calef wires); "
-                   f"each row's checksum is of its network's rendered inputs\n" + "".join(body))
-    tmp.replace(out)
-    return out
+    return common.commit_table(path, out, f"the 50 % delay of each wire network of the full job, {run_name} "
+                                          f"(python -m calef wires); each row's checksum is of its network's "
+                                          f"rendered inputs")
 
 
 def not_run(cfg, cells):
