@@ -48,9 +48,9 @@ def simulate(cfg, corner, hdr, ring, point, folder, build):
                           sub / "deck.sp"), attempt
 
 
-def timed(cfg, ring, liberty, folder, slew, label):
-    """One lap on one Liberty, then its SDF read back by a fresh OpenSTA with no SPEF; the
-    annotated lap must give the same period."""
+def timed(cfg, ring, liberty, folder, slew, label, time_s=1e-9):
+    """One lap on one Liberty (`slew` and the lap in its time unit of time_s seconds), then its
+    SDF read back by a fresh OpenSTA with no SPEF; the annotated lap must give the same period."""
     rc = cfg["rings"]
     spef_path = "lap.spef" if ring.wire is not None else ""
     sub = folder / label
@@ -65,7 +65,7 @@ def timed(cfg, ring, liberty, folder, slew, label):
     shutil.copy(sub / "lap.v", back / "lap.v")
     env = render.lap_env(cfg, ring, liberty, "", (got.slew_rise, got.slew_fall), sdf_in=sub / "lap.sdf", passes=0)
     again = lap.run(env, back, render.stage_pin(ring), render.end_pin(ring), float("inf"), 0)
-    if abs(again.period - got.period) > rc["sdf_tolerance_ns"]:
+    if abs(again.period - got.period) * time_s > rc["sdf_tolerance_ns"] * 1e-9:
         raise lap.LapError(f"{back / 'lap.log'}: the lap annotated by its SDF gives a period of {again.period:.6f}, "
                            f"its own {got.period:.6f} (library time units)")
     return got
@@ -79,8 +79,8 @@ def one(cfg, corner, hdr, data, facts, ring, digests, folder, build, libs):
     if ring.wire is not None:
         (folder / "lap.spef").write_text(spef.text(cfg, ring))
     slew = render.first_slew(data, ring.cell)
-    sta = timed(cfg, ring, libs["project"], folder, slew, "calef")
-    kit_lap = timed(cfg, ring, libs["kit"], folder, slew, "kit")
+    sta = timed(cfg, ring, libs["project"], folder, slew, "calef", hdr["time_s"])
+    kit_lap = timed(cfg, ring, libs["kit"], folder, slew, "kit", hdr["time_s"])
     full = config.full_name(cfg, ring.cell)
     point = window.first_point(cfg, facts[full], hdr["time_s"], ring, libs["project"])
     measured, doublings = simulate(cfg, corner, hdr, ring, point, folder / "ngspice", build)

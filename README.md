@@ -9,7 +9,8 @@ stage, whether the library predicts what they will measure.
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
 nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
 Liberty, fan-out benches FO1 to FO8 on three netlist kinds, logical-effort fits, the findings
-against the shipped tables, and the wire networks of the idsat and wires stages. Everything
+against the shipped tables, the wire networks of the idsat and wires stages, and ring
+oscillators timed by OpenSTA against ngspice. Everything
 not built yet, and every figure not met, stands in `signoff/pending`, one row each, with its
 reason.
 
@@ -17,11 +18,11 @@ reason.
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, idsat, wires, Liberty, mapping, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, idsat, wires, Liberty, mapping, rings, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, idsat, wires, liberty, merge, map, report); `J=N` sets
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, idsat, wires, liberty, merge, map, rings, report); `J=N` sets
 the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
@@ -42,7 +43,7 @@ stage.
 |---|---|---|
 | ngspice | 45 | every number, batch mode, one thread a run |
 | Magic | 8.3 | C-only extraction of each cell from the kit's .mag |
-| OpenSTA (`sta`) | 3.1 | reads the written Liberty; limit checks in tests |
+| OpenSTA (`sta`) | 3.1 | times the ring laps on the written and the kit's Liberty with their SPEF, writes and reads back their SDF; limit checks in tests |
 | Yosys | 0.69 | reads the written Liberty (through signoff); maps a small design with `abc -liberty` and proves the result equal to its source (`make map`) |
 | signoff | 1.6 | the project's sign-off: it judges what was built and builds nothing |
 | Python | 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, spicelib, pytest (from PyPI, installed by `make`) |
@@ -211,11 +212,55 @@ at the first, and the close-versus-wide comparison of the fan-out paper, Section
 on the middle-slew runs); any other scope writes `build/reports/` and prints the cells it did
 not run. CI runs the CI sample.
 
+## Rings
+
+The rings stage (`python -m calef rings`, after the wires stage and the merge) predicts the
+period of each ring oscillator a team would build from these cells, and simulates the same
+ring. A ring is N stages of one cell on its ring pin, the side pins tied to a rail in one
+inverting state of that pin, each stage driving the next and FO - 1 dummy copies at the far
+end of its wire, their outputs open. The stages are joined by 200 um of metal1 at the close
+(0.14 um) or the wide (1 um) width, each wire the wires stage's ladder of 20 pi sections. Every
+cell gets N = 5 in every inverting state of its ring pin and N = 11 in the slowest, each at FO1
+and FO4 and with both wires (config `[rings]`): 56 rings. The builder refuses, naming the pin,
+an even or short N and a state under which the ring would not invert (mux2i_1 S with A0 = 1,
+A1 = 0).
+
+| figure | made by | how |
+|---|---|---|
+| ngspice period | decks/ring.sp | the extracted cells and the ladders, started by `.ic`; the mean of five periods of stage 1's input after the first three; a ring with too few crossings (after two doublings of its window) or whose periods spread by more than 1 % fails with its deck's path |
+| ngspice tPLH, tPHL | decks/ring.sp | one stage, from stage 1's input to stage 2's, mean over the same periods |
+| STA period | decks/lap.tcl | the cut lap (Verilog of stages 1 to N and a copy of stage 1's load, SPEF of the same ladders, side pins tied by 1'b0 and 1'b1) on the project Liberty; the input transition is set to the lap's own output transition until it moves less than 1 %, at most five times; the lap delay of a rising and a falling start, summed |
+| STA tPLH, tPHL | decks/lap.tcl | the arrival at stage 2's input |
+| kit period | decks/lap.tcl | the same lap on the kit's shipped Liberty |
+
+Every lap writes its SDF (`write_sdf`), which a fresh OpenSTA reads back with no SPEF; the
+annotated lap must give the same period within 1e-4 ns, and any OpenSTA warning or error, in
+reading the Liberty, the SPEF or the SDF, fails the ring. The Liberty writer gives each state
+group its `sdf_cond`, so that write_sdf keeps the state groups apart, and writes a pin's default
+group after its state groups, because OpenSTA writes an instance's IOPATHs in the reverse order
+of the groups and a later IOPATH overrides an earlier one on reading.
+
+The gate, in the locked signoff/calef.rings.toml: `ring_laps`, every lap on the project Liberty
+within 10 % of ngspice. The `rings` bench (`python -m calef.rings.gates`) prints
+`worst_lap_error_pct` over build/data/rings.csv and every row of the committed
+reports/rings.csv. Before it judges, it renders every ring of the full job again without
+simulating (`calef.rings.committed`) and fails, naming the ring, on a missing or extra row and
+on a checksum that differs from the rendering or from the fresh build's row. A row's checksum
+is the SHA-256 of the ring's rendered inputs: the ngspice deck with its ladders and first
+window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with its settings and
+the digests of the project and the kit Liberty (comments left out), without the machine's
+paths. CI builds the inv_2 rings at N = 5 (FO1 and FO4, both wires), and the FO1 close ring at
+N = 5 of a22oi_1 in each of its three states and of mux2i_1 (config `[ci] rings`). The fault
+`lap_at_stage_pin` reads each lap delay at stage 2's input and fails `spec:ring_laps`.
+
+The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any
+other scope writes build/data/rings.csv and `build/reports/`.
+
 ## Where things are
 
     config/sky130hd.toml   kit, corner, cells, grids, fan-outs: the one place for numbers
     calef/                 the stages, one module each (python -m calef STAGE); calef/fit the fits,
-                           calef/findings the findings, calef/wires the wire networks
+                           calef/findings the findings, calef/wires the wire networks, calef/rings the rings
     decks/                 SPICE deck templates, Magic Tcl, OpenSTA Tcl, Yosys scripts
     signoff/               calef.toml, the locked calef.limits.toml and part files, and pending
     liberty/               the committed Liberty: the merged library and liberty/cells/CELL.lib
@@ -316,6 +361,22 @@ fan-out, fit, findings and wires figures did not change.
   core-minutes (6.5 minutes on 8 cores), against 26.9 (4.3 minutes) in the full job of d62ea9c,
   and the whole job 80.6 core-minutes (13.9 minutes), against 63.6 (10.4 minutes); its fan-out
   stage, whose work did not change, took 38.3 core-minutes against 31.9.
+- Rings (`reports/rings.md`, `reports/rings.csv` and `reports/rings.png`, from the full job,
+  `make`, on a clean clone of commit e967e2d on 2026-12-20; its rings stage took 41.6
+  core-minutes, 6.7 minutes on 8 cores, and no ring ran again with a doubled window): all 56
+  laps on the project Liberty lie within -6.19 % to +3.61 % of ngspice (bound 10 %); the worst
+  is nand2_4 on B, N = 11, FO4, close wire, 3675.5 ps against 3918.2 ps. By cell: inv_2 -5.5 %
+  to -4.3 %, nand2_4 -6.2 % to -4.6 %, nor3_1 +0.4 % to +1.8 %, a22oi_1 -1.4 % to +3.6 %,
+  o21ai_2 -0.6 % to +0.4 %, mux2i_1 -2.4 % to -0.5 %. The same laps on the kit's Liberty lie
+  within -17.8 % (inv_2, N = 11, FO4, close wire) to +10.4 % (a22oi_1 with B1 = B2 = 0, N = 5,
+  FO1, close wire). The largest stage arc error is a22oi_1's tPHL with B1 = B2 = 0 at N = 5,
+  FO4, close wire, +10.6 % (373.2 ps against 337.4 ps), where the lap is +3.6 %; nand2_4's
+  tPLH lies -8.1 % to -10.4 %. a22oi_1's three states spread its period by 17.3 % to 17.8 %
+  (N = 5), and the kit's Liberty, whose a22oi_1 arcs have no state, gives one period for all
+  three. The Liberty of e967e2d differs from that of 15b2667 only in each state group's
+  `sdf_cond` and in the order of a pin's groups; `signoff run` on that build ended SIGNOFF PASS
+  with `spec` 4 of 4 (ring_laps 6.195), `faults` 5 of 5 and the kit median error unchanged at
+  3.92 %.
 - CI cost with the wires part included: `.ci/run` on a clean clone of commit 7e88292 with an
   empty HOME took 42.1 core-minutes (11.6 minutes on 8 cores): nldm 16.4, fanout 11.4, the
   wires stage 2.1 (its first-slew runs double its transistor decks, 102 for the sample), signoff

@@ -1,0 +1,125 @@
+# Ring oscillators
+
+Made from the rings stage (`python -m calef rings`): build/data/rings.csv of 2026-12-20 20:34 UTC, sources at commit e967e2d; corner tt (1.8 V, 25 C). Cells: a22oi_1, inv_2, mux2i_1, nand2_4, nor3_1 and o21ai_2.
+
+Not run: pins other than each cell's ring pin; rings of 11 stages in side states other than the ring pin's slowest.
+
+## Rings
+
+A ring is N stages of one cell, N odd, closed through the cell's ring pin, with every side pin tied to a rail in the side state given by the ring's Liberty `when`. At FOn each stage drives the next stage and n - 1 dummy copies of the cell at the far end of its wire, whose outputs are left open. The stages are joined by wires of one metal and one length, drawn at the close or the wide width, and each wire is a ladder of 20 pi sections.
+
+| wire | metal | width (um) | length (um) |
+|---|---|---|---|
+| close | metal1 | 0.14 | 200 |
+| wide | metal1 | 1 | 200 |
+
+ngspice simulates the extracted netlists of the ring. The period is the mean of 5 periods between successive rises of stage 1's input, after the first 3, and a ring whose periods spread by more than 1 % of their mean fails. Over the same periods, tPLH and tPHL of one stage are taken from stage 1's input to stage 2's input, so each includes the wire.
+
+OpenSTA times the cut lap: stages 1 to N driven from a port, with a copy of stage 1 and its dummies as the load of stage N, and a SPEF of the same ladders. The lap's input transition starts at the kit grid's middle slew and is set to the lap's own output transition until it moves less than 1 %, at most 5 times. The STA period is the lap delay for a rising start plus the lap delay for a falling start. The STA stage arcs are the arrival at stage 2's input. Each lap is timed on the project Liberty (CALEF) and on the kit's shipped Liberty (kit), and its SDF read back with no SPEF must give the same period within 0.0001 ns.
+
+An error is the STA figure less the ngspice one, in % of ngspice. The worst stage error of a ring is the larger in size of its tPLH and tPHL errors, with its sign. A positive error means that STA is slower than ngspice.
+
+The tools found on PATH when this report was written are OpenSTA 3.1.0 (`sta -version`) and ngspice 45 (`ngspice --version`).
+
+## Periods
+
+One row a ring, by cell, side state, N, FO and wire. The side state is none for a cell of one input.
+
+| cell | pin | side state | N | FO | wire | ngspice period (ps) | STA period (ps) | error (%) | worst stage error (%) | kit period (ps) | kit error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| a22oi_1 | A2 | {A1&!B1&!B2} | 5 | 1 | close | 3383.2 | 3501.1 | +3.5 | +9.3 | 3734.1 | +10.4 |
+| a22oi_1 | A2 | {A1&!B1&!B2} | 5 | 1 | wide | 3962.2 | 4095.3 | +3.4 | +9.2 | 4351.5 | +9.8 |
+| a22oi_1 | A2 | {A1&!B1&!B2} | 5 | 4 | close | 4337.6 | 4494.3 | +3.6 | +10.6 | 4761.3 | +9.8 |
+| a22oi_1 | A2 | {A1&!B1&!B2} | 5 | 4 | wide | 4912.7 | 5071.3 | +3.2 | +9.7 | 5376.1 | +9.4 |
+| a22oi_1 | A2 | {A1&!B1&B2} | 5 | 1 | close | 3830.2 | 3833.2 | +0.1 | +0.2 | 3734.1 | -2.5 |
+| a22oi_1 | A2 | {A1&!B1&B2} | 5 | 1 | wide | 4501.6 | 4494.6 | -0.2 | -0.2 | 4351.5 | -3.3 |
+| a22oi_1 | A2 | {A1&!B1&B2} | 5 | 4 | close | 4942.6 | 4936.6 | -0.1 | +0.5 | 4761.3 | -3.7 |
+| a22oi_1 | A2 | {A1&!B1&B2} | 5 | 4 | wide | 5611.2 | 5579.7 | -0.6 | -0.6 | 5376.1 | -4.2 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 5 | 1 | close | 3984.9 | 3946.3 | -1.0 | -1.3 | 3734.1 | -6.3 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 5 | 1 | wide | 4656.7 | 4607.7 | -1.1 | -1.2 | 4351.5 | -6.6 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 5 | 4 | close | 5095.5 | 5050.5 | -0.9 | -1.5 | 4761.3 | -6.6 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 5 | 4 | wide | 5764.2 | 5693.5 | -1.2 | -1.5 | 5376.1 | -6.7 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 11 | 1 | close | 8786.9 | 8681.9 | -1.2 | -1.5 | 8215.1 | -6.5 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 11 | 1 | wide | 10265.4 | 10137.0 | -1.3 | -1.5 | 9573.3 | -6.7 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 11 | 4 | close | 11234.1 | 11111.1 | -1.1 | -1.7 | 10474.8 | -6.8 |
+| a22oi_1 | A2 | {A1&B1&!B2} | 11 | 4 | wide | 12705.8 | 12525.7 | -1.4 | -1.7 | 11827.5 | -6.9 |
+| inv_2 | A | none | 5 | 1 | close | 1110.5 | 1062.7 | -4.3 | -5.1 | 933.0 | -16.0 |
+| inv_2 | A | none | 5 | 1 | wide | 1297.0 | 1237.6 | -4.6 | -5.0 | 1092.3 | -15.8 |
+| inv_2 | A | none | 5 | 4 | close | 1773.0 | 1675.5 | -5.5 | -6.5 | 1457.7 | -17.8 |
+| inv_2 | A | none | 5 | 4 | wide | 1944.4 | 1838.4 | -5.4 | -6.6 | 1602.4 | -17.6 |
+| inv_2 | A | none | 11 | 1 | close | 2444.2 | 2337.9 | -4.4 | -5.1 | 2052.6 | -16.0 |
+| inv_2 | A | none | 11 | 1 | wide | 2854.5 | 2722.7 | -4.6 | -5.1 | 2403.0 | -15.8 |
+| inv_2 | A | none | 11 | 4 | close | 3901.5 | 3686.1 | -5.5 | -6.5 | 3206.9 | -17.8 |
+| inv_2 | A | none | 11 | 4 | wide | 4278.6 | 4044.6 | -5.5 | -6.6 | 3525.3 | -17.6 |
+| mux2i_1 | S | {!A0&A1} | 5 | 1 | close | 4042.4 | 4023.4 | -0.5 | -0.5 | 3838.1 | -5.1 |
+| mux2i_1 | S | {!A0&A1} | 5 | 1 | wide | 4714.3 | 4684.7 | -0.6 | -0.7 | 4491.0 | -4.7 |
+| mux2i_1 | S | {!A0&A1} | 5 | 4 | close | 6367.4 | 6228.5 | -2.2 | -2.4 | 5874.6 | -7.7 |
+| mux2i_1 | S | {!A0&A1} | 5 | 4 | wide | 7029.9 | 6880.7 | -2.1 | -2.3 | 6481.9 | -7.8 |
+| mux2i_1 | S | {!A0&A1} | 11 | 1 | close | 8917.1 | 8851.4 | -0.7 | -0.8 | 8443.8 | -5.3 |
+| mux2i_1 | S | {!A0&A1} | 11 | 1 | wide | 10395.7 | 10306.4 | -0.9 | -0.9 | 9880.2 | -5.0 |
+| mux2i_1 | S | {!A0&A1} | 11 | 4 | close | 14036.1 | 13702.8 | -2.4 | -2.6 | 12924.0 | -7.9 |
+| mux2i_1 | S | {!A0&A1} | 11 | 4 | wide | 15493.8 | 15137.6 | -2.3 | -2.5 | 14260.2 | -8.0 |
+| nand2_4 | B | {A} | 5 | 1 | close | 1011.8 | 964.9 | -4.6 | -8.5 | 999.9 | -1.2 |
+| nand2_4 | B | {A} | 5 | 1 | wide | 1108.6 | 1057.6 | -4.6 | -8.1 | 1099.5 | -0.8 |
+| nand2_4 | B | {A} | 5 | 4 | close | 1778.3 | 1670.7 | -6.1 | -10.3 | 1711.2 | -3.8 |
+| nand2_4 | B | {A} | 5 | 4 | wide | 1843.0 | 1744.6 | -5.3 | -9.0 | 1788.5 | -3.0 |
+| nand2_4 | B | {A} | 11 | 1 | close | 2229.7 | 2122.8 | -4.8 | -8.5 | 2199.8 | -1.3 |
+| nand2_4 | B | {A} | 11 | 1 | wide | 2442.7 | 2326.8 | -4.7 | -8.1 | 2418.9 | -1.0 |
+| nand2_4 | B | {A} | 11 | 4 | close | 3918.2 | 3675.5 | -6.2 | -10.4 | 3764.7 | -3.9 |
+| nand2_4 | B | {A} | 11 | 4 | wide | 4060.4 | 3838.2 | -5.5 | -9.1 | 3934.7 | -3.1 |
+| nor3_1 | A | {!B&!C} | 5 | 1 | close | 4559.2 | 4641.3 | +1.8 | +2.5 | 4065.9 | -10.8 |
+| nor3_1 | A | {!B&!C} | 5 | 1 | wide | 5396.9 | 5487.8 | +1.7 | +2.2 | 4839.4 | -10.3 |
+| nor3_1 | A | {!B&!C} | 5 | 4 | close | 6063.6 | 6102.8 | +0.6 | -2.6 | 5318.0 | -12.3 |
+| nor3_1 | A | {!B&!C} | 5 | 4 | wide | 6899.1 | 6953.1 | +0.8 | +1.9 | 6014.9 | -12.8 |
+| nor3_1 | A | {!B&!C} | 11 | 1 | close | 10066.9 | 10211.0 | +1.4 | +2.1 | 8944.9 | -11.1 |
+| nor3_1 | A | {!B&!C} | 11 | 1 | wide | 11912.0 | 12073.1 | +1.4 | +1.9 | 10646.7 | -10.6 |
+| nor3_1 | A | {!B&!C} | 11 | 4 | close | 13376.9 | 13426.1 | +0.4 | -2.8 | 11699.6 | -12.5 |
+| nor3_1 | A | {!B&!C} | 11 | 4 | wide | 15216.7 | 15296.9 | +0.5 | -2.0 | 13232.8 | -13.0 |
+| o21ai_2 | A1 | {!A2&B1} | 5 | 1 | close | 2363.2 | 2372.4 | +0.4 | +2.1 | 2294.3 | -2.9 |
+| o21ai_2 | A1 | {!A2&B1} | 5 | 1 | wide | 2692.7 | 2688.0 | -0.2 | -0.6 | 2594.0 | -3.7 |
+| o21ai_2 | A1 | {!A2&B1} | 5 | 4 | close | 3540.7 | 3537.8 | -0.1 | +0.8 | 3344.1 | -5.6 |
+| o21ai_2 | A1 | {!A2&B1} | 5 | 4 | wide | 3859.4 | 3847.2 | -0.3 | -0.8 | 3648.8 | -5.5 |
+| o21ai_2 | A1 | {!A2&B1} | 11 | 1 | close | 5215.5 | 5219.4 | +0.1 | +1.7 | 5047.5 | -3.2 |
+| o21ai_2 | A1 | {!A2&B1} | 11 | 1 | wide | 5940.3 | 5913.7 | -0.4 | -0.9 | 5706.8 | -3.9 |
+| o21ai_2 | A1 | {!A2&B1} | 11 | 4 | close | 7810.7 | 7783.2 | -0.4 | -0.9 | 7357.1 | -5.8 |
+| o21ai_2 | A1 | {!A2&B1} | 11 | 4 | wide | 8511.9 | 8463.7 | -0.6 | -1.0 | 8027.3 | -5.7 |
+
+## Gate
+
+The ring gate holds abs(STA period - ngspice period), in % of ngspice, on the project Liberty to at most 10 %, the specification's limit. The signoff gate also takes every committed row, while this report judges the rows of its own table.
+
+The worst lap error on the project Liberty is -6.2 % on the nand2_4 ring on B {A}, N = 11, FO4, close wire. The gate passes.
+
+The worst lap error on the kit's Liberty is -17.8 % on the inv_2 ring on A with no side pin, N = 11, FO4, close wire, past the same bound. The kit's figure is given for comparison and is not a gate.
+
+## Stage arcs
+
+For each cell, one stage of the ring with the largest worst stage error in size, so that the edge the project Liberty misses can be seen.
+
+| cell | ring | ngspice tPLH (ps) | STA tPLH (ps) | tPLH error (%) | ngspice tPHL (ps) | STA tPHL (ps) | tPHL error (%) |
+|---|---|---|---|---|---|---|---|
+| a22oi_1 | A2 {A1&!B1&!B2}, N = 5, FO4, close wire | 530.2 | 525.7 | -0.8 | 337.4 | 373.2 | +10.6 |
+| inv_2 | A, N = 11, FO4, wide wire | 229.7 | 214.4 | -6.6 | 159.3 | 153.3 | -3.8 |
+| mux2i_1 | S {!A0&A1}, N = 11, FO4, close wire | 809.7 | 788.5 | -2.6 | 466.3 | 457.2 | -1.9 |
+| nand2_4 | B {A}, N = 11, FO4, close wire | 209.2 | 187.5 | -10.4 | 147.0 | 146.6 | -0.3 |
+| nor3_1 | A {!B&!C}, N = 11, FO4, close wire | 843.1 | 858.2 | +1.8 | 373.0 | 362.4 | -2.8 |
+| o21ai_2 | A1 {!A2&B1}, N = 5, FO1, close wire | 302.0 | 300.3 | -0.6 | 170.6 | 174.2 | +2.1 |
+
+## Side states
+
+The ngspice period of the rings of one cell, N, FO and wire built in more than one side state. The spread is the largest period less the least, in % of the least.
+
+| cell | pin | N | FO | wire | states | least period (ps) | its state | largest period (ps) | its state | spread (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a22oi_1 | A2 | 5 | 1 | close | 3 | 3383.2 | {A1&!B1&!B2} | 3984.9 | {A1&B1&!B2} | 17.78 |
+| a22oi_1 | A2 | 5 | 1 | wide | 3 | 3962.2 | {A1&!B1&!B2} | 4656.7 | {A1&B1&!B2} | 17.53 |
+| a22oi_1 | A2 | 5 | 4 | close | 3 | 4337.6 | {A1&!B1&!B2} | 5095.5 | {A1&B1&!B2} | 17.47 |
+| a22oi_1 | A2 | 5 | 4 | wide | 3 | 4912.7 | {A1&!B1&!B2} | 5764.2 | {A1&B1&!B2} | 17.33 |
+
+The kit's lap gives one period over the side states of 4 of these 4 groups.
+
+## Figure
+
+![STA period against ngspice period](rings.png)
+
+The STA period of every ring against its ngspice period, in ps on log scales, on the project Liberty (CALEF) and on the kit's Liberty (kit), with the line y = x and the lines 10 % above and below it. Written with the report (build/data/rings.csv of 2026-12-20 20:34 UTC, commit e967e2d).
