@@ -84,13 +84,15 @@ def test_bound(cfg, tmp_path, past, result):
     assert f"{limit + past:+.1f} % on the inv_2 ring" in gate and result in gate
 
 
-def test_spread_over_states(cfg, tmp_path):
-    # a22oi_1 A2 in three states at 630, 600 and 648 ps: least 600, largest 648, spread 48/600 = 8.00 %
-    periods = {"A1&!B1&!B2": 630.0, "A1&!B1&B2": 600.0, "A1&B1&!B2": 648.0}
+@pytest.mark.parametrize("least, largest", [("A1&!B1&B2", "A1&B1&!B2"), ("A1&B1&!B2", "A1&!B1&!B2")])
+def test_spread_over_states(cfg, tmp_path, least, largest):
+    # a22oi_1 A2 in three states at 600, 630 and 648 ps: least 600, largest 648, spread 48/600 = 8.00 %
+    middle = ({"A1&!B1&!B2", "A1&!B1&B2", "A1&B1&!B2"} - {least, largest}).pop()
+    periods = {least: 600.0, middle: 630.0, largest: 648.0}
     rows = [ring("a22oi_1", s, 1, spice=p, sta=p, kit=p) for s, p in periods.items()]
     rows += [ring("inv_2", "", 1, spice=500.0, sta=510.0, kit=490.0)]
     states = section(report(cfg, tmp_path, rows), "Side states")
-    assert "| a22oi_1 | A2 | 5 | 1 | close | 3 | 600.0 | {A1&!B1&B2} | 648.0 | {A1&B1&!B2} | 8.00 |" in states
+    assert f"| a22oi_1 | A2 | 5 | 1 | close | 3 | 600.0 | {{{least}}} | 648.0 | {{{largest}}} | 8.00 |" in states
     assert "inv_2" not in states
     assert "The kit's lap gives one period over the side states of 0 of these 1 groups." in states
 

@@ -108,7 +108,7 @@ def bare_inv_2(build, tmp_path_factory):
     ring = netlist.Ring("inv_2", "A", "Y", (), 5, 1, netlist.NO_WIRE, None)
     facts = render.facts_of(cfg, corner, ["inv_2"], config.BUILD)
     hdr = render.header(data)
-    point = window.first_point(cfg, facts[config.full_name(cfg, "inv_2")], hdr["time_s"], ring, "test")
+    point = window.first_point(cfg, facts[config.full_name(cfg, "inv_2")], hdr, ring, "test")
     return run.simulate(cfg, corner, hdr, ring, point, tmp_path_factory.mktemp("ring"), config.BUILD)[0]
 
 

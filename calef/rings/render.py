@@ -55,7 +55,7 @@ def text(cfg, corner, hdr, data, facts, ring, digests, build):
     ladders and its first window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl
     and its settings, and the digests of the project and kit Liberty."""
     full = config.full_name(cfg, ring.cell)
-    point = window.first_point(cfg, facts[full], hdr["time_s"], ring, "the project Liberty")
+    point = window.first_point(cfg, facts[full], hdr, ring, "the project Liberty")
     path = netlists.path("extracted", ring.cell, build)
     if not path.is_file():
         raise netlist.RingError(f"{path}: not found; extract {ring.cell} (python -m calef extract)")

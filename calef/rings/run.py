@@ -82,7 +82,7 @@ def one(cfg, corner, hdr, data, facts, ring, digests, folder, build, libs):
     sta = timed(cfg, ring, libs["project"], folder, slew, "calef", hdr["time_s"])
     kit_lap = timed(cfg, ring, libs["kit"], folder, slew, "kit", hdr["time_s"])
     full = config.full_name(cfg, ring.cell)
-    point = window.first_point(cfg, facts[full], hdr["time_s"], ring, libs["project"])
+    point = window.first_point(cfg, facts[full], hdr, ring, libs["project"])
     measured, doublings = simulate(cfg, corner, hdr, ring, point, folder / "ngspice", build)
     checksum = render.checksum(cfg, corner, hdr, data, facts, ring, digests, build)
     return table.row(ring, sta, measured, kit_lap, hdr["time_s"], checksum), doublings

@@ -2,8 +2,8 @@ from .. import interp, kit, spice
 from . import netlist
 
 
-def groups(facts, ring, where):
-    """The ring pin's timing groups that time the ring's state: the group whose `when` names it,
+def group(facts, ring, where):
+    """The ring pin's timing group that times the ring's state: the group whose `when` names it,
     else the pin's group without one."""
     mine = [a for a in facts["timing"] if a["pin"] == ring.out and a["related_pin"] == ring.pin]
     for wanted in (ring.when, None):
@@ -13,12 +13,13 @@ def groups(facts, ring, where):
     raise netlist.RingError(f"{where}: {ring.cell}.{ring.pin} has no single timing group for {{{ring.when}}}")
 
 
-def stage_delays(facts, ring, where, passes=5):
+def stage_delays(facts, ring, cap_f, where, passes=5):
     """cell_rise and cell_fall (library units) of one stage into fanout copies of the pin and the
-    whole wire's capacitance, at the ring's own edges: each edge's transition is fed back as the
-    next stage's input `passes` times, from the middle of the slew index."""
-    arc = groups(facts, ring, where)
-    load = ring.fanout * facts["pins"][ring.pin]["capacitance"] + (0 if ring.wire is None else ring.wire.c_f / 1e-12)
+    whole wire's capacitance (the Liberty's capacitance unit is cap_f farads), at the ring's own
+    edges: each edge's transition is fed back as the next stage's input `passes` times, from the
+    middle of the slew index."""
+    arc = group(facts, ring, where)
+    load = ring.fanout * facts["pins"][ring.pin]["capacitance"] + (0 if ring.wire is None else ring.wire.c_f / cap_f)
     tables = {}
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         t = arc["tables"].get(name)
@@ -33,11 +34,12 @@ def stage_delays(facts, ring, where, passes=5):
     return {"cell_rise": tables["cell_rise"](fall), "cell_fall": tables["cell_fall"](rise)}
 
 
-def first_point(cfg, facts, time_s, ring, where):
+def first_point(cfg, facts, units, ring, where):
     """The ring's first window and max step (s), from its stage delays in the project Liberty:
     (skip + periods + 2) periods of N times the rise and fall and the wire's r c, times the margin."""
     rc = cfg["rings"]
-    d = stage_delays(facts, ring, where)
+    d = stage_delays(facts, ring, units["cap_f"], where)
+    time_s = units["time_s"]
     wire = 0.0 if ring.wire is None else ring.wire.r_ohm * ring.wire.c_f
     stage = (d["cell_rise"] + d["cell_fall"]) * time_s + wire
     if not stage > 0:

@@ -31,7 +31,8 @@ Cin, NLDM and their per-cell Liberty, and fan-out benches on every pin of theirs
 extracted netlist, with the plain and devices kinds on one pin of each. The merge takes these
 fresh files and the committed `liberty/cells/` files of the other three cells, so `signoff run`
 judges all six cells on every landing, and `[[rebuilt]]` compares each fresh sample file with
-its committed copy. The idsat and wires stages run on the sample's three cells. The mapping
+its committed copy. The idsat and wires stages run on the sample's three cells, and the rings
+stage on the CI rings of config `[ci] rings` (eight rings of N = 5). The mapping
 step and `make check-cin` run before `signoff run`, and pytest runs after it even where it
 fails. `.ci/run`
 installs what it uses, runs `make test`, prints `signoff/pending` and the core-minutes of each
@@ -377,6 +378,11 @@ fan-out, fit, findings and wires figures did not change.
   `sdf_cond` and in the order of a pin's groups; `signoff run` on that build ended SIGNOFF PASS
   with `spec` 4 of 4 (ring_laps 6.195), `faults` 5 of 5 and the kit median error unchanged at
   3.92 %.
+- CI cost with the rings part included: `.ci/run` on a clean clone of commit b471ade with an
+  empty HOME took 43.3 core-minutes (11.3 minutes on 8 cores): nldm 18.0, fanout 10.2, wires
+  1.8, the rings stage 1.0 (its eight rings), signoff with its five fault copies 6.3 (the
+  ring fault re-runs the CI rings in its copy), pytest 4.1 (836 passed and the two listed
+  expected failures). `signoff run` ended SIGNOFF PASS with `spec` 4 of 4 and `faults` 5 of 5.
 - CI cost with the wires part included: `.ci/run` on a clean clone of commit 7e88292 with an
   empty HOME took 42.1 core-minutes (11.6 minutes on 8 cores): nldm 16.4, fanout 11.4, the
   wires stage 2.1 (its first-slew runs double its transistor decks, 102 for the sample), signoff
