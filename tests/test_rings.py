@@ -357,6 +357,32 @@ def test_rings_table_bad_line_fails_naming_file_and_line(tmp_path, case, last, r
     assert f"{path}: line {n}:" in str(e.value)
 
 
+@pytest.mark.parametrize("shift, fails", [(0.0011, True), (-0.0011, True), (0.0009, False)])
+def test_an_error_column_edited_alone_fails(tmp_path, shift, fails):
+    row = sample_row(stages=7)
+    path, n = broken(tmp_path, dict(row, error_pct=f"{float(row['error_pct']) + shift:.4f}"))
+    if not fails:
+        assert len(table.read(path)) == 3
+        return
+    with pytest.raises(table.TableError, match=f"line {n}: error_pct .* does not follow"):
+        table.read(path)
+
+
+@pytest.mark.parametrize("field", ["kit_error_pct", "worst_stage_error_pct"])
+def test_the_other_error_columns_follow_their_figures(tmp_path, field):
+    row = sample_row(stages=7)
+    path, n = broken(tmp_path, dict(row, **{field: f"{float(row[field]) + 0.5:.4f}"}))
+    with pytest.raises(table.TableError, match=f"line {n}: {field} .* does not follow"):
+        table.read(path)
+
+
+def test_a_frequency_not_one_over_its_period_fails(tmp_path):
+    row = sample_row(stages=7)
+    path, n = broken(tmp_path, dict(row, ngspice_freq_mhz=f"{float(row['ngspice_freq_mhz']) * 2:.7g}"))
+    with pytest.raises(table.TableError, match=f"line {n}: ngspice_freq_mhz .* is not 1 /"):
+        table.read(path)
+
+
 @pytest.mark.parametrize("lh, hl, worst", [(2.0, -3.0, -3.0), (-3.0, 2.0, -3.0), (3.0, -2.0, 3.0), (-2.0, 3.0, 3.0)])
 def test_worst_stage_takes_the_larger_error_in_size(lh, hl, worst):
     got = table.worst_stage(100 * (1 + lh / 100), 50 * (1 + hl / 100), 100.0, 50.0)

@@ -84,6 +84,20 @@ def row(ring, sta, measured, kit, time_s, checksum):
         checksum=checksum)
 
 
+def derived(where, x):
+    """The errors and frequencies of a row follow from its periods and delays, as written (the
+    errors to 4 decimals, the rest to 7 digits); a row edited in one column alone fails."""
+    expected = {"error_pct": error_pct(x.sta_period_ps, x.ngspice_period_ps),
+                "kit_error_pct": error_pct(x.kit_period_ps, x.ngspice_period_ps),
+                "worst_stage_error_pct": worst_stage(x.sta_tplh_ps, x.sta_tphl_ps, x.ngspice_tplh_ps, x.ngspice_tphl_ps)}
+    for k, v in expected.items():
+        if abs(getattr(x, k) - v) > 1e-3:
+            raise TableError(f"{where} {k} {getattr(x, k)} does not follow from the row's periods and delays ({v:.4f})")
+    for k, period in (("sta_freq_mhz", x.sta_period_ps), ("ngspice_freq_mhz", x.ngspice_period_ps)):
+        if abs(getattr(x, k) * period / 1e6 - 1) > 1e-5:
+            raise TableError(f"{where} {k} {getattr(x, k)} is not 1 / {period} ps")
+
+
 def sort_key(r):
     return (r["cell"], r["pin"], r["state"], int(r["stages"]), int(r["fanout"]), r["wire"])
 
@@ -118,6 +132,7 @@ def read(path):
             raise TableError(f"{where} {', '.join(bad)} not positive")
         if x.stages < 3 or x.stages % 2 == 0 or x.fanout < 1:
             raise TableError(f"{where} {x.stages} stages at FO{x.fanout}: a ring has an odd count of at least 3")
+        derived(where, x)
         if not _CHECKSUM.fullmatch(x.checksum):
             raise TableError(f"{where} checksum {x.checksum!r} is not a SHA-256 in hex")
         if x.key in seen:

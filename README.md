@@ -246,7 +246,8 @@ within 10 % of ngspice. The `rings` bench (`python -m calef.rings.gates`) prints
 `worst_lap_error_pct` over build/data/rings.csv and every row of the committed
 reports/rings.csv. Before it judges, it renders every ring of the full job again without
 simulating (`calef.rings.committed`) and fails, naming the ring, on a missing or extra row and
-on a checksum that differs from the rendering or from the fresh build's row. A row's checksum
+on a checksum that differs from the rendering or from the fresh build's row; a row whose error
+or frequency does not follow from its own periods and delays fails as it is read. A row's checksum
 is the SHA-256 of the ring's rendered inputs: the ngspice deck with its ladders and first
 window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with its settings and
 the digests of the project and the kit Liberty (comments left out), without the machine's
