@@ -358,6 +358,18 @@ def inputs(kit, cell):
     return sorted(p for p, f in kit["cells"][cell]["pins"].items() if f["direction"] == "input")
 
 
+def output(kit, cell):
+    """A cell's one output pin and its function, from the kit JSON; a cell the JSON lacks, or one
+    with no output or several, fails."""
+    facts = kit["cells"].get(cell)
+    if facts is None:
+        raise KitError(f"{cell} is not a cell of the kit JSON (made from {kit.get('source')})")
+    outputs = [p for p, f in facts["pins"].items() if f["direction"] == "output"]
+    if len(outputs) != 1:
+        raise KitError(f"{cell} has outputs {outputs} in the kit JSON, one expected")
+    return outputs[0], facts["pins"][outputs[0]]["function"]
+
+
 def load(json_path):
     """The kit JSON that build() wrote."""
     try:

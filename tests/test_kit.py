@@ -164,3 +164,16 @@ def test_index_must_be_in_table(tmp_path):
     path.write_text(text[:first] + text[text.index("\n", first) + 1:])
     with pytest.raises(kit.KitError, match="timing A cell_fall attribute index_1: missing"):
         kit.cell_facts(kit.read_liberty(path), INV, path)
+
+
+def test_the_one_output_of_a_cell_and_a_cell_not_in_the_json():
+    data = {"source": "lib", "cells": {"two": {"pins": {"A": {"direction": "input"},
+                                                          "Y": {"direction": "output", "function": "!A"},
+                                                          "Z": {"direction": "output", "function": "A"}}},
+                                         "one": {"pins": {"A": {"direction": "input"},
+                                                          "Y": {"direction": "output", "function": "!A"}}}}}
+    assert kit.output(data, "one") == ("Y", "!A")
+    with pytest.raises(kit.KitError, match=r"two has outputs \['Y', 'Z'\]"):
+        kit.output(data, "two")
+    with pytest.raises(kit.KitError, match="absent is not a cell of the kit JSON"):
+        kit.output(data, "absent")

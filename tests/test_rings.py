@@ -218,9 +218,9 @@ def kit_data():
 
 
 def ring_of(data, cell, pin, state, stages=5, fanout=1):
-    out, function, inputs = netlist.function_of(data, cell)
+    out, function = kit.output(data, cell)
     ring = netlist.Ring(cell, pin, out, tuple(state.items()), stages, fanout, "close", WIRE)
-    return ring, function, inputs
+    return ring, function, kit.inputs(data, cell)
 
 
 @pytest.mark.parametrize("stages", [1, 2, 4])

@@ -46,12 +46,8 @@ def ring_pins(cfg, corner, cells, build=config.BUILD):
     tried = fanout.read_states(path)
     out = {}
     for cell in cells:
-        kc = data["cells"][cell]
-        outputs = [p for p, f in kc["pins"].items() if f["direction"] == "output"]
-        if len(outputs) != 1:
-            raise IdsatError(f"{cell}: the ring pin needs one output, the kit lists {outputs}")
-        out[cell] = arcs.ring_pin(tried, cell, outputs[0], kc["pins"][outputs[0]]["function"],
-                                  kit.inputs(data, cell), path)
+        pin, function = kit.output(data, cell)
+        out[cell] = arcs.ring_pin(tried, cell, pin, function, kit.inputs(data, cell), path)
     return out
 
 

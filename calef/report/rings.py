@@ -1,7 +1,6 @@
 import re
 import shutil
 import subprocess
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from matplotlib.ticker import FuncFormatter, LogLocator
 from .. import config
 from ..rings import table
 from .fit import save, shown, signed
-from .tables import describe, listing, stamp
+from .tables import describe, listing, spec_rows, stamp
 
 PNG = "rings.png"
 DPI = 100
@@ -28,17 +27,10 @@ class RingsReportError(Exception):
 
 def bound():
     """The ring gate's limit (%), from the specification's part file."""
-    if not SPEC.is_file():
-        raise RingsReportError(f"{SPEC}: not found; the ring gate has no limit")
-    with open(SPEC, "rb") as f:
-        try:
-            specs = tomllib.load(f).get("spec", [])
-        except tomllib.TOMLDecodeError as e:
-            raise RingsReportError(f"{SPEC}: {e}") from None
-    found = [s for s in specs if s.get("name") == GATE]
-    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0].get("unit") != "%":
-        raise RingsReportError(f"{SPEC}: no single [[spec]] {GATE} with a max in %")
-    return found[0]["max"]
+    row = spec_rows(SPEC, [GATE], RingsReportError)[GATE]
+    if row.get("unit") != "%":
+        raise RingsReportError(f"{SPEC}: [[spec]] {GATE} is not in %")
+    return row["max"]
 
 
 def versions():

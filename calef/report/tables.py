@@ -4,12 +4,31 @@ all three netlist kinds. What the table of the build lacks is listed as not run.
 import json
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 from .. import config, kit
 from ..benches import fanout
 
 KINDS = ("extracted", "plain", "devices")
+
+
+def spec_rows(path, names, error):
+    """The [[spec]] rows of a locked part file by name; a missing file, a garbled one, or one
+    without a row with a numeric max for each of `names` raises `error` naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: not found; the gates have no limits")
+    with open(path, "rb") as f:
+        try:
+            specs = tomllib.load(f).get("spec", [])
+        except tomllib.TOMLDecodeError as e:
+            raise error(f"{path}: {e}") from None
+    out = {s.get("name"): s for s in specs}
+    absent = [n for n in names if n not in out or not isinstance(out[n].get("max"), (int, float))]
+    if absent:
+        raise error(f"{path}: no [[spec]] with a max for {listing(absent)}")
+    return out
 
 
 def stamp(path):

@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +9,7 @@ from ..benches import cin, common, idsat
 from ..wires import cells as cellruns
 from ..wires import gates, geometry, render, second, table
 from .fit import save, shown, signed
-from .tables import describe, listing, stamp
+from .tables import describe, listing, spec_rows, stamp
 
 PNG = "wires.png"
 DPI = 100
@@ -203,18 +202,7 @@ def check_runs(inputs):
 
 def bounds():
     """The gates' limits, from the specification's part file."""
-    if not SPEC.is_file():
-        raise WiresReportError(f"{SPEC}: not found; the wire gates have no limits")
-    with open(SPEC, "rb") as f:
-        try:
-            specs = tomllib.load(f).get("spec", [])
-        except tomllib.TOMLDecodeError as e:
-            raise WiresReportError(f"{SPEC}: {e}") from None
-    out = {s.get("name"): s for s in specs}
-    absent = [g for g in GATES if g not in out or not isinstance(out[g].get("max"), (int, float))]
-    if absent:
-        raise WiresReportError(f"{SPEC}: no [[spec]] with a max for {listing(absent)}")
-    return out
+    return spec_rows(SPEC, GATES, WiresReportError)
 
 
 def common_slew(inputs, k):

@@ -60,16 +60,6 @@ def checked(ring, function, inputs):
     return ring
 
 
-def function_of(data, cell):
-    kitcell = data["cells"].get(cell)
-    if kitcell is None:
-        raise RingError(f"{cell}: not a cell of the kit JSON")
-    outputs = [p for p, f in kitcell["pins"].items() if f["direction"] == "output"]
-    if len(outputs) != 1:
-        raise RingError(f"{cell}: a ring needs one output, the kit lists {outputs}")
-    return outputs[0], kitcell["pins"][outputs[0]]["function"], kit.inputs(data, cell)
-
-
 def wires_of(cfg, drawn):
     """The close and wide wires between stages, taken from the wires stage's drawn ones."""
     rc = cfg["rings"]
@@ -87,7 +77,11 @@ def rings_of(cfg, data, cell, pin, slowest, wires, sample=None):
     slowest stages as well in the slowest one. `sample`, where given, is a config [ci] rings
     entry that narrows the stages, fan-outs and widths."""
     rc = cfg["rings"]
-    out, function, inputs = function_of(data, cell)
+    try:
+        out, function = kit.output(data, cell)
+    except kit.KitError as e:
+        raise RingError(str(e)) from None
+    inputs = kit.inputs(data, cell)
     states = logic.inverting_states(function, pin, inputs)
     if slowest not in {s["when"] for s in states}:
         raise RingError(f"{cell}.{pin}: its slowest state {{{slowest}}} does not invert, so no ring is built on it")

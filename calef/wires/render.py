@@ -62,14 +62,11 @@ def driver_of(data, cell, rows, where):
     if len(pins) != 1:
         raise RenderError(f"{where}: {cell} has rows of {len(pins)} ring pins or states, one expected")
     pin, when = pins.pop()
-    kitcell = data["cells"].get(cell)
-    if kitcell is None:
-        raise RenderError(f"{where}: {cell} is not a cell of the kit JSON")
-    outputs = [p for p, f in kitcell["pins"].items() if f["direction"] == "output"]
-    if len(outputs) != 1:
-        raise RenderError(f"{where}: {cell} has outputs {outputs}; the wire networks need one")
     try:
-        state = logic.when_state(kitcell["pins"][outputs[0]]["function"], pin, when, kit.inputs(data, cell)) if when else {}
+        out, function = kit.output(data, cell)
+        state = logic.when_state(function, pin, when, kit.inputs(data, cell)) if when else {}
+    except kit.KitError as e:
+        raise RenderError(f"{where}: {e}") from None
     except logic.LogicError as e:
         raise RenderError(f"{where}: {cell}.{pin} state {{{when}}}: {e}") from None
     r_eq, cin = {}, {}
@@ -80,7 +77,7 @@ def driver_of(data, cell, rows, where):
             raise RenderError(f"{where}: {cell} {edge}: {len(sources)} R_eq values and {len(loads)} receiver loads "
                               f"on its linear rows, one of each expected")
         r_eq[edge], cin[edge] = sources.pop(), loads.pop() * 1e-15
-    return cells.Driver(arcs.RingPin(cell, pin, outputs[0], when, state, 0.0), r_eq, cin)
+    return cells.Driver(arcs.RingPin(cell, pin, out, when, state, 0.0), r_eq, cin)
 
 
 def normalise(text, build):
