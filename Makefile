@@ -13,8 +13,8 @@ TIME_AS = mkdir -p build && /usr/bin/time -a -o build/times.txt -f "$(1) %e %U %
 TIMED = $(call TIME_AS,$(notdir $@))
 SRC := $(wildcard calef/*.py calef/*/*.py) config/sky130hd.toml
 
-.PHONY: all test kit extract cin nldm fanout fit findings idsat wires rings liberty merge map report signoff pytest check-cin check-fit commit-lib clean
-all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires build/stamps/rings
+.PHONY: all test kit extract cin nldm fanout fit findings idsat wires rings paths liberty merge map report signoff pytest check-cin check-fit commit-lib clean
+all: $(LIB) reports/fanout.md build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires build/stamps/rings build/stamps/paths
 
 .venv/stamp: pyproject.toml
 	$(PYTHON) -m venv .venv
@@ -59,6 +59,10 @@ build/stamps/wires: build/stamps/idsat build/stamps/cin decks/wire.tcl decks/wir
 build/stamps/rings: $(LIB) build/stamps/wires decks/ring.sp decks/lap.tcl $(SRC)
 	$(TIMED) $(CALEF) rings --corner $(CORNER) && touch $@
 
+# the full job writes reports/paths.csv, paths.md and paths.png; any other scope writes build/
+build/stamps/paths: $(LIB) build/stamps/fanout decks/fanout.sp decks/path.tcl $(SRC)
+	$(TIMED) $(CALEF) paths --corner $(CORNER) && touch $@
+
 build/stamps/liberty: build/stamps/cin build/stamps/nldm $(SRC)
 	$(TIMED) $(CALEF) liberty --corner $(CORNER) && touch $@
 
@@ -81,6 +85,7 @@ findings: build/stamps/findings
 idsat: build/stamps/idsat
 wires: build/stamps/wires
 rings: build/stamps/rings
+paths: build/stamps/paths
 liberty: build/stamps/liberty
 merge: $(LIB)
 map: build/stamps/map
@@ -90,7 +95,7 @@ report: reports/fanout.md
 # fails; signoff's last line decides.
 test: CELLS = ci
 test:
-	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires build/stamps/rings
+	$(MAKE) CELLS=ci $(LIB) build/stamps/fit build/stamps/findings build/stamps/map build/stamps/wires build/stamps/rings build/stamps/paths
 	$(call TIME_AS,check-cin) $(MAKE) check-cin
 	$(call TIME_AS,signoff) signoff run signoff/calef.toml; signoff=$$?; \
 	$(call TIME_AS,pytest) $(PY) -m pytest -q; tests=$$?; [ $$signoff -eq 0 ] && [ $$tests -eq 0 ]

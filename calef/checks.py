@@ -26,13 +26,13 @@ class CheckError(Exception):
     """A value off its record, or an input the check cannot read; names the file."""
 
 
-def own_record(rows, cell, pin, where, kind="extracted"):
+def own_record(rows, cell, pin, where, kind="extracted", figure="value"):
     """A pin's own bench record (pF) on one netlist kind: per input edge the largest over side
-    states, and their mean."""
+    states, and their mean. `figure` is the Liberty's value or the rest-to-rest rest_value."""
     edges = {"rise": [], "fall": []}
     for r in rows:
         if r["cell"] == cell and r["pin"] == pin and r["kind"] == kind and r["input_edge"] in edges:
-            edges[r["input_edge"]].append(r["value"])
+            edges[r["input_edge"]].append(r[figure])
     if not edges["rise"] or not edges["fall"]:
         raise CheckError(f"{where}: no rise and fall Cin record for {cell}.{pin} ({kind})")
     rise, fall = max(edges["rise"]), max(edges["fall"])
@@ -151,9 +151,9 @@ def fanout_check(fanout_path, cin_rows, tolerance_pct, cells=None):
 
 
 def second_method(fanout_path, cin_rows, point, where):
-    """Cin by the loads' charge in one fan-out bench beside the pin's Cin bench record in the
-    same side state and edge: [(edge, charge pF, record pF, difference %, nearest other pin,
-    its gap %)]. The bound must lie below the gap to every other pin of the cell and below a
+    """Cin by the loads' charge in one fan-out bench beside the pin's Cin bench record, both from
+    rest to rest, in the same side state and edge: [(edge, charge pF, record pF, difference %,
+    nearest other pin, its gap %)]. The bound must lie below the gap to every other pin of the cell and below a
     factor of 2, or the comparison could not tell them apart; a point that breaks this fails."""
     try:
         table = fanout.read(fanout_path)
@@ -172,13 +172,14 @@ def second_method(fanout_path, cin_rows, point, where):
             charge = table.get(cell, pin, kind, n, f"cin_charge_{edge}")
         except fanout.FanoutError as e:
             raise CheckError(str(e)) from None
-        mine = [r["value"] for r in cin_rows
+        mine = [r["rest_value"] for r in cin_rows
                 if (r["cell"], r["pin"], r["input_edge"], r["state"], r["kind"]) == (cell, pin, edge, state, kind)]
         if len(mine) != 1:
             raise CheckError(f"{where}: {len(mine)} Cin bench records of {cell}.{pin} {edge} in side state "
                              f"{{{state}}} ({kind}), expected 1")
         record = mine[0]
-        others = {p: abs(_difference(own_record(cin_rows, cell, p, where, kind)[f"{edge}_capacitance"], record))
+        others = {p: abs(_difference(own_record(cin_rows, cell, p, where, kind, "rest_value")[f"{edge}_capacitance"],
+                                     record))
                   for p in pins}
         nearest = min(others, key=others.get) if others else None
         if bound >= 50.0 or (nearest and bound >= others[nearest]):

@@ -102,6 +102,29 @@ def stage_rings(cfg, corner, cells, args):
     print(f"[rings] worst_lap_error_pct = {worst.value:.4g}: {worst.what}", file=sys.stderr)
 
 
+def stage_paths(cfg, corner, cells, args):
+    from .paths import gates, run, table
+    from .report import paths as paths_report
+    from .report import tables
+    rows, decks, not_run = run.run(cfg, corner, cells, args.jobs)
+    for line in not_run:
+        print(f"[paths] not run: {line}", file=sys.stderr)
+    path = config.BUILD / "data" / "paths.csv"
+    print(f"[paths] {len(decks)} decks, {len(rows)} paths; {path}", file=sys.stderr)
+    # the committed table and report come from the full job alone; any other scope writes into the build
+    full = args.cells == "built"
+    if full:
+        out = run.commit(path, config.ROOT / "reports" / "paths.csv",
+                         f"run of {tables.stamp(path)}, sources at commit {tables.describe()}")
+        print(f"[paths] {out}", file=sys.stderr)
+    outside = [c for c in cfg["cells"]["mission"] if c not in cells]
+    folder = config.ROOT / "reports" if full else config.BUILD / "reports"
+    print(f"[paths] {paths_report.run(cfg, corner, path, folder, ci=args.cells == 'ci', not_run=outside)}",
+          file=sys.stderr)
+    worst = gates.worst_path((("this build", table.read(path)),))
+    print(f"[paths] worst_path_error_pct = {worst.value:.4g}: {worst.what}", file=sys.stderr)
+
+
 def stage_liberty(cfg, corner, cells, args):
     from .liberty import writer
     for c in cells:

@@ -5,7 +5,7 @@ Each row is a case from a review of the CALEF plan: the failing case, its severi
 the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
 review of the plan, R1 to R4 from the second review, T1 to T5 from the review of the changes
 that followed, V1 to V5 from the review of the third round of changes, and W2 from the review
-of the wires build. Rows U1 to U12 are cases met in use of the built project. A part that is
+of the wires build. Rows U1 to U14 are cases met in use of the built project. A part that is
 not built yet is named by its row in signoff/pending, where it stands until it is built.
 
 Severity is high where a gate could pass a wrong model or a part could not run at all, medium
@@ -223,7 +223,10 @@ reproducibility of a step suffers.
        has its ``part:`` row in signoff/pending.
      - tests/test_pending.py (test_every_locked_part_file_is_included_or_stands_as_a_part,
        test_a_part_file_neither_included_nor_listed_is_caught, test_an_unknown_part_file_fails);
-       ``signoff lock``.
+       ``signoff lock``. Timed paths built: the paths stage and the ``paths`` bench, with
+       signoff/calef.paths.toml included (every locked part file now is) and the fault
+       ``path_edges_swapped``; tests/test_paths_committed.py, tests/test_paths_units.py,
+       tests/test_paths_second.py.
    * - V3
      - A factor of 2 in the wire capacitance passed every wire gate, because the solver, the
        Elmore estimate and the SPEF share one c.
@@ -384,6 +387,30 @@ reproducibility of a step suffers.
      - low
      - The pool drops the jobs not yet started at the first failure.
      - ``calef.benches.common.pool``.
+   * - U13
+     - Timed on the extracted fan-out benches, the Liberty with Cin as the charge from rest to
+       rest was 10.6 % slow on mux2i_1 S (A0 = 1, A1 = 0) at FO8, fall, past the path bound.
+       On that bench's own waveform (its fan-out deck run again with ``wrdata``), each load's S
+       pin draws 4.19 fF until the output that drives it crosses 50 %, against its record of
+       4.93 fF; the rest flows after the edge.
+     - high
+     - Cin is the charge from rest to the end of the input ramp. Of three definitions tried on
+       the same fan-out runs and ring laps (rest to rest, to the pin's own 50 % point, to the
+       end of the ramp), only this one holds every path and every lap within 10 %, and it
+       lies within a few percent of the kit's own pin capacitances. The charge from rest to
+       rest is kept for the second method.
+     - The ``timed_paths`` gate over every path of the full job; tests/test_cin.py (the deck's
+       charge window by hand), tests/test_cin_second.py (the second method on the charge from
+       rest to rest).
+   * - U14
+     - A fan-out deck's first window was sized from the largest Cin over every netlist kind its
+       pin ran on, so the extracted deck of a pin that CI runs on one kind had another window,
+       and other figures, than in the full job.
+     - medium
+     - The window is sized from the Cin of the deck's own kind, so the committed paths of the
+       sample hold the same checksums in CI as in the full job.
+     - tests/test_fanout_window.py (test_window_takes_the_cin_of_the_decks_own_kind); the paths
+       bench compares the fresh and committed checksums of every CI bench.
    * - W2
      - OpenSTA passes on the largest slew over every group of the driven pin, so a ring in a
        fast state is timed with a slow state's edge.

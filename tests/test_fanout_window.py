@@ -103,7 +103,7 @@ def test_window_by_hand():
     ramp = 0.9 / 0.6
     edges = max(fanout.edge_time(CFG, HDR, TABLES, pin(), logic.NEGATIVE, e, 0.04) for e in ("rise", "fall"))
     half = 0.02 + 0.05 + 1.3 * (ramp / 2 + edges)
-    p = fanout.point(CFG, HDR, corner, pin(), state, [1, 8], TABLES)
+    p = fanout.point(CFG, HDR, corner, pin(), state, [1, 8], TABLES, "extracted")
     assert p.params["tfall"] * 1e9 == pytest.approx(half, rel=1e-9)
     assert p.stop == pytest.approx(2 * p.params["tfall"], rel=1e-12)
     assert p.step * 1e9 == pytest.approx(min(half / 400, ramp / 20), rel=1e-9)
@@ -141,10 +141,24 @@ def test_first_window_holds_the_fo8_edge(rule_run):
 
 def test_a_window_one_step_short_doubles(tmp_path, a22oi_a1, rule_run):
     cfg, corner, hdr, p, state, tables = a22oi_a1
-    rule = fanout.point(cfg, hdr, corner, p, state, [8], tables)
+    rule = fanout.point(cfg, hdr, corner, p, state, [8], tables, "extracted")
     # the first half ends one step before the first edge has settled
     half = rule_run.first - rule.step
     short = replace(rule, params=dict(rule.params, tfall=half), stop=2 * half)
     _, again = fanout.simulate(cfg, corner, hdr, p, state, "extracted", [8], tmp_path / "short", tables, first=short)
     assert again.doublings == 1
     assert (tmp_path / "short" / "doubled1" / "deck.sp").is_file()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_takes_the_cin_of_the_decks_own_kind(order):
+    """A pin that also runs on a kind of twice its Cin keeps the window of its own kind's load."""
+    state = {"sense": logic.NEGATIVE, "when": "", "state": {}}
+    corner = {"vdd": 1.8}
+    own = pin()
+    heavy = {k: 2 * v for k, v in own.cin["extracted"].items()}
+    kinds = dict(list({"extracted": own.cin["extracted"], "plain": heavy}.items())[::order])
+    both = fanout.Pin("x", "A", "Y", [], own.slew, kinds, list(kinds))
+    alone = fanout.point(CFG, HDR, corner, own, state, [1, 8], TABLES, "extracted")
+    assert fanout.point(CFG, HDR, corner, both, state, [1, 8], TABLES, "extracted") == alone
+    assert fanout.point(CFG, HDR, corner, both, state, [1, 8], TABLES, "plain").stop > alone.stop

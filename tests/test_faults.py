@@ -182,7 +182,7 @@ def test_fit_checks_catch_fo2_for_fo4(fitted):
 
 
 PART_FAULTS = {"elmore_factor": "calef/wires/elmore.py", "dropped_node_cap": "calef/wires/mna.py",
-               "lap_at_stage_pin": "calef/rings/lap.py"}
+               "lap_at_stage_pin": "calef/rings/lap.py", "path_edges_swapped": "calef/paths/run.py"}
 
 
 @pytest.mark.parametrize("name", sorted(PART_FAULTS))
@@ -306,3 +306,26 @@ def test_lap_at_stage_pin_fault_shortens_the_lap_past_the_ring_bound(tmp_path):
     with open(config.ROOT / "signoff" / "calef.rings.toml", "rb") as f:
         bound = tomllib.load(f)["spec"][0]["max"]
     assert abs(float(done.stdout) / clean - 1) * 100 > bound
+
+
+def test_path_edges_swapped_fault_judges_each_path_against_the_other_edge(tmp_path):
+    """A copy with the fault reads ngspice's fall path for a rise; on this build's paths the worst
+    error then lies far past the timed paths bound."""
+    from calef.benches import fanout
+    from calef.paths import run, table
+    path = config.BUILD / "data" / "fanout.csv"
+    shutil.copytree(config.ROOT / "calef", tmp_path / "calef", ignore=shutil.ignore_patterns("__pycache__"))
+    apply(FAULTS / "path_edges_swapped.patch", tmp_path)
+    probe = ("import sys; from calef.benches import fanout; from calef.paths import bench, run; "
+             "fan = fanout.read(sys.argv[1]); b = bench.Bench('inv_2', 'A', 'Y', 'negative_unate', (), (4,)); "
+             "print(*run.spice_figures(fan, b, 4, 'rise', 1.0))")
+    done = python(tmp_path, "-c", probe, str(path))
+    assert done.returncode == 0, done.stderr
+    fan = fanout.read(path)
+    fall = [fan.get("inv_2", "A", "extracted", 4, f) for f in ("path_fall", "tphl")]
+    assert [float(v) for v in done.stdout.split()] == pytest.approx(fall, rel=1e-12)
+    rows = {r.key: r for r in table.read(config.BUILD / "data" / "paths.csv")}
+    swapped = [abs(r.sta_ps / rows[r.key[:5] + (run.common.other(r.edge),)].ngspice_ps - 1) * 100 for r in rows.values()]
+    with open(config.ROOT / "signoff" / "calef.paths.toml", "rb") as f:
+        bound = tomllib.load(f)["spec"][0]["max"]
+    assert max(swapped) > bound >= max(abs(r.error_pct) for r in rows.values())

@@ -1,7 +1,9 @@
-"""Cin = |integral of i(pin) dt| / VDD, the pin current integrated over one input edge.
-The ramp has the middle slew of the kit grid and a copy of the cell loads the output. Rise and
-fall are run separately, in every side state. Every reader of a pin's Cin goes through lookup(),
-keyed by (cell, pin).
+"""Cin = |integral of i(pin) dt| / VDD, the pin current integrated from rest to the end of the
+input ramp. The charge that still flows after the ramp, while the cell's output settles, is left
+out: the loads of a timed path draw it after the driver's output has crossed its threshold. The
+charge from rest to rest is recorded beside it for the second method. The ramp has the middle
+slew of the kit grid and a copy of the cell loads the output. Rise and fall are run separately,
+in every side state. Every reader of a pin's Cin goes through lookup(), keyed by (cell, pin).
 """
 import csv
 import math
@@ -10,7 +12,8 @@ from pathlib import Path
 from .. import config, kit, netlists, spice
 from . import common, nldm
 
-FIELDS = ["cell", "pin", "input_edge", "state", "kind", "slew", "figure", "value", "unit"]
+# value is the Liberty's Cin (to the end of the ramp), rest_value the charge from rest to rest
+FIELDS = ["cell", "pin", "input_edge", "state", "kind", "slew", "figure", "value", "unit", "rest_value"]
 
 
 class CinError(Exception):
@@ -18,6 +21,8 @@ class CinError(Exception):
 
 
 def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points, build=config.BUILD):
+    if len(points) != 1:
+        raise CinError(f"{cell}.{pin} {in_edge}: a Cin deck runs one slew, {len(points)} given")
     oedge = common.out_edge(in_edge, state["sense"])
     th = common.thresholds(hdr, corner, in_edge, oedge)
     v0, v1 = common.rails(in_edge, corner["vdd"])
@@ -34,6 +39,7 @@ def deck(cfg, corner, hdr, cell, pin, out, state, in_edge, kind, points, build=c
         t0=f"{cfg['sim']['ramp_start_ns']}n", ramp_per_slew=f"{th['ramp_per_slew']:.8g}",
         ports=common.port_nodes(cfg, ports, dut), load_ports=common.port_nodes(cfg, ports, load),
         subckt=full, v_settle=common.settle_level(cfg, corner, oedge), out_cross=oedge,
+        ramp_end=f"{cfg['sim']['ramp_start_ns'] * 1e-9 + points[0].params['slew'] * th['ramp_per_slew']:.6g}",
         control=spice.control(points))
 
 
@@ -87,8 +93,8 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
 
                 def job(cell=cell, a=a, st=st, pt=pt, d=d):
                     res = common.run_points(cfg, lambda p: deck(cfg, corner, hdr, cell, a.related, a.pin, st,
-                                                                a.in_edge, kind, p, build), pt, d, ["charge"])
-                    return res[0]["charge"]
+                                                                a.in_edge, kind, p, build), pt, d, ["charge", "charge_rest"])
+                    return res[0]["charge"], res[0]["charge_rest"]
                 jobs.append((name, job))
                 rows.append((name, dict(cell=cell, pin=a.related, input_edge=a.in_edge, state=st["when"],
                                         kind=kind, slew=float(f"{slew / hdr['time_s']:.7g}"), figure="cin", unit="pF")))
@@ -96,11 +102,11 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, kind="extracted"):
     out = common.pool(jobs, spice.workers(workers, n_tr, cfg), "cin")
     table = []
     for name, row in rows:
-        q = out[name]
-        cin = abs(q) / corner["vdd"] / hdr["cap_f"]
-        if cin <= 0:
+        q, q_rest = out[name]
+        cin, rest = (abs(v) / corner["vdd"] / hdr["cap_f"] for v in (q, q_rest))
+        if cin <= 0 or rest <= 0:
             raise CinError(f"{build / 'runs' / 'cin' / name / 'deck.sp'}: zero input charge")
-        table.append(dict(row, value=float(f"{cin:.7g}")))
+        table.append(dict(row, value=float(f"{cin:.7g}"), rest_value=float(f"{rest:.7g}")))
     write(build / "data" / "cin.csv", table, cells)
 
 
@@ -116,16 +122,20 @@ def read(path):
     if not path.is_file():
         raise CinError(f"{path}: not found; run the cin stage")
     with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
+        reader = csv.DictReader(f)
+        if reader.fieldnames != FIELDS:
+            raise CinError(f"{path}: header {reader.fieldnames}, expected {FIELDS}; run the cin stage")
+        rows = list(reader)
     for r in rows:
         try:
-            r["value"] = float(r["value"])
+            r["value"], r["rest_value"] = float(r["value"]), float(r["rest_value"])
         except (KeyError, TypeError, ValueError):
             raise CinError(f"{path}: garbled row {r}") from None
         if None in r.values() or None in r:
             raise CinError(f"{path}: row with a wrong number of fields: {r}")
-        if not math.isfinite(r["value"]) or r["value"] <= 0:
-            raise CinError(f"{path}: capacitance {r['value']} of {r['cell']}.{r['pin']} is not positive")
+        for k in ("value", "rest_value"):
+            if not math.isfinite(r[k]) or r[k] <= 0:
+                raise CinError(f"{path}: capacitance {k} {r[k]} of {r['cell']}.{r['pin']} is not positive")
     return rows
 
 

@@ -19,7 +19,10 @@ from . import cin, common, nldm
 FIELDS = ["cell", "pin", "timing_sense", "state", "kind", "fanout", "figure", "value", "unit"]
 STATE_FIELDS = FIELDS + ["kept"]
 SENSES = (logic.NEGATIVE, logic.POSITIVE)
-MEASURED = ("tplh", "tphl", "slew_in_rise", "slew_in_fall", "slew_out_rise", "slew_out_fall")
+# path_rise and path_fall run from the bench input `a` to the cell's output, the shaping stage
+# and the cell together; both stages have the pin's sense, so the output takes a's edge
+MEASURED = ("tplh", "tphl", "slew_in_rise", "slew_in_fall", "slew_out_rise", "slew_out_fall",
+            "path_rise", "path_fall")
 # load_rise is what tPLH sees (the loads' pins rise with the output), load_fall what tPHL
 # sees; load, their mean, goes with the average delay
 LOADS = ("load", "load_fall", "load_rise")
@@ -111,6 +114,10 @@ def measures(hdr, corner, sense, n, d, y):
         th = common.thresholds(hdr, corner, ie, oedge)
         lines.append(f".measure tran {name}{n} trig v({d}) val={th['vin_th']:.6g} {ie}=1 "
                      f"targ v({y}) val={th['vout_th']:.6g} {oedge}=1")
+    for edge in (common.RISE, common.FALL):
+        th = common.thresholds(hdr, corner, edge, edge)
+        lines.append(f".measure tran path_{edge}{n} trig v(a) val={th['vin_th']:.6g} {edge}=1 "
+                     f"targ v({y}) val={th['vout_th']:.6g} {edge}=1")
     for node, where in ((d, "in"), (y, "out")):
         for e in (common.RISE, common.FALL):
             th = common.thresholds(hdr, corner, e, e)
@@ -197,12 +204,13 @@ def edge_time(cfg, hdr, tables, p, sense, in_edge, load):
     return max(d_delay + tail(cfg, hdr, d_edge) * d_slew, d_delay + y_delay + tail(cfg, hdr, y_edge) * y_slew)
 
 
-def point(cfg, hdr, corner, p, state, fanouts, tables):
+def point(cfg, hdr, corner, p, state, fanouts, tables, kind):
     """One tran: each half of the window holds one edge of the largest bench. Its length is read
-    from the cell's own tables at that bench's load n x Cin, times the configured margin; an
-    edge that has still not finished doubles the window."""
+    from the cell's own tables at that bench's load n x Cin of the deck's own kind, times the
+    configured margin; an edge that has still not finished doubles the window."""
     rps = max(common.thresholds(hdr, corner, e, e)["ramp_per_slew"] for e in (common.RISE, common.FALL))
-    load = max(fanouts) * max(max(c["rise_capacitance"], c["fall_capacitance"]) for c in p.cin.values())
+    c = p.cin[kind]
+    load = max(fanouts) * max(c["rise_capacitance"], c["fall_capacitance"])
     w = cfg["fanout"]["window"]
     ramp = p.slew * rps
     settle = max(edge_time(cfg, hdr, tables, p, state["sense"], e, load) for e in (common.RISE, common.FALL))
@@ -229,7 +237,7 @@ def simulate(cfg, corner, hdr, p, state, kind, fanouts, folder, tables, build=co
         return deck(cfg, corner, hdr, p, state, kind, fanouts,
                     [replace(q, params=dict(q.params, tfall=q.stop / 2)) for q in pts], build)
     names = [f"{m}{n}" for n in fanouts for m in MEASURED + ("q_first", "q_second")] + ["settle_first"]
-    first = first or point(cfg, hdr, corner, p, state, fanouts, tables)
+    first = first or point(cfg, hdr, corner, p, state, fanouts, tables, kind)
     doublings = {}
     res = common.run_points(cfg, deck_of, [first], folder, names, doublings=doublings)[0]
     tfall = first.stop / 2 * 2 ** doublings[0]

@@ -31,8 +31,9 @@ def run(cfg, cells, build=config.BUILD, out=config.ROOT / "reports" / "cin.md"):
              "",
              f"Made by `python -m calef report` from build/data/cin.csv of the run of {stamp(path)}, "
              f"sources at commit {describe()}; extracted netlists, corner tt.",
-             "Cin is the charge drawn through the pin over one edge divided by VDD, the largest over the "
-             "pin's side states; the Liberty capacitance is the mean of rise and fall. The record check "
+             "Cin is the charge drawn through the pin from rest to the end of the input ramp divided by VDD, "
+             "the largest over the pin's side states; the Liberty capacitance is the mean of rise and fall. "
+             "The charge that flows after the ramp, while the cell's output settles, is left out. The record check "
              f"holds every Liberty capacitance and fan-out load to its pin's own record within {tolerance} %, "
              "so a Cin read from another pin of the same cell is caught where the closest pair lies "
              "further apart than that.",
@@ -68,13 +69,13 @@ def second_method(cfg, cells, rows, path):
     fanouts = sorted(cfg["fanout"]["fanouts"])
     lines = ["", "## Second method", "",
              f"The loads of each extracted fan-out bench hang behind a 0 V source; the charge they draw "
-             f"over an output edge, divided by n and VDD, is set beside the Cin bench record of the same "
-             f"pin, side state and edge (from build/data/fanout.csv of the run of {stamp(path)}). "
+             f"over an output edge, divided by n and VDD, is set beside the Cin bench's charge from rest to "
+             f"rest of the same pin, side state and edge (from build/data/fanout.csv of the run of {stamp(path)}). "
              f"`python -m calef.checks cin-second` holds {point['cell']} {point['pin']} at "
              f"FO{point['fanout']} to its record within {point['bound_pct']} %.",
              "", f"| cell | pin | side state | edge | FO{point['fanout']} (fF) | record (fF) | difference "
              f"| largest difference, FO{fanouts[0]} to FO{fanouts[-1]} |", "|---|---|---|---|---|---|---|---|"]
-    records = {(r["cell"], r["pin"], r["input_edge"], r["state"]): r["value"] for r in rows
+    records = {(r["cell"], r["pin"], r["input_edge"], r["state"]): r["rest_value"] for r in rows
                if r["kind"] == "extracted"}
     for cell, pin, sense, when, _ in table.kept_pins([c for c in cells if c in table.cells()]):
         for edge in ("rise", "fall"):

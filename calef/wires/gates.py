@@ -1,9 +1,8 @@
-import argparse
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from .. import config, kit, netlists, spice
+from .. import config, gate, kit, netlists, spice
+from ..gate import Worst
 from ..benches import cin
 from . import cells as cellruns
 from . import committed, geometry, render, table
@@ -15,12 +14,6 @@ SOLVER_PCT, SOLVER_PS = 3.0, 1.0
 
 class GateError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Worst:
-    value: float
-    what: str
 
 
 def worst(items):
@@ -146,26 +139,10 @@ def over(tables, min_wire_ff, first_slew_ps):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m calef.wires.gates",
-                                 description="the wire gates' figures over build/data/wires.csv and the "
-                                             "committed reports/wires.csv")
-    ap.add_argument("--build", default=str(config.BUILD))
-    ap.add_argument("--config", default=str(config.DEFAULT))
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--committed", default=str(COMMITTED))
-    args = ap.parse_args(argv)
-    try:
-        cfg = config.load(args.config)
-        got, count = judged(cfg, config.corner(cfg, args.corner), args.build, args.committed)
-    except (GateError, table.TableError, committed.CommittedError, geometry.GeometryError, kit.KitError,
-            cin.CinError, config.ConfigError, spice.RunError, netlists.NetlistError, KeyError) as e:
-        print(f"wires: error: {e}", file=sys.stderr)
-        return 1
-    print(f"# {args.committed}: {count} networks rendered, every checksum equal", file=sys.stderr)
-    for name, w in got.items():
-        print(f"{name} = {w.value:.4g}")
-        print(f"# {name}: {w.what}", file=sys.stderr)
-    return 0
+    return gate.main(argv, "wires", "the wire gates' figures over build/data/wires.csv and the committed "
+                                    "reports/wires.csv", COMMITTED, judged,
+                     (GateError, table.TableError, committed.CommittedError, geometry.GeometryError, kit.KitError,
+                      cin.CinError, spice.RunError, netlists.NetlistError), "networks")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ stage, whether the library predicts what they will measure.
 Release 1 covers the kit sky130A at the tt corner (1.80 V, 25 C) and six cells: inv_2, nand2_4,
 nor3_1, a22oi_1, o21ai_2 and mux2i_1. All six are built through extraction, Cin, NLDM tables,
 Liberty, fan-out benches FO1 to FO8 on three netlist kinds, logical-effort fits, the findings
-against the shipped tables, the wire networks of the idsat and wires stages, and ring
-oscillators timed by OpenSTA against ngspice. Everything
+against the shipped tables, the wire networks of the idsat and wires stages, ring
+oscillators and the fan-out benches as paths, each timed by OpenSTA against ngspice. Everything
 not built yet, and every figure not met, stands in `signoff/pending`, one row each, with its
 reason.
 
@@ -18,11 +18,11 @@ reason.
 
 On a fresh clone, with `PDK_ROOT` pointing at the kits:
 
-    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, idsat, wires, Liberty, mapping, rings, reports
+    make          # the main job: kit stage, extraction, cin, nldm, fanout, fit, findings, idsat, wires, Liberty, mapping, rings, paths, reports
     make test     # the fixed CI sample, then `signoff run signoff/calef.toml`, then pytest
 
 Each sets up what it needs on first use (a venv in `.venv` with the Python packages). `make
-STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, idsat, wires, liberty, merge, map, rings, report); `J=N` sets
+STAGE` runs one stage (kit, extract, cin, nldm, fanout, fit, findings, idsat, wires, liberty, merge, map, rings, paths, report); `J=N` sets
 the workers. `make commit-lib` copies the built Liberty of a full build to `liberty/` (the merged
 library) and `liberty/cells/` (one file a cell).
 
@@ -32,7 +32,8 @@ extracted netlist, with the plain and devices kinds on one pin of each. The merg
 fresh files and the committed `liberty/cells/` files of the other three cells, so `signoff run`
 judges all six cells on every landing, and `[[rebuilt]]` compares each fresh sample file with
 its committed copy. The idsat and wires stages run on the sample's three cells, and the rings
-stage on the CI rings of config `[ci] rings` (eight rings of N = 5). The mapping
+stage on the CI rings of config `[ci] rings` (eight rings of N = 5), and the paths stage on
+the sample's extracted fan-out benches (9 decks, 144 paths). The mapping
 step and `make check-cin` run before `signoff run`, and pytest runs after it even where it
 fails. `.ci/run`
 installs what it uses, runs `make test`, prints `signoff/pending` and the core-minutes of each
@@ -44,7 +45,7 @@ stage.
 |---|---|---|
 | ngspice | 45 | every number, batch mode, one thread a run |
 | Magic | 8.3 | C-only extraction of each cell from the kit's .mag |
-| OpenSTA (`sta`) | 3.1 | times the ring laps on the written and the kit's Liberty with their SPEF, writes and reads back their SDF; limit checks in tests |
+| OpenSTA (`sta`) | 3.1 | times the ring laps on the written and the kit's Liberty with their SPEF, writes and reads back their SDF; times the fan-out benches as paths; limit checks in tests |
 | Yosys | 0.69 | reads the written Liberty (through signoff); maps a small design with `abc -liberty` and proves the result equal to its source (`make map`) |
 | signoff | 1.6 | the project's sign-off: it judges what was built and builds nothing |
 | Python | 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, spicelib, pytest (from PyPI, installed by `make`) |
@@ -61,12 +62,24 @@ capacitance of the built Liberty and every fan-out load to the pin's own Cin ben
 `cin_wrong_pin` of `signoff/calef.toml` plants a lookup that answers with the neighbouring pin
 of a22oi_1, and `signoff run` shows this check catching it.
 
+The Cin bench (decks/cin.sp) drives the pin with a ramp of the kit grid's middle slew, the
+output loaded by one copy of the cell, in every side state. Cin is the charge drawn through the
+pin from rest to the end of the ramp, over VDD, the largest over the side states, rise and fall
+apart; the Liberty's `capacitance` is their mean. The charge that still flows after the ramp,
+while the cell's output settles, is left out, because a driver's output has crossed its
+threshold before its loads draw it. Measured on the timed paths, the charge from rest to rest
+made the Liberty up to 10.6 % slow (mux2i_1 S, A0 = 1, A1 = 0, FO8, fall), and the charge to
+the pin's own 50 % point made it up to 12.8 % fast (nand2_4 A at FO8, rise); the ramp's
+window gives every path within 7.5 % and lies within a few percent of the kit's own pin
+capacitances. The bench records the charge from rest to rest beside it (cin.csv, `rest_value`).
+
 Cin is also measured by a second method. The loads of every fan-out bench hang behind a 0 V
 source, and the charge they draw over each output edge, divided by n and VDD, is recorded in
 fanout.csv as `cin_charge_rise` and `cin_charge_fall` (pF). A load charged in the wrong sense
 fails the bench, because it means that the edges or halves are swapped.
 `python -m calef.checks cin-second` holds one point, config `[cin] second_method` (mux2i_1 A0 at
-FO4), to the Cin bench record of the same pin, side state and edge within 1 %. The check refuses
+FO4), to the Cin bench's charge from rest to rest of the same pin, side state and edge within
+1 %. The check refuses
 a bound that the cell's nearest other pin or a factor of 2 could meet (A1 lies 9.5 % away).
 `reports/cin.md` sets the two methods side by side for every pin. `make check-cin` runs both
 checks, and `make test` runs it.
@@ -257,6 +270,44 @@ N = 5 of a22oi_1 in each of its three states and of mux2i_1 (config `[ci] rings`
 
 The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any
 other scope writes build/data/rings.csv and `build/reports/`.
+
+## Timed paths
+
+Every extracted fan-out bench is also a timed path: the bench input `a`, driven by the ramp of
+the kit grid's middle slew, through the shaping stage and the cell under test to the cell's
+output, with the shaping stage's n - 1 dummies and the cell's n loads, each loaded by one more
+copy. The paths stage (`python -m calef paths`, after the fan-out stage and the merge) times
+each bench on OpenSTA and sets it beside ngspice, for every pin of the cells in the side state
+the fan-out stage kept for each timing_sense, FO1 to FO8, both edges (17 decks and 272 paths in
+the full job).
+
+| figure | made by | how |
+|---|---|---|
+| ngspice path | decks/fanout.sp | `path_rise` and `path_fall`, measured in the fan-out deck's own run: from `a` at its input threshold to the cell's output at its output threshold; both stages have the pin's sense, so the output takes `a`'s edge |
+| ngspice cell | decks/fanout.sp | tPLH or tPHL of the same bench, from the shaping stage's output to the cell's |
+| STA path | decks/path.tcl | Verilog of the deck's eight benches with the deck's instance names, the side pins tied by 1'b0 and 1'b1, no wires; `set_input_transition` of the ramp on every input; the arrival at the cell's output for a rise and a fall at `a`, on the project Liberty |
+| STA cell | decks/path.tcl | that arrival less the arrival at the shaping stage's output |
+| kit path | decks/path.tcl | the same path on the kit's shipped Liberty |
+
+Any OpenSTA warning or error, a missing path or pin, or an edge at the shaping stage or the
+cell's output that does not follow the pin's sense fails the deck, naming its log. A bench
+whose ngspice path measure failed fails the fan-out stage with its deck's path.
+
+The gate, in the locked signoff/calef.paths.toml: `timed_paths`, every path on the project
+Liberty within 10 % of ngspice. The `paths` bench (`python -m calef.paths.gates`) prints
+`worst_path_error_pct` over build/data/paths.csv and every row of the committed
+reports/paths.csv. Before it judges, it renders every deck of the full job again without
+simulating (`calef.paths.committed`), in the side states the committed rows hold, and fails,
+naming the bench, on a missing or extra row, on a pin sense without rows, and on a checksum that
+differs from the rendering or from the fresh build's row. A row's checksum is the SHA-256 of its
+deck's rendered inputs: the fan-out deck in its first window (written in the row as
+`window_ns`), the extracted netlist, the Verilog, decks/path.tcl with its settings and the
+digests of the project and kit Liberty, without the machine's paths. CI times the benches of
+its sample cells. The fault `path_edges_swapped` sets each STA path beside ngspice's path of
+the other edge and fails `spec:timed_paths`.
+
+The full job writes `reports/paths.csv`, `reports/paths.md` and `reports/paths.png`; any other
+scope writes build/data/paths.csv and `build/reports/`.
 
 ## Where things are
 
