@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from calef import checks, config
-from calef.benches import cin, fanout
+from calef import checks, config, kit, logic, netlists, spice
+from calef.benches import cin, common, fanout
 from conftest import need
 
 CASE = Path(__file__).parent / "cases" / "cin_a22oi_like.lib"
@@ -17,9 +17,13 @@ CELLS = {"a22oi_1": "test__a22oi_1"}
 TOL = 0.1  # config [cin] record_tolerance_pct; the build test reads it from config
 
 
-def row(cell, pin, edge, state, value):
+REST = 1.15  # rest_value over value; the cin run gives 1.00 to 1.29
+
+
+def row(cell, pin, edge, state, value, rest=None):
+    rest = round(REST * value, 9) if rest is None else rest
     return {"cell": cell, "pin": pin, "input_edge": edge, "state": state, "kind": "extracted",
-            "slew": 0.1224740, "figure": "cin", "value": value, "unit": "pF"}
+            "slew": 0.1224740, "figure": "cin", "value": value, "unit": "pF", "rest_value": rest}
 
 
 # the case's bench record (pF): A1 and A2, two or three side states an edge
@@ -135,7 +139,8 @@ def test_record_takes_largest_state(order):
 
 # fan-out loads against the record of their own kind
 
-PLAIN = [dict(r, kind="plain", value=round(0.8 * r["value"], 9)) for r in ROWS]
+PLAIN = [dict(r, kind="plain", value=round(0.8 * r["value"], 9), rest_value=round(0.8 * r["rest_value"], 9))
+         for r in ROWS]
 FANOUTS = (1, 4)
 
 
@@ -358,7 +363,7 @@ def test_read_keeps_values(tmp_path):
 
 @pytest.mark.parametrize("value", ["abc", "", "nan", "inf"])
 def test_read_garbled_value_fails(tmp_path, value):
-    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value)])
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value, 0.0047)])
     with pytest.raises(cin.CinError, match=re.escape(str(path))):
         cin.read(path)
 
@@ -373,14 +378,42 @@ def test_read_short_row_fails(tmp_path):
 
 @pytest.mark.parametrize("value", [0.0, -0.0, -1e-7])
 def test_read_zero_or_negative_fails(tmp_path, value):
-    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value)])
-    with pytest.raises(cin.CinError, match=re.escape(str(path)) + ".*not positive"):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", value, 0.0047)])
+    with pytest.raises(cin.CinError, match=re.escape(str(path)) + ": capacitance value .*not positive"):
         cin.read(path)
 
 
 def test_read_just_positive_passes(tmp_path):
-    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 1e-7)])
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 1e-7, 0.0047)])
     assert cin.read(path)[0]["value"] == 1e-7
+
+
+def test_read_header_without_rest_value_fails(tmp_path):
+    fields = [f for f in cin.FIELDS if f != "rest_value"]
+    rows = [{k: v for k, v in r.items() if k in fields} for r in ROWS[:2]]
+    path = write_csv(tmp_path / "cin.csv", rows, fields)
+    with pytest.raises(cin.CinError, match=re.escape(str(path)) + ": header .*run the cin stage"):
+        cin.read(path)
+
+
+@pytest.mark.parametrize("rest", [0.0, -0.0, -1e-7])
+def test_read_zero_or_negative_rest_value_fails(tmp_path, rest):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 0.0047, rest)])
+    with pytest.raises(cin.CinError, match=re.escape(str(path)) + ": capacitance rest_value .*not positive"):
+        cin.read(path)
+
+
+@pytest.mark.parametrize("rest", ["abc", "", "nan", "inf"])
+def test_read_garbled_rest_value_fails(tmp_path, rest):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 0.0047, rest)])
+    with pytest.raises(cin.CinError, match=re.escape(str(path))):
+        cin.read(path)
+
+
+def test_read_just_positive_rest_value_passes(tmp_path):
+    path = write_csv(tmp_path / "cin.csv", [row("inv_2", "A", "rise", "", 0.0047, 1e-7)])
+    got = cin.read(path)[0]
+    assert (got["value"], got["rest_value"]) == (0.0047, 1e-7)
 
 
 def test_read_missing_file_fails(tmp_path):
@@ -410,6 +443,86 @@ def test_lookup_without_both_edges_fails():
     rows = [r for r in ROWS if not (r["pin"] == "A1" and r["input_edge"] == "fall")]
     with pytest.raises(cin.CinError, match="a22oi_1.A1"):
         cin.lookup(rows, "a22oi_1", "A1")
+
+
+# the deck's two charges
+
+SLEW = 0.122474e-9
+# (lower, upper) slew thresholds (%) of each input edge, derate, and the 0-to-VDD ramp (ns) at SLEW
+SKY130 = ({"rise": (20.0, 80.0), "fall": (20.0, 80.0)}, 1.0, {"rise": 0.20412333, "fall": 0.20412333})
+ASYMMETRIC = ({"rise": (30.0, 70.0), "fall": (10.0, 90.0)}, 0.5, {"rise": 0.1530925, "fall": 0.07654625})
+
+
+def inv2_deck(in_edge, slews, edges=SKY130[0], derate=1.0):
+    """The Cin deck of inv_2 A on the extracted netlist, with the kit header's slew thresholds
+    and derate replaced by those given."""
+    cfg = config.load()
+    hdr = common.header_si(kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))["header"])
+    need(netlists.path("extracted", "inv_2"), "extract")
+    hdr["thresholds"] = dict(hdr["thresholds"], slew_derate_from_library=derate)
+    for edge, (lower, upper) in edges.items():
+        hdr["thresholds"][f"slew_lower_threshold_pct_{edge}"] = lower
+        hdr["thresholds"][f"slew_upper_threshold_pct_{edge}"] = upper
+    state = {"when": "", "sense": logic.NEGATIVE, "state": {}}
+    points = [spice.Point({"slew": s}, 2e-9, 1e-12) for s in slews]
+    return cin.deck(cfg, config.corner(cfg, "tt"), hdr, "inv_2", "A", "Y", state, in_edge, "extracted", points)
+
+
+@pytest.mark.parametrize("header", [SKY130, ASYMMETRIC], ids=["sky130", "asymmetric"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_deck_takes_the_charge_to_the_end_of_the_ramp(edge, header):
+    edges, derate, ramp_ns = header
+    text = inv2_deck(edge, [SLEW], edges, derate)
+    # e.g. 0.122474 ns x 1.0 x 100 / (80 - 20) = 0.20412333 ns after the quiet time
+    lower, upper = edges[edge]
+    assert SLEW * 1e9 * derate * 100 / (upper - lower) == pytest.approx(ramp_ns[edge], rel=1e-7)
+    end = (config.load()["sim"]["ramp_start_ns"] + ramp_ns[edge]) * 1e-9
+    charge = re.findall(r"^\.measure tran charge integ i\(vin\) from=0 to=(\S+)$", text, re.M)
+    assert len(charge) == 1 and float(charge[0]) == pytest.approx(end, rel=1e-5)
+    assert re.findall(r"^\.measure tran charge_rest\b.*$", text, re.M) == [".measure tran charge_rest integ i(vin)"]
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_deck_of_other_than_one_slew_fails(count):
+    with pytest.raises(cin.CinError, match=rf"^inv_2\.A rise: a Cin deck runs one slew, {count} given"):
+        inv2_deck("rise", [SLEW * (k + 1) for k in range(count)])
+
+
+# the second method holds the loads' charge to rest_value
+
+SECOND = {"cell": "a22oi_1", "pin": "A1", "fanout": 4, "bound_pct": 0.5}
+# value, the Liberty's Cin, 10 % below the charge from rest to rest
+SECOND_ROWS = [dict(r, value=round(0.9 * r["rest_value"], 9)) for r in ROWS]
+
+
+def kept(figure):
+    """A1's `figure` in its kept side state of fanout_rows, by input edge."""
+    return {r["input_edge"]: r[figure] for r in SECOND_ROWS if (r["pin"], r["state"]) == ("A1", "A2&!B1&!B2")}
+
+
+def charge_csv(path, charges):
+    """fanout.csv of the case with the loads' charge of A1 (extracted) over n and VDD as given."""
+    rows = fanout_rows(records())
+    for r in rows:
+        edge = r["figure"].removeprefix("cin_charge_")
+        if (r["pin"], r["kind"]) == ("A1", "extracted") and edge in charges:
+            r["value"] = f"{charges[edge]:.9g}"
+    return write_csv(path, rows, fanout.FIELDS)
+
+
+def test_second_method_charge_equal_to_rest_value_passes(tmp_path):
+    path = charge_csv(tmp_path / "fanout.csv", kept("rest_value"))
+    values = checks.second_method(path, SECOND_ROWS, SECOND, "case")
+    checks.judge_second_method(path, SECOND, values)
+    assert [(v[0], v[2], v[3]) for v in values] == [("rise", kept("rest_value")["rise"], 0.0),
+                                                    ("fall", kept("rest_value")["fall"], 0.0)]
+
+
+def test_second_method_charge_equal_to_value_fails(tmp_path):
+    path = charge_csv(tmp_path / "fanout.csv", kept("value"))
+    values = checks.second_method(path, SECOND_ROWS, SECOND, "case")
+    with pytest.raises(checks.CheckError, match=re.escape(str(path)) + ".*off its bench record by more than 0.5 %"):
+        checks.judge_second_method(path, SECOND, values)
 
 
 # a hand calculation: Cin of inv_2 against Cox x W x L

@@ -8,7 +8,8 @@ from calef.benches import fanout
 from conftest import need
 
 STATE = "A2&!B1&!B2"
-# bench records (pF) of the made-up cell: A1 in its kept state and in another, and two other pins
+# charges from rest to rest (pF) of the made-up cell: A1 in its kept state and in another, and two
+# other pins
 A1_RISE, A1_FALL = 0.002360, 0.002340
 RECORDS = [
     ("A1", "rise", STATE, A1_RISE), ("A1", "fall", STATE, A1_FALL),
@@ -21,8 +22,9 @@ POINT = {"cell": "a22oi_1", "pin": "A1", "fanout": 4, "bound_pct": 1.0}
 
 
 def cin_rows(records=RECORDS):
+    """cin.csv rows of the records; value, the Liberty's Cin, lies 10 % below rest_value."""
     return [{"cell": "a22oi_1", "pin": p, "input_edge": e, "state": s, "kind": "extracted", "slew": 0.1224740,
-             "figure": "cin", "value": v, "unit": "pF"} for p, e, s, v in records]
+             "figure": "cin", "value": round(0.9 * v, 9), "unit": "pF", "rest_value": v} for p, e, s, v in records]
 
 
 def fanout_csv(path, rise=A1_RISE, fall=A1_FALL, fanouts=(1, 4)):
@@ -78,6 +80,16 @@ def test_the_nearest_other_pin_is_named_in_either_order(tmp_path, order):
                                   "case")
     assert [(v[0], v[4]) for v in values] == [("rise", "B1"), ("fall", "A2")]
     assert values[0][5] == pytest.approx(100 * (0.002380 / A1_RISE - 1))
+
+
+def test_the_nearest_other_pin_is_found_by_rest_value(tmp_path):
+    # B1's value set to A1's own: were value compared, B1 would lie 0 % away
+    rows = cin_rows()
+    for r in rows:
+        if r["pin"] == "B1":
+            r["value"] = round(0.9 * {"rise": A1_RISE, "fall": A1_FALL}[r["input_edge"]], 9)
+    values = checks.second_method(fanout_csv(tmp_path / "fanout.csv"), rows, POINT, "case")
+    assert [(v[0], v[4]) for v in values] == [("rise", "A2"), ("fall", "A2")]
 
 
 @pytest.mark.parametrize("other", ["A2", "B1"])

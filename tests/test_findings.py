@@ -324,7 +324,8 @@ def test_binate_pin_carries_its_side_state():
 # capacitance
 
 def cin_rows(pin):
-    return [{"cell": "inv_2", "pin": pin, "kind": "extracted", "input_edge": e, "value": 0.0047}
+    return [{"cell": "inv_2", "pin": pin, "kind": "extracted", "input_edge": e, "value": 0.0047,
+             "rest_value": 0.0054}
             for e in ("rise", "fall")]
 
 

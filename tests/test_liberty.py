@@ -37,7 +37,8 @@ def inverter(cell, area=FRESH_AREA, slews=SLEWS, loads=LOADS):
     grid = (slews, loads, [[0.01 + s + 2 * c for c in loads] for s in slews])
     tables = {("Y", "A", "negative_unate", "", edge): {"delay": grid, "transition": grid}
               for edge in ("rise", "fall")}
-    rows = [{"cell": cell, "pin": "A", "kind": "extracted", "input_edge": edge, "value": 0.0045}
+    rows = [{"cell": cell, "pin": "A", "kind": "extracted", "input_edge": edge, "value": 0.0045,
+             "rest_value": 0.0052}
             for edge in ("rise", "fall")]
     cellg = writer.cell_group(CFG, config.full_name(CFG, cell), facts, area, rows, tables, cell)
     return writer.one_cell_library(CFG, CORNER, kit.header(small, SMALL), cellg)

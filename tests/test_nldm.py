@@ -130,7 +130,8 @@ def nand_case():
     kitcell = {"pg_pins": {"VGND": {"pg_type": "primary_ground"}, "VPWR": {"pg_type": "primary_power"}},
                "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
                         "Y": {"direction": "output", "function": "(!A) | (!B)"}}}
-    cin_rows = [{"cell": "nand", "pin": p, "input_edge": e, "state": "", "kind": "extracted", "value": 0.002}
+    cin_rows = [{"cell": "nand", "pin": p, "input_edge": e, "state": "", "kind": "extracted", "value": 0.002,
+                 "rest_value": 0.0023}
                 for p in "AB" for e in ("rise", "fall")]
     grid = ([0.01, 0.1], [0.001, 0.01], [[0.02, 0.04], [0.03, 0.05]])
     tables = {("Y", p, "negative_unate", "", e): {"delay": grid, "transition": grid}

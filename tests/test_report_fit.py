@@ -36,7 +36,7 @@ def write_table(path, bump):
                     values = dict(t, tavg=(t["tplh"] + t["tphl"]) / 2, load=0.005 * n, load_rise=0.005 * n,
                                   load_fall=0.005 * n, slew_in_rise=0.05, slew_in_fall=0.04,
                                   slew_out_rise=0.06, slew_out_fall=0.05, cin_charge_rise=0.005,
-                                  cin_charge_fall=0.005)
+                                  cin_charge_fall=0.005, path_rise=t["tplh"] + 0.03, path_fall=t["tphl"] + 0.04)
                     for figure in fanout.FIGURES:
                         w.writerow(dict(cell=cell, pin=pin, timing_sense="negative_unate", state=state, kind=kind,
                                         fanout=n, figure=figure, value=f"{values[figure]:.7g}",

@@ -161,7 +161,8 @@ def a22_case(whens):
     kitcell = {"pg_pins": {"VGND": {"pg_type": "primary_ground"}, "VPWR": {"pg_type": "primary_power"}},
                "pins": {**{p: {"direction": "input"} for p in ("A1", "A2", "B1", "B2")},
                         "Y": {"direction": "output", "function": "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)"}}}
-    cin_rows = [{"cell": "a22", "pin": p, "input_edge": e, "state": "", "kind": "extracted", "value": 0.002}
+    cin_rows = [{"cell": "a22", "pin": p, "input_edge": e, "state": "", "kind": "extracted", "value": 0.002,
+                 "rest_value": 0.0023}
                 for p in ("A1", "A2", "B1", "B2") for e in ("rise", "fall")]
     grid = ([0.01, 0.1], [0.001, 0.01], [[0.02, 0.04], [0.03, 0.05]])
     tables = {("Y", p, "negative_unate", "", e): {"delay": grid, "transition": grid}
