@@ -1,6 +1,6 @@
 # NLDM grids and direct runs between points
 
-Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of 2026-12-20 16:18 UTC, reported with the sources at commit 15b2667, cells inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2, mux2i_1, extracted netlists, corner tt.
+Made by `python -m calef report` from build/data/nldm/CELL.csv of the run of 2026-12-20 22:38 UTC, reported with the sources at commit 75a51ff, cells inv_2, nand2_4, nor3_1, a22oi_1, o21ai_2, mux2i_1, extracted netlists, corner tt.
 Each table starts at the kit's index and gains rows and columns where a direct run at a
 grid cell's centre misses the bilinear reading by more than half the arc bound
 (max(5 % of the run, 2 ps)). Error: the worst centre run against the written table, in units of that bound (1.0 is the bound).
