@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from calef import config, interp, kit
+from calef import config, interp, kit, spice
 from calef.benches import cin, common, fanout
 from calef.paths import run, table
 from conftest import need
@@ -67,3 +69,22 @@ def test_the_two_edges_of_the_bench_differ_past_the_bound(inv2):
     """A swapped edge would show: the shaping stage's rise under the ramp is much slower than its fall."""
     rise, fall = (by_hand(inv2["facts"], inv2["ramp"], e)[0] for e in ("rise", "fall"))
     assert abs(rise / fall - 1) * 100 > 2 * SHAPING_PCT
+
+
+def test_a_failed_path_measure_fails_the_deck_naming_it(tmp_path, monkeypatch):
+    """The path's trigger set above VDD: the edges finish, the path measure never triggers, and
+    the fan-out deck fails with its path rather than giving a zero."""
+    cfg = config.load()
+    corner = config.corner(cfg, "tt")
+    data = kit.load(need(config.BUILD / "kit" / "tt.json", "kit"))
+    hdr = common.header_si(data["header"])
+    cins = cin.read(need(config.BUILD / "data" / "cin.csv", "cin"))
+    p = next(q for q in fanout.pins_of(cfg, data, hdr, cins, CELL, lambda c, q: ["extracted"]) if q.pin == PIN)
+    real = fanout.deck
+    monkeypatch.setattr(fanout, "deck", lambda *a, **k: re.sub(r"(\.measure tran path_rise1 trig v\(a\) val=)\S+",
+                                                               r"\g<1>2.5", real(*a, **k)))
+    with pytest.raises(spice.RunError) as err:
+        fanout.simulate(cfg, corner, hdr, p, p.states[0], "extracted", [1], tmp_path / "fo1",
+                        fanout.own_tables(config.BUILD, CELL))
+    assert str(tmp_path / "fo1" / "deck.sp") in str(err.value)
+    assert "measure path_rise1 failed on a finished edge" in str(err.value)
