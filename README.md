@@ -452,6 +452,13 @@ fan-out, fit, findings and wires figures did not change.
   3.92 %. With Cin to the end of the ramp (full job of 75a51ff), the laps lie within -8.51 %
   (the same nand2_4 ring, 3584.6 ps) to +2.84 %, and the largest stage arc error is nand2_4's
   tPLH, -11.7 % (N = 11, FO4, close wire).
+- CI cost with the timed paths included: `.ci/run` on a clean clone of commit e877bca with an
+  empty HOME took 47.7 core-minutes (12.5 minutes on 8 cores): nldm 18.7, fanout 11.1, wires
+  2.1, rings 1.1, the paths stage 0.30 (its 9 decks, 144 paths), signoff with its six fault
+  copies 8.0 (the path fault re-times the CI benches in its copy), pytest 4.5 (947 passed and
+  the two listed expected failures). `signoff run` ended SIGNOFF PASS with `spec` 5 of 5 and
+  `faults` 6 of 6. The full job of 75a51ff took 130.9 core-minutes (22.8 minutes on 8 cores),
+  of which the paths stage 0.42.
 - CI cost with the rings part included: `.ci/run` on a clean clone of commit b471ade with an
   empty HOME took 43.3 core-minutes (11.3 minutes on 8 cores): nldm 18.0, fanout 10.2, wires
   1.8, the rings stage 1.0 (its eight rings), signoff with its five fault copies 6.3 (the
