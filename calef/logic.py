@@ -206,8 +206,9 @@ def _pin_list(e, pin, pins):
     return pins
 
 
-def _when(state):
-    return "&".join(p if v else f"!{p}" for p, v in state.items())
+def when_text(state):
+    """A side state ({pin: 0 or 1}, or its pairs) written as Liberty's `when`: A2&!B1&!B2."""
+    return "&".join(p if v else f"!{p}" for p, v in dict(state).items())
 
 
 def side_states(expr, pin, pins=None):
@@ -226,7 +227,7 @@ def side_states(expr, pin, pins=None):
         high = _eval(e.tree, {**state, pin: 1})
         if low != high:
             sense = NEGATIVE if low > high else POSITIVE
-            found.append({"state": state, "sense": sense, "when": _when(state)})
+            found.append({"state": state, "sense": sense, "when": when_text(state)})
     if not found:
         raise LogicError(e.text, f"pin {pin} has no sensitising state")
     return found
@@ -245,8 +246,8 @@ def when_of(expr, pin, state, pins=None):
         raise LogicError(e.text, f"state {state} of pin {pin}: a value is not 0 or 1")
     ordered = {p: state[p] for p in others}
     if _eval(e.tree, {**ordered, pin: 0}) == _eval(e.tree, {**ordered, pin: 1}):
-        raise LogicError(e.text, f"state {_when(ordered)} does not sensitise pin {pin}")
-    return _when(ordered)
+        raise LogicError(e.text, f"state {when_text(ordered)} does not sensitise pin {pin}")
+    return when_text(ordered)
 
 
 def when_state(expr, pin, when, pins=None):

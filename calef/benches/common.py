@@ -1,5 +1,7 @@
 import concurrent.futures as cf
 import csv
+import math
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -7,6 +9,8 @@ from pathlib import Path
 from .. import config, netlists, spice
 
 RISE, FALL = "rise", "fall"
+
+_SHA256 = re.compile(r"[0-9a-f]{64}")
 
 
 def header_si(h):
@@ -172,6 +176,38 @@ def read_table(path, fields, error, stage):
     if reader.fieldnames != fields:
         raise error(f"{path}: header {reader.fieldnames}, expected {fields}")
     return list(enumerate(reader, 2 + len(lines) - len(body)))
+
+
+def read_checked(path, fields, error, stage, parse, numbers, positive, check, what):
+    """The rows of a stage's table with a SHA-256 `checksum` column, parsed. A garbled line or
+    number, a figure of `numbers` that is not finite, one of `positive` that is not positive, a
+    row that `check(where, row)` refuses, a checksum that is not a SHA-256, a second row of one
+    key or no row at all raises `error`, naming the file and the line."""
+    out, seen = [], set()
+    for n, r in read_table(path, fields, error, stage):
+        where = f"{path}: line {n}:"
+        if None in r or None in r.values():
+            raise error(f"{where} garbled line, {len(fields)} fields expected")
+        try:
+            x = parse(r)
+        except ValueError:
+            raise error(f"{where} garbled number in {dict(r)}") from None
+        bad = [k for k in numbers if not math.isfinite(getattr(x, k))]
+        if bad:
+            raise error(f"{where} {', '.join(bad)} not finite")
+        bad = [k for k in positive if getattr(x, k) <= 0]
+        if bad:
+            raise error(f"{where} {', '.join(bad)} not positive")
+        check(where, x)
+        if not _SHA256.fullmatch(x.checksum):
+            raise error(f"{where} checksum {x.checksum!r} is not a SHA-256 in hex")
+        if x.key in seen:
+            raise error(f"{where} a second row of the same {what}")
+        seen.add(x.key)
+        out.append(x)
+    if not out:
+        raise error(f"{path}: no rows")
+    return out
 
 
 def write_csv(path, rows, fields, key, replaced=lambda r: True):

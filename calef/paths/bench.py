@@ -22,7 +22,7 @@ class Bench:
 
     @property
     def when(self):
-        return "&".join(p if v else f"!{p}" for p, v in self.state)
+        return logic.when_text(self.state)
 
     @property
     def key(self):
@@ -30,8 +30,7 @@ class Bench:
 
     @property
     def name(self):
-        return fanout.job_name(fanout.Pin(self.cell, self.pin, self.out, [], 0.0, {}, []),
-                               {"when": self.when}, "extracted")
+        return fanout.job_name(self, {"when": self.when}, "extracted")
 
     def describe(self):
         return f"{self.cell}.{self.pin} {{{self.when or 'no side pin'}}} ({self.sense})"

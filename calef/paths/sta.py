@@ -6,12 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import config, logic
+from ..rings import lap
 from . import bench as bench_mod
 
 SCRIPT = config.ROOT / "decks" / "path.tcl"
-_PIN = re.compile(r"^\s*([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
 _HEAD = re.compile(r"^path: fo(\d+) (rise|fall)$")
-_TROUBLE = re.compile(r"^\s*(Warning|Error)\b", re.I)
 ARRIVES = {"rise": "^", "fall": "v"}
 
 
@@ -49,7 +48,7 @@ def parse(log, where):
     warning or error line fails, naming the log."""
     paths, current = {}, None
     for line in log.splitlines():
-        if _TROUBLE.match(line):
+        if lap.TROUBLE.match(line):
             raise StaError(f"{where}: OpenSTA said: {line.strip()}")
         m = _HEAD.match(line.strip())
         if m:
@@ -60,7 +59,7 @@ def parse(log, where):
             continue
         if current is None:
             continue
-        m = _PIN.match(line)
+        m = lap.PIN_LINE.match(line)
         if m:
             paths[current][m.group(5)] = (float(m.group(3)), float(m.group(1)), m.group(4))
     return paths

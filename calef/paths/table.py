@@ -1,5 +1,3 @@
-import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +11,6 @@ NUMBERS = ("window_ns", "ngspice_ps", "sta_ps", "error_pct", "ngspice_cell_ps", 
 POSITIVE = ("window_ns", "ngspice_ps", "sta_ps", "ngspice_cell_ps", "sta_cell_ps", "kit_ps")
 EDGES = (common.RISE, common.FALL)
 SENSES = (logic.NEGATIVE, logic.POSITIVE)
-_CHECKSUM = re.compile(r"[0-9a-f]{64}")
 
 
 class TableError(Exception):
@@ -103,39 +100,21 @@ def parse(r):
     return Row(**dict(r, fanout=int(r["fanout"]), **{k: float(r[k]) for k in NUMBERS}))
 
 
+def checked(where, x):
+    """A row's edge, sense and fan-out are known ones, each cell's share lies inside its path, and
+    its errors follow from its delays."""
+    if x.edge not in EDGES or x.timing_sense not in SENSES or x.fanout < 1:
+        raise TableError(f"{where} edge {x.edge!r}, timing_sense {x.timing_sense!r}, FO{x.fanout}: "
+                         f"an edge of {'/'.join(EDGES)}, a sense of {'/'.join(SENSES)} and a fan-out of 1 or more")
+    for k, whole in (("ngspice_cell_ps", "ngspice_ps"), ("sta_cell_ps", "sta_ps")):
+        if getattr(x, k) >= getattr(x, whole):
+            raise TableError(f"{where} {k} {getattr(x, k)} is not a share of {whole} {getattr(x, whole)}")
+    derived(where, x)
+
+
 def read(path):
     """paths.csv as Rows. A missing file, a garbled or repeated line, a figure that is not finite,
     a delay or window that is not positive, a cell's share not inside its path, an unknown edge
     or sense, or a checksum that is not a SHA-256 fails, naming the file and the line."""
-    path = Path(path)
-    out, seen = [], set()
-    for n, r in common.read_table(path, FIELDS, TableError, "paths"):
-        where = f"{path}: line {n}:"
-        if None in r or None in r.values():
-            raise TableError(f"{where} garbled line, {len(FIELDS)} fields expected")
-        try:
-            x = parse(r)
-        except ValueError:
-            raise TableError(f"{where} garbled number in {dict(r)}") from None
-        bad = [k for k in NUMBERS if not math.isfinite(getattr(x, k))]
-        if bad:
-            raise TableError(f"{where} {', '.join(bad)} not finite")
-        bad = [k for k in POSITIVE if getattr(x, k) <= 0]
-        if bad:
-            raise TableError(f"{where} {', '.join(bad)} not positive")
-        if x.edge not in EDGES or x.timing_sense not in SENSES or x.fanout < 1:
-            raise TableError(f"{where} edge {x.edge!r}, timing_sense {x.timing_sense!r}, FO{x.fanout}: "
-                             f"an edge of {'/'.join(EDGES)}, a sense of {'/'.join(SENSES)} and a fan-out of 1 or more")
-        for k, whole in (("ngspice_cell_ps", "ngspice_ps"), ("sta_cell_ps", "sta_ps")):
-            if getattr(x, k) >= getattr(x, whole):
-                raise TableError(f"{where} {k} {getattr(x, k)} is not a share of {whole} {getattr(x, whole)}")
-        derived(where, x)
-        if not _CHECKSUM.fullmatch(x.checksum):
-            raise TableError(f"{where} checksum {x.checksum!r} is not a SHA-256 in hex")
-        if x.key in seen:
-            raise TableError(f"{where} a second row of the same bench and edge")
-        seen.add(x.key)
-        out.append(x)
-    if not out:
-        raise TableError(f"{path}: no rows")
-    return out
+    return common.read_checked(Path(path), FIELDS, TableError, "paths", parse, NUMBERS, POSITIVE, checked,
+                               "bench and edge")

@@ -8,8 +8,8 @@ from matplotlib.ticker import MaxNLocator
 from .. import config
 from ..paths import table
 from .fit import save, shown, signed
-from .rings import TOOLS, RingsReportError, versions
-from .tables import describe, listing, spec_rows, stamp
+from .tables import TOOLS, describe, listing, percent_bound, stamp, versions, write_report
+from .tables import scope as table_scope
 
 PNG = "paths.png"
 DPI = 100
@@ -26,17 +26,7 @@ class PathsReportError(Exception):
 
 def bound():
     """The timed-paths gate's limit (%), from the specification's part file."""
-    row = spec_rows(SPEC, [GATE], PathsReportError)[GATE]
-    if row.get("unit") != "%":
-        raise PathsReportError(f"{SPEC}: [[spec]] {GATE} is not in %")
-    return row["max"]
-
-
-def tools():
-    try:
-        return versions()
-    except RingsReportError as e:
-        raise PathsReportError(str(e)) from None
+    return percent_bound(SPEC, GATE, PathsReportError)
 
 
 def fine(value):
@@ -57,18 +47,7 @@ def line_key(r):
 
 
 def scope(cfg, rows, path, not_run):
-    """The cells of the table. A cell said not to have run that has rows, or a mission cell that
-    has none and is not said so, means the file is of another run."""
-    have = sorted({r.cell for r in rows})
-    stale = [c for c in not_run if c in have]
-    if stale:
-        raise PathsReportError(f"{path}: holds paths of {listing(stale)}, which this scope did not run; "
-                               f"the file is of another run")
-    absent = [c for c in cfg["cells"]["mission"] if c not in have and c not in not_run]
-    if absent:
-        raise PathsReportError(f"{path}: no paths of {listing(absent)}; run the paths stage on "
-                               f"{'it' if len(absent) == 1 else 'them'}")
-    return have
+    return table_scope(cfg, rows, path, not_run, "paths", PathsReportError)
 
 
 def worst(rows, figure="error_pct"):
@@ -221,7 +200,7 @@ def run(cfg, corner, path, folder, ci=False, not_run=()) -> Path:
     rows = table.read(path)
     limit = bound()
     cells = scope(cfg, rows, path, not_run)
-    found = tools()
+    found = versions(PathsReportError)
     commit = describe()
     run_name = f"{shown(path)} of {stamp(path)}, commit {commit}"
 
@@ -230,15 +209,4 @@ def run(cfg, corner, path, folder, ci=False, not_run=()) -> Path:
     lines += figure_section(limit, run_name)
 
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    md, png = folder / "paths.md", folder / PNG
-    fresh_md, fresh_png = md.with_name(md.name + ".tmp"), png.with_name(png.name + ".tmp")
-    try:
-        plot(rows, limit, run_name, fresh_png)
-        fresh_md.write_text("\n".join(lines).rstrip("\n") + "\n")
-        fresh_png.replace(png)
-        fresh_md.replace(md)
-    finally:
-        fresh_png.unlink(missing_ok=True)
-        fresh_md.unlink(missing_ok=True)
-    return md
+    return write_report(folder / "paths.md", folder / PNG, lines, lambda png: plot(rows, limit, run_name, png))

@@ -1,6 +1,3 @@
-import re
-import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
@@ -10,15 +7,14 @@ from matplotlib.ticker import FuncFormatter, LogLocator
 from .. import config
 from ..rings import table
 from .fit import save, shown, signed
-from .tables import describe, listing, spec_rows, stamp
+from .tables import describe, listing, percent_bound, stamp, versions, write_report
+from .tables import scope as table_scope
 
 PNG = "rings.png"
 DPI = 100
 SPEC = config.ROOT / "signoff" / "calef.rings.toml"
 GATE = "ring_laps"
 WIRE_ORDER = {"none": 0, "close": 1, "wide": 2}
-TOOLS = (("OpenSTA", ("sta", "-version"), re.compile(r"^\s*(\d+(?:\.\d+)+)\s*$", re.M)),
-         ("ngspice", ("ngspice", "--version"), re.compile(r"\bngspice-(\S+)")))
 
 
 class RingsReportError(Exception):
@@ -27,26 +23,7 @@ class RingsReportError(Exception):
 
 def bound():
     """The ring gate's limit (%), from the specification's part file."""
-    row = spec_rows(SPEC, [GATE], RingsReportError)[GATE]
-    if row.get("unit") != "%":
-        raise RingsReportError(f"{SPEC}: [[spec]] {GATE} is not in %")
-    return row["max"]
-
-
-def versions():
-    """Each tool's version as it answers on PATH when the report is written."""
-    out = {}
-    for name, command, pattern in TOOLS:
-        if not shutil.which(command[0]):
-            raise RingsReportError(f"{command[0]} ({name}) not found on PATH; the report names its version")
-        proc = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        m = pattern.search(proc.stdout + proc.stderr)
-        if proc.returncode != 0 or not m:
-            said = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[:3])
-            raise RingsReportError(f"`{' '.join(command)}` exited {proc.returncode} with no version of {name}: "
-                                   f"{said or 'no output'}")
-        out[name] = m.group(1)
-    return out
+    return percent_bound(SPEC, GATE, RingsReportError)
 
 
 def order(r):
@@ -76,18 +53,7 @@ def pct(value):
 
 
 def scope(cfg, rows, path, not_run):
-    """The cells of the table. A cell said not to have run that has rows, or a mission cell that
-    has none and is not said so, means the file is of another run."""
-    have = sorted({r.cell for r in rows})
-    stale = [c for c in not_run if c in have]
-    if stale:
-        raise RingsReportError(f"{path}: holds rings of {listing(stale)}, which this scope did not run; "
-                               f"the file is of another run")
-    absent = [c for c in cfg["cells"]["mission"] if c not in have and c not in not_run]
-    if absent:
-        raise RingsReportError(f"{path}: no rings of {listing(absent)}; run the rings stage on "
-                               f"{'it' if len(absent) == 1 else 'them'}")
-    return have
+    return table_scope(cfg, rows, path, not_run, "rings", RingsReportError)
 
 
 def worst(rows, figure):
@@ -275,7 +241,7 @@ def run(cfg, corner, rows_path, out_dir, ci=False, not_run=()) -> Path:
     rows = sorted(table.read(rows_path), key=order)
     limit = bound()
     cells = scope(cfg, rows, rows_path, not_run)
-    tools = versions()
+    tools = versions(RingsReportError)
     commit = describe()
     run_name = f"{shown(rows_path)} of {stamp(rows_path)}, commit {commit}"
 
@@ -284,15 +250,5 @@ def run(cfg, corner, rows_path, out_dir, ci=False, not_run=()) -> Path:
     lines += figure_section(limit, run_name)
 
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path, png = out_dir / "rings.md", out_dir / PNG
-    fresh_md, fresh_png = path.with_name(path.name + ".tmp"), png.with_name(png.name + ".tmp")
-    try:
-        plot(rows, limit, run_name, fresh_png)
-        fresh_md.write_text("\n".join(lines).rstrip("\n") + "\n")
-        fresh_png.replace(png)
-        fresh_md.replace(path)
-    finally:
-        fresh_png.unlink(missing_ok=True)
-        fresh_md.unlink(missing_ok=True)
-    return path
+    return write_report(out_dir / "rings.md", out_dir / PNG, lines,
+                        lambda png: plot(rows, limit, run_name, png))

@@ -2,6 +2,8 @@
 interconnect study, Section IV, Figure 12); it is printed only for a pin whose kept state ran on
 all three netlist kinds. What the table of the build lacks is listed as not run."""
 import json
+import re
+import shutil
 import subprocess
 import time
 import tomllib
@@ -29,6 +31,68 @@ def spec_rows(path, names, error):
     if absent:
         raise error(f"{path}: no [[spec]] with a max for {listing(absent)}")
     return out
+
+
+# the tools whose versions the timing reports name, and how each prints it
+TOOLS = (("OpenSTA", ("sta", "-version"), re.compile(r"^\s*(\d+(?:\.\d+)+)\s*$", re.M)),
+         ("ngspice", ("ngspice", "--version"), re.compile(r"\bngspice-(\S+)")))
+
+
+def percent_bound(path, gate, error):
+    """A gate's limit (%), from the specification's part file; a row in another unit raises `error`."""
+    row = spec_rows(path, [gate], error)[gate]
+    if row.get("unit") != "%":
+        raise error(f"{path}: [[spec]] {gate} is not in %")
+    return row["max"]
+
+
+def versions(error):
+    """Each tool's version as it answers on PATH when the report is written; a tool missing or
+    silent raises `error`."""
+    out = {}
+    for name, command, pattern in TOOLS:
+        if not shutil.which(command[0]):
+            raise error(f"{command[0]} ({name}) not found on PATH; the report names its version")
+        proc = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        m = pattern.search(proc.stdout + proc.stderr)
+        if proc.returncode != 0 or not m:
+            said = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[:3])
+            raise error(f"`{' '.join(command)}` exited {proc.returncode} with no version of {name}: "
+                        f"{said or 'no output'}")
+        out[name] = m.group(1)
+    return out
+
+
+def scope(cfg, rows, path, not_run, noun, error):
+    """The cells of a stage's table (`noun` names its rows and the stage). A cell said not to have
+    run that has rows, or a mission cell that has none and is not said so, means the file is of
+    another run."""
+    have = sorted({r.cell for r in rows})
+    stale = [c for c in not_run if c in have]
+    if stale:
+        raise error(f"{path}: holds {noun} of {listing(stale)}, which this scope did not run; "
+                    f"the file is of another run")
+    absent = [c for c in cfg["cells"]["mission"] if c not in have and c not in not_run]
+    if absent:
+        raise error(f"{path}: no {noun} of {listing(absent)}; run the {noun} stage on "
+                    f"{'it' if len(absent) == 1 else 'them'}")
+    return have
+
+
+def write_report(md, png, lines, plot):
+    """A report and its figure (`plot(path)` draws it), each written beside its old copy first, so
+    a failure leaves the old report whole."""
+    Path(md).parent.mkdir(parents=True, exist_ok=True)
+    fresh_md, fresh_png = md.with_name(md.name + ".tmp"), png.with_name(png.name + ".tmp")
+    try:
+        plot(fresh_png)
+        fresh_md.write_text("\n".join(lines).rstrip("\n") + "\n")
+        fresh_png.replace(png)
+        fresh_md.replace(md)
+    finally:
+        fresh_png.unlink(missing_ok=True)
+        fresh_md.unlink(missing_ok=True)
+    return md
 
 
 def stamp(path):

@@ -9,8 +9,9 @@ from .. import config
 
 SCRIPT = config.ROOT / "decks" / "lap.tcl"
 _PASS = re.compile(r"^pass (\d+): in rise (\S+) fall (\S+); end rise (\S+) fall (\S+)$")
-_PIN = re.compile(r"^\s*([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
-_TROUBLE = re.compile(r"^\s*(Warning|Error)\b", re.I)
+# a pin line of report_checks -fields {slew input_pin}: slew, delay, arrival, edge, pin, (cell)
+PIN_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
+TROUBLE = re.compile(r"^\s*(Warning|Error)\b", re.I)
 
 
 class LapError(Exception):
@@ -69,7 +70,7 @@ def parse(log, where, stage_pin, end_pin):
     pin, or an unparsed pin line fails, naming the log."""
     passes, paths, current = [], {}, None
     for line in log.splitlines():
-        if _TROUBLE.match(line):
+        if TROUBLE.match(line):
             raise LapError(f"{where}: OpenSTA said: {line.strip()}")
         m = _PASS.match(line.strip())
         if m:
@@ -83,7 +84,7 @@ def parse(log, where, stage_pin, end_pin):
             continue
         if current is None:
             continue
-        m = _PIN.match(line)
+        m = PIN_LINE.match(line)
         if m:
             paths[current][m.group(5)] = (float(m.group(3)), float(m.group(1)), m.group(4))
     for edge in ("rise", "fall"):

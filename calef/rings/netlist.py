@@ -26,7 +26,7 @@ class Ring:
 
     @property
     def when(self):
-        return "&".join(p if v else f"!{p}" for p, v in self.state)
+        return logic.when_text(self.state)
 
     @property
     def key(self):

@@ -1,5 +1,3 @@
-import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +13,6 @@ NUMBERS = ("width_um", "length_um", "sta_period_ps", "sta_freq_mhz", "ngspice_pe
            "worst_stage_error_pct", "kit_period_ps", "kit_error_pct")
 POSITIVE = ("sta_period_ps", "sta_freq_mhz", "ngspice_period_ps", "ngspice_freq_mhz", "ngspice_tplh_ps",
             "ngspice_tphl_ps", "sta_tplh_ps", "sta_tphl_ps", "kit_period_ps")
-_CHECKSUM = re.compile(r"[0-9a-f]{64}")
 
 
 class TableError(Exception):
@@ -110,35 +107,16 @@ def parse(r):
     return Row(**dict(r, **{k: int(r[k]) for k in INTEGERS}, **{k: float(r[k]) for k in NUMBERS}))
 
 
+def checked(where, x):
+    """A ring has an odd count of at least three stages and a fan-out of one or more, and its errors
+    and frequencies follow from its periods and delays."""
+    if x.stages < 3 or x.stages % 2 == 0 or x.fanout < 1:
+        raise TableError(f"{where} {x.stages} stages at FO{x.fanout}: a ring has an odd count of at least 3")
+    derived(where, x)
+
+
 def read(path):
     """rings.csv as Rows. A missing file, a garbled or repeated line, a figure that is not finite,
     a period or delay that is not positive, or a checksum that is not a SHA-256 fails, naming the
     file and the line."""
-    path = Path(path)
-    out, seen = [], set()
-    for n, r in common.read_table(path, FIELDS, TableError, "rings"):
-        where = f"{path}: line {n}:"
-        if None in r or None in r.values():
-            raise TableError(f"{where} garbled line, {len(FIELDS)} fields expected")
-        try:
-            x = parse(r)
-        except ValueError:
-            raise TableError(f"{where} garbled number in {dict(r)}") from None
-        bad = [k for k in NUMBERS if not math.isfinite(getattr(x, k))]
-        if bad:
-            raise TableError(f"{where} {', '.join(bad)} not finite")
-        bad = [k for k in POSITIVE if getattr(x, k) <= 0]
-        if bad:
-            raise TableError(f"{where} {', '.join(bad)} not positive")
-        if x.stages < 3 or x.stages % 2 == 0 or x.fanout < 1:
-            raise TableError(f"{where} {x.stages} stages at FO{x.fanout}: a ring has an odd count of at least 3")
-        derived(where, x)
-        if not _CHECKSUM.fullmatch(x.checksum):
-            raise TableError(f"{where} checksum {x.checksum!r} is not a SHA-256 in hex")
-        if x.key in seen:
-            raise TableError(f"{where} a second row of the same ring")
-        seen.add(x.key)
-        out.append(x)
-    if not out:
-        raise TableError(f"{path}: no rows")
-    return out
+    return common.read_checked(Path(path), FIELDS, TableError, "rings", parse, NUMBERS, POSITIVE, checked, "ring")
