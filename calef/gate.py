@@ -11,14 +11,17 @@ class Worst:
     what: str
 
 
-def worst_error(tables, describe, nothing):
-    """The row of largest abs(error_pct) over several (label, rows) tables; a tie goes to the first
-    row given. No row at all raises `nothing`."""
+def worst_error(tables, describe, nothing, laps=(("", "error_pct"),)):
+    """The figure of largest abs(error) over several (label, rows) tables, each row giving one
+    error a (name, field) of `laps`; a tie goes to the first row given and, within a row, to the
+    first of `laps`. `describe(row, name)` names it. No row at all raises `nothing`."""
     best = None
     for label, rows in tables:
         for r in rows:
-            if best is None or abs(r.error_pct) > best.value:
-                best = Worst(abs(r.error_pct), f"{describe(r)} ({label})")
+            for name, field in laps:
+                value = abs(getattr(r, field))
+                if best is None or value > best.value:
+                    best = Worst(value, f"{describe(r, name)} ({label})")
     if best is None:
         raise nothing
     return best

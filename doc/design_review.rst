@@ -416,8 +416,12 @@ reproducibility of a step suffers.
        fast state is timed with a slow state's edge.
      - medium
      - Side pins are tied as constants in the lap's Verilog; each lap also runs on the ring's
-       state view.
-     - Ties built (calef.rings.netlist.verilog; tests/test_rings.py
-       test_lap_verilog_stages_dummies_and_ties). State views not built yet
-       (part:ring-state-views).
+       state view, the project Liberty with the ring pin's timing groups reduced to the one
+       whose ``when`` holds under the ties, and the ring gate holds both laps.
+     - tests/test_rings.py (test_lap_verilog_stages_dummies_and_ties,
+       test_worst_lap_over_both_libraries); tests/test_state_view.py (the view's groups and
+       refusals, and OpenSTA's slew at Y on the tied a22oi_1 of tests/cases against a hand
+       reading, on the view and on the merged library); tests/test_ring_committed.py (the view
+       in each ring's checksum); the fault ``view_keeps_default``; the ``ring_laps`` gate over
+       both laps of every ring of the full job.
 

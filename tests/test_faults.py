@@ -182,7 +182,8 @@ def test_fit_checks_catch_fo2_for_fo4(fitted):
 
 
 PART_FAULTS = {"elmore_factor": "calef/wires/elmore.py", "dropped_node_cap": "calef/wires/mna.py",
-               "lap_at_stage_pin": "calef/rings/lap.py", "path_edges_swapped": "calef/paths/run.py"}
+               "lap_at_stage_pin": "calef/rings/lap.py", "path_edges_swapped": "calef/paths/run.py",
+               "view_keeps_default": "calef/liberty/view.py"}
 
 
 @pytest.mark.parametrize("name", sorted(PART_FAULTS))
@@ -306,6 +307,40 @@ def test_lap_at_stage_pin_fault_shortens_the_lap_past_the_ring_bound(tmp_path):
     with open(config.ROOT / "signoff" / "calef.rings.toml", "rb") as f:
         bound = tomllib.load(f)["spec"][0]["max"]
     assert abs(float(done.stdout) / clean - 1) * 100 > bound
+
+
+def test_view_keeps_default_fault_times_a_fast_state_ring_past_the_ring_bound(tmp_path):
+    """The copy's state view of a22oi_1 A2 with B1 = B2 = 0, timed on this build's CI ring of
+    that state: the lap on the view moves from within the ring bound to past it."""
+    from calef import kit
+    from calef.rings import netlist, render, run, spef, table
+    from calef.wires import geometry
+    cfg = config.load()
+    corner = config.corner(cfg, "tt")
+    source = need(render.project_liberty(cfg, corner, config.BUILD), "merge")
+    shutil.copytree(config.ROOT / "calef", tmp_path / "calef", ignore=shutil.ignore_patterns("__pycache__"))
+    apply(FAULTS / "view_keeps_default.patch", tmp_path)
+    probe = ("import sys; from calef.liberty import merge, view; "
+             "print(view.text(merge.read(sys.argv[1]), sys.argv[2], 'A2', 'A1&!B1&!B2', sys.argv[1]), end='')")
+    done = python(tmp_path, "-c", probe, str(source), config.full_name(cfg, CELL))
+    assert done.returncode == 0, done.stderr
+    faulty = tmp_path / "view.lib"
+    faulty.write_text(done.stdout)
+    assert 'when : "A1&!B1&!B2"' not in faulty.read_text()
+
+    wires = netlist.wires_of(cfg, geometry.read(need(config.BUILD / "data" / "wire_rc.csv", "wires")))
+    ring = netlist.Ring(CELL, "A2", "Y", (("A1", 1), ("B1", 0), ("B2", 0)), 5, 1, "close", wires["close"])
+    [row] = [r for r in table.read(need(config.BUILD / "data" / "rings.csv", "rings")) if r.key == ring.key]
+    folder = tmp_path / "lap"
+    folder.mkdir()
+    (folder / "lap.v").write_text(netlist.verilog(cfg, ring))
+    (folder / "lap.spef").write_text(spef.text(cfg, ring))
+    data = kit.load(config.BUILD / "kit" / "tt.json")
+    lap = run.timed(cfg, ring, faulty, folder, render.first_slew(data, CELL), "fault")
+    error = table.error_pct(lap.period * render.header(data)["time_s"] / 1e-12, row.ngspice_period_ps)
+    with open(config.ROOT / "signoff" / "calef.rings.toml", "rb") as f:
+        bound = tomllib.load(f)["spec"][0]["max"]
+    assert abs(row.view_error_pct) <= bound < abs(error)
 
 
 def test_path_edges_swapped_fault_judges_each_path_against_the_other_edge(tmp_path):

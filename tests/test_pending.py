@@ -88,7 +88,8 @@ def test_every_arc_left_out_stands_on_the_list():
 
 SIGNOFF = config.ROOT / "signoff"
 # each locked part file and the pending row that stands for it until calef.toml includes it
-PARTS = {"calef.wires.toml": "part:wires", "calef.rings.toml": "part:rings", "calef.paths.toml": "part:timed-paths"}
+PARTS = {"calef.wires.toml": "part:wires", "calef.rings.toml": "part:rings", "calef.paths.toml": "part:timed-paths",
+         "calef.ss.toml": "corner:ss", "calef.ff.toml": "corner:ff"}
 SPEC_LIMITS = {"calef.wires.toml": {"solver": 1, "elmore": 5, "driver": 25},
                "calef.rings.toml": {"ring_laps": 10}, "calef.paths.toml": {"timed_paths": 10}}
 

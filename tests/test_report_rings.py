@@ -19,14 +19,18 @@ def cfg():
     return config.load(config.DEFAULT)
 
 
-def ring(cell, state, fanout, spice, sta, kit, stages=5, wire="close", arcs=(40.0, 30.0, 42.0, 30.0)):
-    """A row of rings.csv; `arcs` are ngspice tPLH and tPHL, then STA tPLH and tPHL (ps)."""
+def ring(cell, state, fanout, spice, sta, kit, stages=5, wire="close", arcs=(40.0, 30.0, 42.0, 30.0), view=None):
+    """A row of rings.csv; `arcs` are ngspice tPLH and tPHL, then STA tPLH and tPHL (ps); the
+    view's period is the STA period unless given."""
     tplh, tphl, sta_tplh, sta_tphl = arcs
+    view = sta if view is None else view
     key = (cell, state, stages, fanout, wire)
     return dict(cell=cell, pin=PINS[cell], state=state, stages=str(stages), fanout=str(fanout), wire=wire,
                 metal="metal1", width_um=f"{WIDTH[wire]:g}", length_um="200", sta_period_ps=f"{sta:.7g}",
                 sta_freq_mhz=f"{1e6 / sta:.7g}", ngspice_period_ps=f"{spice:.7g}",
                 ngspice_freq_mhz=f"{1e6 / spice:.7g}", error_pct=f"{table.error_pct(sta, spice):.4f}",
+                view_period_ps=f"{view:.7g}", view_freq_mhz=f"{1e6 / view:.7g}",
+                view_error_pct=f"{table.error_pct(view, spice):.4f}",
                 ngspice_tplh_ps=f"{tplh:g}", ngspice_tphl_ps=f"{tphl:g}", sta_tplh_ps=f"{sta_tplh:g}",
                 sta_tphl_ps=f"{sta_tphl:g}",
                 worst_stage_error_pct=f"{table.worst_stage(sta_tplh, sta_tphl, tplh, tphl):.4f}",
@@ -95,6 +99,33 @@ def test_spread_over_states(cfg, tmp_path, least, largest):
     assert f"| a22oi_1 | A2 | 5 | 1 | close | 3 | 600.0 | {{{least}}} | 648.0 | {{{largest}}} | 8.00 |" in states
     assert "inv_2" not in states
     assert "The kit's lap gives one period over the side states of 0 of these 1 groups." in states
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_views_name_the_largest_departure_in_either_order(cfg, tmp_path, swapped):
+    # a22oi_1 FO1: project 660 ps against the view's 600 ps, +10.00 %; FO4: 1030 against 1000, +3.00 %
+    rows = [ring("a22oi_1", "A1&!B1&!B2", 1, spice=590.0, sta=660.0, kit=700.0, view=600.0),
+            ring("a22oi_1", "A1&!B1&!B2", 4, spice=1010.0, sta=1030.0, kit=1100.0, view=1000.0),
+            ring("inv_2", "", 1, spice=500.0, sta=510.0, kit=490.0)]
+    text = report(cfg, tmp_path, rows[::-1] if swapped else rows, in_order=True)
+    views = section(text, "State views")
+    assert ("departs from the lap on the view in 2 of 3 rings, by +10.0 % at most, on the a22oi_1 ring on A2 "
+            "{A1&!B1&!B2}, N = 5, FO1, close wire.") in views
+    assert "The two laps give the same period in 1 ring, of the cell inv_2." in views
+    assert "python -m calef.liberty.view --cell a22oi_1 --pin A1 --when 'A2&!B1&!B2'" in views
+    assert "OpenSTA " in views and "passes on from the output the largest slew" in views
+    periods = section(text, "Periods")
+    assert "| 590.0 | 660.0 | +11.9 | 600.0 | +1.7 | +10.0 |" in periods
+    assert "| 1010.0 | 1030.0 | +2.0 | 1000.0 | -1.0 | +3.0 |" in periods
+
+
+@pytest.mark.parametrize("past, result", [(0.0, "The gate passes."), (0.01, "The gate is missed")])
+def test_the_gate_takes_the_view_lap(cfg, tmp_path, past, result):
+    limit = rings.bound()
+    rows = [ring("a22oi_1", "A1&!B1&!B2", 1, spice=1000.0, sta=1000.0, kit=1000.0, view=1000.0 - 10 * (limit + past))]
+    gate = section(report(cfg, tmp_path, rows), "Gate")
+    assert f"The worst on the state views is {-(limit + past):+.1f} % on the a22oi_1 ring" in gate
+    assert result in gate
 
 
 def test_missing_table(cfg, tmp_path):

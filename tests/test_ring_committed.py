@@ -6,6 +6,7 @@ import pytest
 
 from calef import config, kit
 from calef.benches import fanout
+from calef.liberty import view
 from calef.rings import committed, gates, netlist, render, run, table, window
 from calef.wires import geometry
 from conftest import need
@@ -72,16 +73,25 @@ def test_a_garbled_row_fails_naming_the_line(build, tmp_path):
         table.read(path)
 
 
-def test_a_change_to_the_ladder_writer_alone_changes_every_ring_with_a_wire(build, monkeypatch):
+def every_ring(build):
+    cfg = build["cfg"]
+    return run.specs(cfg, build["data"], committed.pins_of(cfg, table.read(build["sample"]), build["sample"]),
+                     build["wires"])
+
+
+def checksums(build, specs):
     cfg, corner, data = build["cfg"], build["corner"], build["data"]
-    pins = committed.pins_of(cfg, table.read(build["sample"]), build["sample"])
-    specs = run.specs(cfg, data, pins, build["wires"])
-    digests = render.digests(cfg, corner, config.BUILD)
-    facts = render.facts_of(cfg, corner, sorted(pins), config.BUILD)
+    digests = render.digests(cfg, corner, config.BUILD, specs.values())
+    facts = render.facts_of(cfg, corner, sorted({r.cell for r in specs.values()}), config.BUILD)
     hdr = render.header(data)
+    return {k: render.checksum(cfg, corner, hdr, data, facts, r, digests, config.BUILD) for k, r in specs.items()}
+
+
+def test_a_change_to_the_ladder_writer_alone_changes_every_ring_with_a_wire(build, monkeypatch):
+    specs = every_ring(build)
 
     def sums():
-        return {k: render.checksum(cfg, corner, hdr, data, facts, r, digests, config.BUILD) for k, r in specs.items()}
+        return checksums(build, specs)
     before = sums()
     original = geometry.ladder_cards
 
@@ -93,12 +103,27 @@ def test_a_change_to_the_ladder_writer_alone_changes_every_ring_with_a_wire(buil
     assert all(before[k] != after[k] for k in specs)
 
 
+def test_a_change_to_the_state_view_alone_changes_the_rings_of_pins_with_several_groups(build, monkeypatch):
+    # a view that keeps every group of the ring pin differs from the true view only where the pin
+    # has a group a state, here a22oi_1 A2 and mux2i_1 S
+    specs = every_ring(build)
+    before = checksums(build, specs)
+    original = view.reduced
+    monkeypatch.setattr(view, "reduced", lambda lib, full, pin, when, where:
+                        (lib, original(lib, full, pin, when, where)[1]))
+    after = checksums(build, specs)
+    changed = {r.cell for k, r in specs.items() if before[k] != after[k]}
+    kept = {r.cell for k, r in specs.items() if before[k] == after[k]}
+    assert changed == {"a22oi_1", "mux2i_1"}
+    assert kept == {"inv_2", "nand2_4", "nor3_1", "o21ai_2"}
+
+
 def test_the_bench_prints_the_worst_lap_over_both_tables(build):
     proc = subprocess.run([sys.executable, "-m", "calef.rings.gates"], cwd=config.ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     value = float(proc.stdout.split("=")[1])
     rows = build["fresh"] + table.read(build["sample"])
-    assert value == pytest.approx(max(abs(r.error_pct) for r in rows), abs=1e-3)
+    assert value == pytest.approx(max(max(abs(r.error_pct), abs(r.view_error_pct)) for r in rows), abs=1e-3)
 
 
 @pytest.fixture(scope="module")

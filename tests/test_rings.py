@@ -301,12 +301,14 @@ def test_receivers_of_the_last_net_name_xend_first():
     assert netlist.receivers(ring, 2)[0] == "x3:A2"
 
 
-def sample_row(cell="inv_2", stages=5, fanout=1, width="close", lap_ns=(0.2077, 0.2254), spice_ps=420.0):
+def sample_row(cell="inv_2", stages=5, fanout=1, width="close", lap_ns=(0.2077, 0.2254), spice_ps=420.0,
+               view_ns=(0.2051, 0.2229)):
     ring = netlist.Ring(cell, "A", "Y", (), stages, fanout, width, WIRE)
     sta = lap.Lap(lap_ns[0], lap_ns[1], 0.0633, 0.0810, 0.0899, 0.0513, 1)
+    view = lap.Lap(view_ns[0], view_ns[1], 0.0631, 0.0806, 0.0889, 0.0508, 1)
     measured = period.Measured(spice_ps * 1e-12, 80e-12, 62e-12, 0.2)
     kit_lap = lap.Lap(0.21, 0.22, 0.064, 0.08, 0.09, 0.05, 1)
-    return table.row(ring, sta, measured, kit_lap, 1e-9, "0123456789abcdef" * 4)
+    return table.row(ring, sta, view, measured, kit_lap, 1e-9, "0123456789abcdef" * 4)
 
 
 def test_rings_table_round_trip(tmp_path):
@@ -320,6 +322,10 @@ def test_rings_table_round_trip(tmp_path):
     first = got[0]
     assert first.sta_period_ps == pytest.approx(433.1, rel=1e-6)
     assert first.error_pct == pytest.approx((433.1 - 420.0) / 420.0 * 100, abs=1e-4)
+    # the view's lap of 205.1 + 222.9 ps against the same ngspice period
+    assert first.view_period_ps == pytest.approx(428.0, rel=1e-6)
+    assert first.view_freq_mhz == pytest.approx(1e6 / 428.0, rel=1e-6)
+    assert first.view_error_pct == pytest.approx((428.0 - 420.0) / 420.0 * 100, abs=1e-4)
 
 
 def broken(tmp_path, last):
@@ -347,6 +353,8 @@ def line_of(row):
     ("even stages", changed(stages="4"), "4 stages"),
     ("ngspice period zero", changed(ngspice_period_ps="0"), "ngspice_period_ps not positive"),
     ("sta period negative", changed(sta_period_ps="-431.2"), "sta_period_ps not positive"),
+    ("view period zero", changed(view_period_ps="0"), "view_period_ps not positive"),
+    ("view error missing", changed(view_error_pct=""), "garbled number"),
     ("checksum short", changed(checksum="0123456789abcdef" * 3 + "0123456789abcde"), "not a SHA-256"),
     ("checksum not hex", changed(checksum="0123456789abcdeg" * 4), "not a SHA-256"),
 ])
@@ -368,7 +376,7 @@ def test_an_error_column_edited_alone_fails(tmp_path, shift, fails):
         table.read(path)
 
 
-@pytest.mark.parametrize("field", ["kit_error_pct", "worst_stage_error_pct"])
+@pytest.mark.parametrize("field", ["view_error_pct", "kit_error_pct", "worst_stage_error_pct"])
 def test_the_other_error_columns_follow_their_figures(tmp_path, field):
     row = sample_row(stages=7)
     path, n = broken(tmp_path, dict(row, **{field: f"{float(row[field]) + 0.5:.4f}"}))
@@ -376,10 +384,11 @@ def test_the_other_error_columns_follow_their_figures(tmp_path, field):
         table.read(path)
 
 
-def test_a_frequency_not_one_over_its_period_fails(tmp_path):
+@pytest.mark.parametrize("field", ["ngspice_freq_mhz", "view_freq_mhz"])
+def test_a_frequency_not_one_over_its_period_fails(tmp_path, field):
     row = sample_row(stages=7)
-    path, n = broken(tmp_path, dict(row, ngspice_freq_mhz=f"{float(row['ngspice_freq_mhz']) * 2:.7g}"))
-    with pytest.raises(table.TableError, match=f"line {n}: ngspice_freq_mhz .* is not 1 /"):
+    path, n = broken(tmp_path, dict(row, **{field: f"{float(row[field]) * 2:.7g}"}))
+    with pytest.raises(table.TableError, match=f"line {n}: {field} .* is not 1 /"):
         table.read(path)
 
 
@@ -389,9 +398,13 @@ def test_worst_stage_takes_the_larger_error_in_size(lh, hl, worst):
     assert got == pytest.approx(worst, rel=1e-9)
 
 
+def lap_row(error, view_error, **where):
+    return table.parse(dict(sample_row(**where), error_pct=f"{error}", view_error_pct=f"{view_error}"))
+
+
 def test_worst_lap_in_either_order():
-    small = table.parse(dict(sample_row(), error_pct="1.5"))
-    large = table.parse(dict(sample_row(width="wide"), error_pct="-2.0"))
+    small = lap_row(1.5, 1.0)
+    large = lap_row(-2.0, 0.5, width="wide")
     orders = [([("this build", [small, large])], "this build"), ([("this build", [large, small])], "this build"),
               ([("this build", [small]), ("committed", [large])], "committed"),
               ([("committed", [large]), ("this build", [small])], "committed")]
@@ -399,6 +412,26 @@ def test_worst_lap_in_either_order():
         got = gates.worst_lap(tables)
         assert got.value == 2.0
         assert got.what == f"{gates.describe(large)} ({label})"
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_worst_lap_over_both_libraries(swapped):
+    # the state view's lap is the worst in one row, the project Liberty's in the other
+    by_view = lap_row(1.0, -3.5)
+    by_project = lap_row(2.5, 0.5, width="wide")
+    rows = [by_project, by_view][::-1 if swapped else 1]
+    got = gates.worst_lap([("this build", rows)])
+    assert got.value == 3.5
+    assert got.what == f"{gates.describe(by_view, 'state view')} (this build)"
+    assert "STA on the state view" in got.what and "(-3.50 %)" in got.what
+    got = gates.worst_lap([("this build", [lap_row(1.0, -3.5), lap_row(4.0, 0.5, width="wide")][::-1 if swapped else 1])])
+    assert got.value == 4.0 and "STA on the project Liberty" in got.what and "(+4.00 %)" in got.what
+
+
+@pytest.mark.parametrize("project, view", [(2.0, -2.0), (-2.0, 2.0)])
+def test_a_tie_between_the_laps_of_a_row_goes_to_the_project_liberty(project, view):
+    got = gates.worst_lap([("this build", [lap_row(project, view)])])
+    assert got.value == 2.0 and "STA on the project Liberty" in got.what
 
 
 def test_ring_deck_names_every_stage_and_dummy():

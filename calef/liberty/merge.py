@@ -1,10 +1,3 @@
-"""Cells are written in the order of [cells] mission, whatever order they are asked in.
-
-Every one-cell file must carry the first file's header, so that a committed file of another
-corner or other units fails here rather than in STA. Templates are merged by content: one name
-with two contents fails. A table's own index overrides its template's, so a template index
-is held only to the table's size, and a template without one fails (ABC cannot read it).
-"""
 from pathlib import Path
 
 from .. import config, kit
@@ -43,6 +36,8 @@ def sources(cfg, cells, build, committed):
     return out
 
 
+# every one-cell file carries the first file's header, so that a committed file of another
+# corner or other units fails here rather than in STA
 def header_text(lib):
     return str(type(lib)(lib.group_name, lib.args, lib.attributes,
                          [g for g in lib.groups if g.group_name not in (TEMPLATE, "cell")]))
@@ -68,7 +63,8 @@ def index(group, name, path):
 
 def check_tables(cell, templates, path):
     """Every table names a template of its library and has an index of its own, of the size of
-    the template's."""
+    the template's: a table's own index overrides its template's, so a template's is held only
+    to the table's size, and a template without one fails because ABC cannot read it."""
     for g in writer._walk(cell):
         if g.group_name not in writer.TABLES.values():
             continue
@@ -110,6 +106,8 @@ def add_templates(templates, lib, path):
 
 
 def merge(cfg, corner, cells, build=config.BUILD, committed=None):
+    """Cells in the order of [cells] mission, whatever order they are asked in; templates merged
+    by content, so one name with two contents fails."""
     paths = sources(cfg, cells, build, committed)
     if not paths:
         raise writer.LibertyError("no cell to merge")
@@ -130,8 +128,18 @@ def merge(cfg, corner, cells, build=config.BUILD, committed=None):
     fresh = [c for c in paths if c in cells]
     taken = [c for c in paths if c not in cells]
     out = Path(build) / "lib" / f"calef_{cfg['kit']['name']}_{corner['name']}.lib"
+    return write(out, banner(corner, fresh, taken, committed), lib)
+
+
+def write(out, banner_text, lib):
+    return write_text(out, banner_text + str(lib) + "\n")
+
+
+def write_text(out, text):
+    """Written beside `out` and moved over it, so a failure leaves the old file whole."""
+    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
-    tmp.write_text(banner(corner, fresh, taken, committed) + str(lib) + "\n")
+    tmp.write_text(text)
     tmp.replace(out)
     return out

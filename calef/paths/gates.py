@@ -22,7 +22,7 @@ def describe(r):
 def worst_path(tables):
     """The bench and edge of largest abs(path error) over several (label, rows) tables; a tie goes
     to the first row given."""
-    return gate.worst_error(tables, describe, GateError("no path to judge"))
+    return gate.worst_error(tables, lambda r, _: describe(r), GateError("no path to judge"))
 
 
 def judged(cfg, corner, build, committed_path):

@@ -58,7 +58,12 @@ def scope(cfg, rows, path, not_run):
 
 def worst(rows, figure):
     """The row of largest abs(figure); a tie goes to the first in the report's order."""
-    return max(rows, key=lambda r: abs(getattr(r, figure)))
+    return max(rows, key=lambda r: abs(figure(r) if callable(figure) else getattr(r, figure)))
+
+
+def departure(r):
+    """The lap on the project Liberty less the lap on the ring's state view, in % of the view's."""
+    return table.error_pct(r.sta_period_ps, r.view_period_ps)
 
 
 def head(cfg, corner, rows_path, cells, commit, ci, not_run):
@@ -122,28 +127,64 @@ def periods_section(rows):
              "One row a ring, by cell, side state, N, FO and wire. The side state is none for a cell of one "
              "input.", "",
              "| cell | pin | side state | N | FO | wire | ngspice period (ps) | STA period (ps) | error (%) | "
-             "worst stage error (%) | kit period (ps) | kit error (%) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "view period (ps) | view error (%) | STA less view (%) | worst stage error (%) | kit period (ps) | "
+             "kit error (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         lines.append(f"| {r.cell} | {r.pin} | {state_name(r)} | {r.stages} | {r.fanout} | {r.wire} | "
                      f"{r.ngspice_period_ps:.1f} | {r.sta_period_ps:.1f} | {signed(r.error_pct)} | "
+                     f"{r.view_period_ps:.1f} | {signed(r.view_error_pct)} | {signed(departure(r))} | "
                      f"{signed(r.worst_stage_error_pct)} | {r.kit_period_ps:.1f} | {signed(r.kit_error_pct)} |")
     return lines + [""]
 
 
 def gate_section(rows, limit):
-    own, kit = worst(rows, "error_pct"), worst(rows, "kit_error_pct")
-    met = abs(own.error_pct) <= limit
+    own, view, kit = worst(rows, "error_pct"), worst(rows, "view_error_pct"), worst(rows, "kit_error_pct")
+    met = abs(own.error_pct) <= limit and abs(view.view_error_pct) <= limit
     kit_met = abs(kit.kit_error_pct) <= limit
     return ["## Gate", "",
-            f"The ring gate holds abs(STA period - ngspice period), in % of ngspice, on the project Liberty to "
-            f"at most {limit:g} %, the specification's limit. The signoff gate also takes every committed "
-            f"row, while this report judges the rows of its own table.", "",
+            f"The ring gate holds abs(STA period - ngspice period), in % of ngspice, to at most {limit:g} %, the "
+            f"specification's limit, on both laps of every ring: on the project Liberty and on the ring's state "
+            f"view. The signoff gate also takes every committed row, while this report judges the rows of its "
+            f"own table.", "",
             f"The worst lap error on the project Liberty is {pct(own.error_pct)} on the {ring_name(own)}. "
-            + ("The gate passes." if met else f"The gate is missed, because the error is past {limit:g} %."), "",
+            f"The worst on the state views is {pct(view.view_error_pct)} on the {ring_name(view)}. "
+            + ("The gate passes." if met else f"The gate is missed, because an error is past {limit:g} %."), "",
             f"The worst lap error on the kit's Liberty is {pct(kit.kit_error_pct)} on the {ring_name(kit)}, "
             f"{'within' if kit_met else 'past'} the same bound. The kit's figure is given for comparison and "
             f"is not a gate.", ""]
+
+
+def views_section(rows, tools, corner, cfg):
+    same = [r for r in rows if r.sta_period_ps == r.view_period_ps]
+    apart = [r for r in rows if r.sta_period_ps != r.view_period_ps]
+    lines = ["## State views", "",
+             f"The lap's Verilog ties every side pin to a constant, so exactly one timing group of the ring pin, "
+             f"the one whose `when` holds, is enabled. OpenSTA {tools['OpenSTA']} takes that group's delay, but "
+             f"passes on from the output the largest slew over every timing group of the driven pin, the disabled "
+             f"ones included, so the next stage is timed with another state's edge. Each lap is therefore timed a "
+             f"second time on the ring's state view: the project Liberty in which the ring cell's timing groups "
+             f"from the ring pin are reduced to the one whose `when` holds under the ring's ties, or to the pin's "
+             f"only group where it has one state. Every other cell and pin is left as it is.", ""]
+    if apart:
+        far = worst(apart, departure)
+        lines += [f"The lap on the project Liberty departs from the lap on the view in {len(apart)} of "
+                  f"{len(rows)} rings, by {pct(departure(far))} at most, on the {ring_name(far)}. The column "
+                  f"STA less view of the periods table gives each ring's figure, in % of the view's period.", ""]
+    else:
+        lines += ["The lap on the project Liberty equals the lap on the view in every ring of this table.", ""]
+    if same:
+        cells = sorted({r.cell for r in same})
+        lines += [f"The two laps give the same period in {len(same)} ring{'' if len(same) == 1 else 's'}, of the "
+                  f"cell{'' if len(cells) == 1 else 's'} {listing(cells)}.", ""]
+    lib = f"liberty/calef_{cfg['kit']['name']}_{corner['name']}.lib"
+    lines += ["A team whose own ring or path ties the side pins of a cell writes the view for it with the "
+              "command below, here for a22oi_1 driven on A1 with A2 = 1 and B1 = B2 = 0, and reads the view in "
+              "place of the project Liberty. The command refuses a pin the cell lacks, a state under which the "
+              "output does not follow the pin, and a state that no timing group covers.", "",
+              f"    python -m calef.liberty.view --cell a22oi_1 --pin A1 --when 'A2&!B1&!B2' --lib {lib} "
+              f"--out a22oi_1_A1.lib", ""]
+    return lines
 
 
 def arcs_section(rows):
@@ -197,15 +238,16 @@ def states_section(rows):
 def figure_section(limit, run_name):
     return ["## Figure", "", f"![STA period against ngspice period]({PNG})", "",
             f"The STA period of every ring against its ngspice period, in ps on log scales, on the project "
-            f"Liberty (CALEF) and on the kit's Liberty (kit), with the line y = x and the lines "
-            f"{limit:g} % above and below it. Written with the report ({run_name}).", ""]
+            f"Liberty (CALEF), on the ring's state view (view) and on the kit's Liberty (kit), with the line "
+            f"y = x and the lines {limit:g} % above and below it. Written with the report ({run_name}).", ""]
 
 
 def plot(rows, limit, run_name, path):
     spice = [r.ngspice_period_ps for r in rows]
     own = [r.sta_period_ps for r in rows]
+    views = [r.view_period_ps for r in rows]
     kit = [r.kit_period_ps for r in rows]
-    every = spice + own + kit
+    every = spice + own + views + kit
     low, high = min(every) / 1.25, max(every) * 1.25
     fig = Figure(figsize=(7, 5), dpi=DPI, layout="constrained")
     ax = fig.add_subplot()
@@ -218,6 +260,7 @@ def plot(rows, limit, run_name, path):
             ax.plot([low, high], [k * low, k * high], "--", color="grey", linewidth=0.8, label=label)
             label = None
     ax.plot(spice, own, "o", color="tab:blue", markersize=5, label="CALEF Liberty")
+    ax.plot(spice, views, "+", color="tab:green", markersize=7, label="CALEF state view")
     ax.plot(spice, kit, "x", color="tab:red", markersize=6, label="kit Liberty")
     ax.set_xlim(low, high)
     ax.set_ylim(low, high)
@@ -246,7 +289,8 @@ def run(cfg, corner, rows_path, out_dir, ci=False, not_run=()) -> Path:
     run_name = f"{shown(rows_path)} of {stamp(rows_path)}, commit {commit}"
 
     lines = head(cfg, corner, rows_path, cells, commit, ci, not_run) + design_section(cfg, rows, tools)
-    lines += periods_section(rows) + gate_section(rows, limit) + arcs_section(rows) + states_section(rows)
+    lines += periods_section(rows) + gate_section(rows, limit) + views_section(rows, tools, corner, cfg)
+    lines += arcs_section(rows) + states_section(rows)
     lines += figure_section(limit, run_name)
 
     out_dir = Path(out_dir)

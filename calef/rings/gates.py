@@ -13,15 +13,20 @@ class GateError(Exception):
     pass
 
 
-def describe(r):
+# each ring's two laps: the project Liberty as a team's STA reads it, and the ring's state view
+LAPS = (("project Liberty", "error_pct"), ("state view", "view_error_pct"))
+
+
+def describe(r, lap=LAPS[0][0]):
+    period, error = (r.sta_period_ps, r.error_pct) if lap == LAPS[0][0] else (r.view_period_ps, r.view_error_pct)
     return (f"{r.cell} ring on {r.pin} {{{r.state or 'no side pin'}}}, N = {r.stages}, FO{r.fanout}, {r.wire} wire: "
-            f"STA {r.sta_period_ps:.6g} ps against ngspice {r.ngspice_period_ps:.6g} ps ({r.error_pct:+.2f} %)")
+            f"STA on the {lap} {period:.6g} ps against ngspice {r.ngspice_period_ps:.6g} ps ({error:+.2f} %)")
 
 
 def worst_lap(tables):
-    """The ring of largest abs(lap error) over several (label, rows) tables; a tie goes to the
-    first row given."""
-    return gate.worst_error(tables, describe, GateError("no ring to judge"))
+    """The lap of largest abs(error) over both laps of every row of several (label, rows) tables;
+    a tie goes to the first row given and, within a row, to the project Liberty's lap."""
+    return gate.worst_error(tables, describe, GateError("no ring to judge"), LAPS)
 
 
 def judged(cfg, corner, build, committed_path):
@@ -42,8 +47,9 @@ def figures(cfg, corner, build, committed_path):
 
 
 def main(argv=None):
-    return gate.main(argv, "rings", "the worst ring lap error over build/data/rings.csv and the committed "
-                                    "reports/rings.csv", COMMITTED, figures,
+    return gate.main(argv, "rings", "the worst ring lap error, on the project Liberty and on each ring's state "
+                                    "view, over build/data/rings.csv and the committed reports/rings.csv",
+                     COMMITTED, figures,
                      (GateError, table.TableError, committed.CommittedError, netlist.RingError, lap.LapError,
                       geometry.GeometryError, kit.KitError, cin.CinError, spice.RunError, netlists.NetlistError),
                      "rings")

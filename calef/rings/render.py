@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import config, netlists
 from ..benches import cin, common
+from ..liberty import merge, view, writer
 from ..wires import render as wires_render
 from . import lap, netlist, spef, window
 
@@ -18,13 +19,35 @@ def project_liberty(cfg, corner, build):
     return Path(build) / "lib" / f"calef_{cfg['kit']['name']}_{corner['name']}.lib"
 
 
+def view_path(cfg, corner, build, ring):
+    """The ring's state view of the project Liberty."""
+    stem = project_liberty(cfg, corner, build).stem
+    return Path(build) / "lib" / "views" / f"{stem}.{ring.cell}.{view.tag(ring.pin, ring.state)}.lib"
+
+
+def state_views(cfg, corner, build, rings):
+    """The text of each ring's state view by (cell, pin, when), from one reading of the project
+    Liberty."""
+    source = project_liberty(cfg, corner, build)
+    try:
+        lib = merge.read(source)
+        return {k: view.text(lib, config.full_name(cfg, k[0]), k[1], k[2], source)
+                for k in sorted({(r.cell, r.pin, r.when) for r in rings})}
+    except writer.LibertyError as e:
+        raise netlist.RingError(str(e)) from None
+
+
+def text_digest(text):
+    """SHA-256 of a Liberty's text without its comments: the merge's banner names the cells built
+    in the run, which differ between the full job and CI while the library does not."""
+    return hashlib.sha256(_COMMENT.sub("", text).encode()).hexdigest()
+
+
 def liberty_digest(path):
-    """SHA-256 of a Liberty without its comments: the merge's banner names the cells built in the
-    run, which differ between the full job and CI while the library does not."""
     path = Path(path)
     if not path.is_file():
         raise netlist.RingError(f"{path}: Liberty not found")
-    return hashlib.sha256(_COMMENT.sub("", path.read_text()).encode()).hexdigest()
+    return text_digest(path.read_text())
 
 
 def first_slew(data, cell):
@@ -53,7 +76,8 @@ def end_pin(ring):
 def text(cfg, corner, hdr, data, facts, ring, digests, build):
     """What a ring's figures are made from, without the machine's paths: the ngspice deck with its
     ladders and its first window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl
-    and its settings, and the digests of the project and kit Liberty."""
+    and its settings, and the digests of the project Liberty, the ring's state view and the kit
+    Liberty."""
     full = config.full_name(cfg, ring.cell)
     point = window.first_point(cfg, facts[full], hdr, ring, "the project Liberty")
     path = netlists.path("extracted", ring.cell, build)
@@ -64,7 +88,8 @@ def text(cfg, corner, hdr, data, facts, ring, digests, build):
     parts = [netlist.deck(cfg, corner, hdr, ring, point, build), path.read_text(), netlist.verilog(cfg, ring),
              spef.text(cfg, ring) if ring.wire is not None else "", lap.SCRIPT.read_text(),
              "".join(f"{k}={v}\n" for k, v in sorted(env.items())),
-             f"project Liberty {digests['project']}\nkit Liberty {digests['kit']}\n"]
+             f"project Liberty {digests['project']}\nstate view {digests['views'][(ring.cell, ring.pin, ring.when)]}\n"
+             f"kit Liberty {digests['kit']}\n"]
     return wires_render.normalise("\n".join(parts), build)
 
 
@@ -72,9 +97,11 @@ def checksum(cfg, corner, hdr, data, facts, ring, digests, build):
     return hashlib.sha256(text(cfg, corner, hdr, data, facts, ring, digests, build).encode()).hexdigest()
 
 
-def digests(cfg, corner, build):
+def digests(cfg, corner, build, rings=()):
+    """The Liberty digests of a set of rings: the project's, the kit's and each ring's state view."""
     return {"project": liberty_digest(project_liberty(cfg, corner, build)),
-            "kit": liberty_digest(kit_liberty(cfg, corner))}
+            "kit": liberty_digest(kit_liberty(cfg, corner)),
+            "views": {k: text_digest(v) for k, v in state_views(cfg, corner, build, rings).items()}}
 
 
 def facts_of(cfg, corner, cells, build):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import config, kit, netlists, spice
 from ..benches import common, idsat
+from ..liberty import merge
 from ..wires import geometry
 from . import lap, netlist, period, render, spef, table, window
 
@@ -80,12 +81,23 @@ def one(cfg, corner, hdr, data, facts, ring, digests, folder, build, libs):
         (folder / "lap.spef").write_text(spef.text(cfg, ring))
     slew = render.first_slew(data, ring.cell)
     sta = timed(cfg, ring, libs["project"], folder, slew, "calef", hdr["time_s"])
+    view_lap = timed(cfg, ring, libs["views"][ring.key[:3]], folder, slew, "view", hdr["time_s"])
     kit_lap = timed(cfg, ring, libs["kit"], folder, slew, "kit", hdr["time_s"])
     full = config.full_name(cfg, ring.cell)
     point = window.first_point(cfg, facts[full], hdr, ring, libs["project"])
     measured, doublings = simulate(cfg, corner, hdr, ring, point, folder / "ngspice", build)
     checksum = render.checksum(cfg, corner, hdr, data, facts, ring, digests, build)
-    return table.row(ring, sta, measured, kit_lap, hdr["time_s"], checksum), doublings
+    return table.row(ring, sta, view_lap, measured, kit_lap, hdr["time_s"], checksum), doublings
+
+
+def write_views(cfg, corner, build, rings):
+    """Each ring's state view of the project Liberty, written once a (cell, pin, state) before the
+    laps run; {(cell, pin, when): path}."""
+    out = {}
+    for key, text in render.state_views(cfg, corner, build, rings).items():
+        ring = next(r for r in rings if r.key[:3] == key)
+        out[key] = merge.write_text(render.view_path(cfg, corner, build, ring), text).resolve()
+    return out
 
 
 def run(cfg, corner, cells, workers=None, build=config.BUILD, ci=False):
@@ -99,8 +111,9 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, ci=False):
     if not rings:
         raise netlist.RingError(f"no ring in the scope {', '.join(cells)}")
     libs = {"project": render.project_liberty(cfg, corner, build).resolve(),
-            "kit": render.kit_liberty(cfg, corner)}
-    digests = render.digests(cfg, corner, build)
+            "kit": render.kit_liberty(cfg, corner),
+            "views": write_views(cfg, corner, build, rings.values())}
+    digests = render.digests(cfg, corner, build, rings.values())
     facts = render.facts_of(cfg, corner, sorted({r.cell for r in rings.values()}), build)
     folder = build / "runs" / "rings"
     jobs = [(r.name, lambda r=r: one(cfg, corner, hdr, data, facts, r, digests, folder / r.name, build, libs))

@@ -245,6 +245,7 @@ A1 = 0).
 | ngspice tPLH, tPHL | decks/ring.sp | one stage, from stage 1's input to stage 2's, mean over the same periods |
 | STA period | decks/lap.tcl | the cut lap (Verilog of stages 1 to N and a copy of stage 1's load, SPEF of the same ladders, side pins tied by 1'b0 and 1'b1) on the project Liberty; the input transition is set to the lap's own output transition until it moves less than 1 %, at most five times; the lap delay of a rising and a falling start, summed |
 | STA tPLH, tPHL | decks/lap.tcl | the arrival at stage 2's input |
+| view period | decks/lap.tcl | the same lap on the ring's state view of the project Liberty (below) |
 | kit period | decks/lap.tcl | the same lap on the kit's shipped Liberty |
 
 Every lap writes its SDF (`write_sdf`), which a fresh OpenSTA reads back with no SPEF; the
@@ -254,22 +255,44 @@ group its `sdf_cond`, so that write_sdf keeps the state groups apart, and writes
 group after its state groups, because OpenSTA writes an instance's IOPATHs in the reverse order
 of the groups and a later IOPATH overrides an earlier one on reading.
 
+With the side pins tied, OpenSTA 3.1.0 takes the delay of the one timing group whose `when`
+holds, but passes on from the output the largest slew over every group of the driven pin, the
+disabled ones included, so a ring in a fast state is timed with a slower state's edge. Each lap
+therefore runs a second time on the ring's state view: the project Liberty in which the ring
+cell's timing groups from the ring pin are reduced to the one whose `when` holds under the
+ring's ties (the pin's only group where it has one state), every other cell and pin left as it
+is. The view is read and written through the merge's own Liberty reader and writer
+(`calef.liberty.view`), never by editing text, and is refused, naming the cell, pin and state,
+for a pin the cell lacks, a state under which the output does not follow the pin, a garbled
+state and a state that no group covers. The rings stage writes each view to
+build/lib/views/.
+
 The gate, in the locked signoff/calef.rings.toml: `ring_laps`, every lap on the project Liberty
-within 10 % of ngspice. The `rings` bench (`python -m calef.rings.gates`) prints
-`worst_lap_error_pct` over build/data/rings.csv and every row of the committed
-reports/rings.csv. Before it judges, it renders every ring of the full job again without
+and on the ring's state view within 10 % of ngspice. The `rings` bench (`python -m
+calef.rings.gates`) prints `worst_lap_error_pct` over both laps of build/data/rings.csv and of
+every row of the committed reports/rings.csv. Before it judges, it renders every ring of the full job again without
 simulating (`calef.rings.committed`) and fails, naming the ring, on a missing or extra row and
 on a checksum that differs from the rendering or from the fresh build's row; a row whose error
 or frequency does not follow from its own periods and delays fails as it is read. A row's checksum
 is the SHA-256 of the ring's rendered inputs: the ngspice deck with its ladders and first
 window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with its settings and
-the digests of the project and the kit Liberty (comments left out), without the machine's
-paths. CI builds the inv_2 rings at N = 5 (FO1 and FO4, both wires), and the FO1 close ring at
-N = 5 of a22oi_1 in each of its three states and of mux2i_1 (config `[ci] rings`). The fault
-`lap_at_stage_pin` reads each lap delay at stage 2's input and fails `spec:ring_laps`.
+the digests of the project Liberty, the ring's state view and the kit Liberty (comments left
+out), without the machine's paths. CI builds the inv_2 rings at N = 5 (FO1 and FO4, both
+wires), and the FO1 close ring at N = 5 of a22oi_1 in each of its three states and of mux2i_1
+(config `[ci] rings`). The fault `lap_at_stage_pin` reads each lap delay at stage 2's input,
+and the fault `view_keeps_default` keeps a pin's default group in its state views; each fails
+`spec:ring_laps`.
 
 The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any
-other scope writes build/data/rings.csv and `build/reports/`.
+other scope writes build/data/rings.csv and `build/reports/`. A team whose own ring or path
+ties the side pins of a cell writes the state view for it from the committed library, here for
+a22oi_1 driven on A1 with A2 = 1 and B1 = B2 = 0, and reads it in place of the project Liberty:
+
+    .venv/bin/python -m calef.liberty.view --cell a22oi_1 --pin A1 --when 'A2&!B1&!B2' \
+        --lib liberty/calef_sky130hd_tt.lib --out a22oi_1_A1.lib
+
+`--when` takes the state as a Liberty `when` (empty for a cell of one input); without `--out`
+the view is written to build/lib/views/.
 
 ## Timed paths
 
