@@ -81,7 +81,7 @@ def every_ring(build):
 
 def checksums(build, specs):
     cfg, corner, data = build["cfg"], build["corner"], build["data"]
-    digests = render.digests(cfg, corner, config.BUILD, specs.values())
+    digests = render.digests(cfg, corner, config.BUILD, render.state_views(cfg, corner, config.BUILD, specs.values()))
     facts = render.facts_of(cfg, corner, sorted({r.cell for r in specs.values()}), config.BUILD)
     hdr = render.header(data)
     return {k: render.checksum(cfg, corner, hdr, data, facts, r, digests, config.BUILD) for k, r in specs.items()}

@@ -180,8 +180,8 @@ def views_section(rows, tools, corner, cfg):
     lib = f"liberty/calef_{cfg['kit']['name']}_{corner['name']}.lib"
     lines += ["A team whose own ring or path ties the side pins of a cell writes the view for it with the "
               "command below, here for a22oi_1 driven on A1 with A2 = 1 and B1 = B2 = 0, and reads the view in "
-              "place of the project Liberty. The command refuses a pin the cell lacks, a state under which the "
-              "output does not follow the pin, and a state that no timing group covers.", "",
+              "place of the project Liberty. The command refuses a pin the cell lacks, a garbled state, a state "
+              "under which the output does not follow the pin, and a state that no timing group covers.", "",
               f"    python -m calef.liberty.view --cell a22oi_1 --pin A1 --when 'A2&!B1&!B2' --lib {lib} "
               f"--out a22oi_1_A1.lib", ""]
     return lines

@@ -40,7 +40,7 @@ def check(cfg, corner, committed, fresh, data, wires, build, path):
     pins = pins_of(cfg, committed, path)
     try:
         specs = run.specs(cfg, data, pins, wires)
-        digests = render.digests(cfg, corner, build, specs.values())
+        digests = render.digests(cfg, corner, build, render.state_views(cfg, corner, build, specs.values()))
         facts = render.facts_of(cfg, corner, sorted(pins), build)
         hdr = render.header(data)
         want = {k: render.checksum(cfg, corner, hdr, data, facts, ring, digests, build) for k, ring in specs.items()}

@@ -33,6 +33,11 @@ class Ring:
         return (self.cell, self.pin, self.when, self.stages, self.fanout, self.width)
 
     @property
+    def state_key(self):
+        """The key of the ring's state view: cell, ring pin and side state."""
+        return (self.cell, self.pin, self.when)
+
+    @property
     def name(self):
         state = "_".join(f"{p}-{v}" for p, v in self.state) or "none"
         return f"{self.cell}.{self.pin}.{state}.n{self.stages}.fo{self.fanout}.{self.width}"

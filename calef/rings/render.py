@@ -32,7 +32,7 @@ def state_views(cfg, corner, build, rings):
     try:
         lib = merge.read(source)
         return {k: view.text(lib, config.full_name(cfg, k[0]), k[1], k[2], source)
-                for k in sorted({(r.cell, r.pin, r.when) for r in rings})}
+                for k in sorted({r.state_key for r in rings})}
     except writer.LibertyError as e:
         raise netlist.RingError(str(e)) from None
 
@@ -88,7 +88,7 @@ def text(cfg, corner, hdr, data, facts, ring, digests, build):
     parts = [netlist.deck(cfg, corner, hdr, ring, point, build), path.read_text(), netlist.verilog(cfg, ring),
              spef.text(cfg, ring) if ring.wire is not None else "", lap.SCRIPT.read_text(),
              "".join(f"{k}={v}\n" for k, v in sorted(env.items())),
-             f"project Liberty {digests['project']}\nstate view {digests['views'][(ring.cell, ring.pin, ring.when)]}\n"
+             f"project Liberty {digests['project']}\nstate view {digests['views'][ring.state_key]}\n"
              f"kit Liberty {digests['kit']}\n"]
     return wires_render.normalise("\n".join(parts), build)
 
@@ -97,11 +97,12 @@ def checksum(cfg, corner, hdr, data, facts, ring, digests, build):
     return hashlib.sha256(text(cfg, corner, hdr, data, facts, ring, digests, build).encode()).hexdigest()
 
 
-def digests(cfg, corner, build, rings=()):
-    """The Liberty digests of a set of rings: the project's, the kit's and each ring's state view."""
+def digests(cfg, corner, build, views=None):
+    """The digests of the project and kit Liberty, and of each state view's text in `views`
+    (state_views' answer)."""
     return {"project": liberty_digest(project_liberty(cfg, corner, build)),
             "kit": liberty_digest(kit_liberty(cfg, corner)),
-            "views": {k: text_digest(v) for k, v in state_views(cfg, corner, build, rings).items()}}
+            "views": {k: text_digest(v) for k, v in (views or {}).items()}}
 
 
 def facts_of(cfg, corner, cells, build):

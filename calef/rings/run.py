@@ -81,7 +81,7 @@ def one(cfg, corner, hdr, data, facts, ring, digests, folder, build, libs):
         (folder / "lap.spef").write_text(spef.text(cfg, ring))
     slew = render.first_slew(data, ring.cell)
     sta = timed(cfg, ring, libs["project"], folder, slew, "calef", hdr["time_s"])
-    view_lap = timed(cfg, ring, libs["views"][ring.key[:3]], folder, slew, "view", hdr["time_s"])
+    view_lap = timed(cfg, ring, libs["views"][ring.state_key], folder, slew, "view", hdr["time_s"])
     kit_lap = timed(cfg, ring, libs["kit"], folder, slew, "kit", hdr["time_s"])
     full = config.full_name(cfg, ring.cell)
     point = window.first_point(cfg, facts[full], hdr, ring, libs["project"])
@@ -90,12 +90,12 @@ def one(cfg, corner, hdr, data, facts, ring, digests, folder, build, libs):
     return table.row(ring, sta, view_lap, measured, kit_lap, hdr["time_s"], checksum), doublings
 
 
-def write_views(cfg, corner, build, rings):
-    """Each ring's state view of the project Liberty, written once a (cell, pin, state) before the
-    laps run; {(cell, pin, when): path}."""
+def write_views(cfg, corner, build, rings, views):
+    """Each state view's text (state_views' answer) written once before the laps run;
+    {state key: path}."""
     out = {}
-    for key, text in render.state_views(cfg, corner, build, rings).items():
-        ring = next(r for r in rings if r.key[:3] == key)
+    for key, text in views.items():
+        ring = next(r for r in rings if r.state_key == key)
         out[key] = merge.write_text(render.view_path(cfg, corner, build, ring), text).resolve()
     return out
 
@@ -110,10 +110,11 @@ def run(cfg, corner, cells, workers=None, build=config.BUILD, ci=False):
     rings = specs(cfg, data, pins, wires, ci=ci)
     if not rings:
         raise netlist.RingError(f"no ring in the scope {', '.join(cells)}")
+    views = render.state_views(cfg, corner, build, rings.values())
     libs = {"project": render.project_liberty(cfg, corner, build).resolve(),
             "kit": render.kit_liberty(cfg, corner),
-            "views": write_views(cfg, corner, build, rings.values())}
-    digests = render.digests(cfg, corner, build, rings.values())
+            "views": write_views(cfg, corner, build, rings.values(), views)}
+    digests = render.digests(cfg, corner, build, views)
     facts = render.facts_of(cfg, corner, sorted({r.cell for r in rings.values()}), build)
     folder = build / "runs" / "rings"
     jobs = [(r.name, lambda r=r: one(cfg, corner, hdr, data, facts, r, digests, folder / r.name, build, libs))
