@@ -475,6 +475,20 @@ fan-out, fit, findings and wires figures did not change.
   3.92 %. With Cin to the end of the ramp (full job of 75a51ff), the laps lie within -8.51 %
   (the same nand2_4 ring, 3584.6 ps) to +2.84 %, and the largest stage arc error is nand2_4's
   tPLH, -11.7 % (N = 11, FO4, close wire).
+- State views (`reports/rings.*` now come from the rings stage run alone, `python -m calef rings`,
+  at commit c8c4e79 on 2026-12-21, on the build of a full job, `make`, on a clone of 435bef8
+  whose Liberty files are byte-identical to `liberty/`; the stage took 48.0 core-minutes, 7.6
+  minutes on 8 cores, and the same stage at 2ca6c5b gave the same figures in 36.1): every lap
+  on its ring's state view lies within -8.51 % to +1.37 % of ngspice (bound 10 %), and every
+  lap on the project Liberty as before, -8.51 % to +2.84 %. The two laps differ only in the
+  a22oi_1 rings in the two faster states of A2, where OpenSTA 3.1.0 passes on the slowest
+  state's slew: with B1 = B2 = 0 the project Liberty's lap is 5.6 % to 5.8 % above the view's
+  (+1.4 % to +2.8 % against ngspice on the project Liberty, -2.8 % to -3.9 % on the view), and
+  with B1 = 0, B2 = 1 0.6 % to 0.9 % above it. In a22oi_1's slowest state, in mux2i_1 S's
+  inverting state and on the one-state ring pins of the other cells the two laps are equal.
+  With the fault `view_keeps_default`, the CI ring of a22oi_1 with B1 = B2 = 0 (N = 5, FO1,
+  close wire) laps in 3949.3 ps on its view against 3383.2 ps in ngspice (+16.7 %; the lap
+  timed on the CI sample's build of 2ca6c5b).
 - CI cost with the timed paths included: `.ci/run` on a clean clone of commit e877bca with an
   empty HOME took 47.7 core-minutes (12.5 minutes on 8 cores): nldm 18.7, fanout 11.1, wires
   2.1, rings 1.1, the paths stage 0.30 (its 9 decks, 144 paths), signoff with its six fault
