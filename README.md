@@ -279,9 +279,11 @@ window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with it
 the digests of the project Liberty, the ring's state view and the kit Liberty (comments left
 out), without the machine's paths. CI builds the inv_2 rings at N = 5 (FO1 and FO4, both
 wires), and the FO1 close ring at N = 5 of a22oi_1 in each of its three states and of mux2i_1
-(config `[ci] rings`). The fault `lap_at_stage_pin` reads each lap delay at stage 2's input,
-and the fault `view_keeps_default` keeps a pin's default group in its state views; each fails
-`spec:ring_laps`.
+(config `[ci] rings`). The fault `lap_at_stage_pin` reads each lap delay at stage 2's input
+and fails `spec:ring_laps`. The fault `view_keeps_default` keeps a pin's default group in its
+state views; because each view enters its ring's checksum, the `rings` bench refuses the
+committed rows of the changed views ("checksum differs") before it judges a lap, and
+tests/test_faults.py times the changed view's lap past the ring bound.
 
 The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any
 other scope writes build/data/rings.csv and `build/reports/`. A team whose own ring or path
