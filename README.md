@@ -491,6 +491,12 @@ fan-out, fit, findings and wires figures did not change.
   With the fault `view_keeps_default`, the CI ring of a22oi_1 with B1 = B2 = 0 (N = 5, FO1,
   close wire) laps in 3949.3 ps on its view against 3383.2 ps in ngspice (+16.7 %; the lap
   timed on the CI sample's build of 2ca6c5b).
+- CI cost with the state views: `.ci/run` on a clean clone of commit c333904 with an empty HOME
+  took 43.4 core-minutes (11.5 minutes on 8 cores): nldm 15.0, fanout 9.1, wires 1.7, rings
+  1.1 (its eight rings, each lap now also on its state view), paths 0.31, signoff with its seven
+  fault copies 9.4 (the fault `view_keeps_default` re-runs the CI rings in its copy), pytest
+  4.9 (984 passed and the two listed expected failures). `signoff run` ended SIGNOFF PASS with
+  `spec` 5 of 5 (ring_laps 8.515, timed_paths 7.486) and `faults` 7 of 7.
 - CI cost with the timed paths included: `.ci/run` on a clean clone of commit e877bca with an
   empty HOME took 47.7 core-minutes (12.5 minutes on 8 cores): nldm 18.7, fanout 11.1, wires
   2.1, rings 1.1, the paths stage 0.30 (its 9 decks, 144 paths), signoff with its six fault
