@@ -159,8 +159,9 @@ def views_section(rows, tools, corner, cfg):
     same = [r for r in rows if r.sta_period_ps == r.view_period_ps]
     apart = [r for r in rows if r.sta_period_ps != r.view_period_ps]
     lines = ["## State views", "",
-             f"The lap's Verilog ties every side pin to a constant, so exactly one timing group of the ring pin, "
-             f"the one whose `when` holds, is enabled. OpenSTA {tools['OpenSTA']} takes that group's delay, but "
+             f"The lap's Verilog ties every side pin to a constant, so one timing group of the ring pin is "
+             f"enabled: the one whose `when` holds, or the pin's only group where it has one side state. "
+             f"OpenSTA {tools['OpenSTA']} takes that group's delay, but "
              f"passes on from the output the largest slew over every timing group of the driven pin, the disabled "
              f"ones included, so the next stage is timed with another state's edge. Each lap is therefore timed a "
              f"second time on the ring's state view: the project Liberty in which the ring cell's timing groups "
