@@ -480,7 +480,8 @@ fan-out, fit, findings and wires figures did not change.
 - State views (`reports/rings.*` now come from the rings stage run alone, `python -m calef rings`,
   at commit c8c4e79 on 2026-12-21, on the build of a full job, `make`, on a clone of 435bef8
   whose Liberty files are byte-identical to `liberty/`; the stage took 48.0 core-minutes, 7.6
-  minutes on 8 cores, and the same stage at 2ca6c5b gave the same figures in 36.1): every lap
+  minutes on 8 cores, and the same stage at 2ca6c5b gave the same figures in 36.1; rings.md and
+  rings.png were written again from that run's table by the report of 27dab67): every lap
   on its ring's state view lies within -8.51 % to +1.37 % of ngspice (bound 10 %), and every
   lap on the project Liberty as before, -8.51 % to +2.84 %. The two laps differ only in the
   a22oi_1 rings in the two faster states of A2, where OpenSTA 3.1.0 passes on the slowest

@@ -1,6 +1,6 @@
 # Ring oscillators
 
-Made from the rings stage (`python -m calef rings`): build/data/rings.csv of 2026-12-21 01:47 UTC, sources at commit c8c4e79; corner tt (1.8 V, 25 C). Cells: a22oi_1, inv_2, mux2i_1, nand2_4, nor3_1 and o21ai_2.
+Made from the rings stage (`python -m calef rings`): build/data/rings.csv of 2026-12-21 01:47 UTC, sources at commit 27dab67; corner tt (1.8 V, 25 C). Cells: a22oi_1, inv_2, mux2i_1, nand2_4, nor3_1 and o21ai_2.
 
 Not run: pins other than each cell's ring pin; rings of 11 stages in side states other than the ring pin's slowest.
 
@@ -94,7 +94,7 @@ The worst lap error on the kit's Liberty is -17.8 % on the inv_2 ring on A with 
 
 ## State views
 
-The lap's Verilog ties every side pin to a constant, so exactly one timing group of the ring pin, the one whose `when` holds, is enabled. OpenSTA 3.1.0 takes that group's delay, but passes on from the output the largest slew over every timing group of the driven pin, the disabled ones included, so the next stage is timed with another state's edge. Each lap is therefore timed a second time on the ring's state view: the project Liberty in which the ring cell's timing groups from the ring pin are reduced to the one whose `when` holds under the ring's ties, or to the pin's only group where it has one state. Every other cell and pin is left as it is.
+The lap's Verilog ties every side pin to a constant, so one timing group of the ring pin is enabled: the one whose `when` holds, or the pin's only group where it has one side state. OpenSTA 3.1.0 takes that group's delay, but passes on from the output the largest slew over every timing group of the driven pin, the disabled ones included, so the next stage is timed with another state's edge. Each lap is therefore timed a second time on the ring's state view: the project Liberty in which the ring cell's timing groups from the ring pin are reduced to the one whose `when` holds under the ring's ties, or to the pin's only group where it has one state. Every other cell and pin is left as it is.
 
 The lap on the project Liberty departs from the lap on the view in 8 of 56 rings, by +5.8 % at most, on the a22oi_1 ring on A2 {A1&!B1&!B2}, N = 5, FO1, close wire. The column STA less view of the periods table gives each ring's figure, in % of the view's period.
 
@@ -134,4 +134,4 @@ The kit's lap gives one period over the side states of 4 of these 4 groups.
 
 ![STA period against ngspice period](rings.png)
 
-The STA period of every ring against its ngspice period, in ps on log scales, on the project Liberty (CALEF), on the ring's state view (view) and on the kit's Liberty (kit), with the line y = x and the lines 10 % above and below it. Written with the report (build/data/rings.csv of 2026-12-21 01:47 UTC, commit c8c4e79).
+The STA period of every ring against its ngspice period, in ps on log scales, on the project Liberty (CALEF), on the ring's state view (view) and on the kit's Liberty (kit), with the line y = x and the lines 10 % above and below it. Written with the report (build/data/rings.csv of 2026-12-21 01:47 UTC, commit 27dab67).
