@@ -312,13 +312,18 @@ def _pg_pins(cell, path, where):
             for g in cell.get_groups("pg_pin")}
 
 
+def cell_group(lib, cell_name, path):
+    """The one cell group of that name; none or several fail."""
+    cells = [g for g in lib.get_groups("cell") if g.args and _text(g.args[0]) == cell_name]
+    if len(cells) != 1:
+        _fail(path, f"cell {cell_name}", "not in this library" if not cells else f"defined {len(cells)} times")
+    return cells[0]
+
+
 def cell_facts(lib, cell_name, path):
     """Area, pins and the delay and transition tables of one cell."""
     where = f"cell {cell_name}"
-    cells = [g for g in lib.get_groups("cell") if g.args and _text(g.args[0]) == cell_name]
-    if len(cells) != 1:
-        _fail(path, where, "not in this library" if not cells else f"defined {len(cells)} times")
-    cell, templates = cells[0], _templates(lib)
+    cell, templates = cell_group(lib, cell_name, path), _templates(lib)
     timing = [_arc(_text(arg), t, templates, path, f"{where} pin {_text(arg)}")
               for pin in cell.get_groups("pin") for arg in pin.args
               for t in pin.get_groups("timing")]

@@ -81,13 +81,13 @@ def test_a_pin_of_one_state_keeps_its_only_group(lib, full, pin, when):
     (A22, "A1", "A2&!B1", r"exactly the other pins \['A2', 'B1', 'B2'\]"),
     (A22, "A1", "", "no side state given, where pin A1 has the side inputs A2, B1, B2"),
     ("sky130_fd_sc_hd__inv_2", "A", "B", "names B, not a side input of pin A"),
-    ("sky130_fd_sc_hd__nokit_1", "A", "", "cell sky130_fd_sc_hd__nokit_1 is not in the library"),
+    ("sky130_fd_sc_hd__nokit_1", "A", "", "cell sky130_fd_sc_hd__nokit_1: not in this library"),
 ])
 def test_a_state_the_view_cannot_take_fails_naming_cell_pin_and_state(lib, full, pin, when, reason):
     with pytest.raises(writer.LibertyError, match=reason) as e:
         view.reduced(lib, full, pin, when, LIB)
     assert str(LIB) in str(e.value)
-    if "not in the library" not in reason:
+    if "not in this library" not in reason:
         assert f"{full} pin {pin} {{{when or 'no side pin'}}}" in str(e.value)
 
 

@@ -3,7 +3,7 @@ import copy
 import sys
 from pathlib import Path
 
-from .. import config, logic
+from .. import config, kit, logic
 from . import merge, writer
 
 GENERATOR = "calef.liberty.view"
@@ -14,11 +14,10 @@ def _text(value):
 
 
 def cell_group(lib, full, where):
-    found = [g for g in lib.get_groups("cell") if g.args and _text(g.args[0]) == full]
-    if len(found) != 1:
-        raise writer.LibertyError(f"{where}: cell {full} is "
-                                  f"{'not in the library' if not found else f'defined {len(found)} times'}")
-    return found[0]
+    try:
+        return kit.cell_group(lib, full, where)
+    except kit.KitError as e:
+        raise writer.LibertyError(str(e)) from None
 
 
 def pins_of(cellg, direction):
