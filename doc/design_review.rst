@@ -5,7 +5,7 @@ Each row is a case from a review of the CALEF plan: the failing case, its severi
 the reason for none, and the test or run that covers it. Rows D1 to D12 come from the design
 review of the plan, R1 to R4 from the second review, T1 to T5 from the review of the changes
 that followed, V1 to V5 from the review of the third round of changes, and W2 from the review
-of the wires build. Rows U1 to U14 are cases met in use of the built project. A part that is
+of the wires build. Rows U1 to U15 are cases met in use of the built project. A part that is
 not built yet is named by its row in signoff/pending, where it stands until it is built.
 
 Severity is high where a gate could pass a wrong model or a part could not run at all, medium
@@ -411,6 +411,12 @@ reproducibility of a step suffers.
        sample hold the same checksums in CI as in the full job.
      - tests/test_fanout_window.py (test_window_takes_the_cin_of_the_decks_own_kind); the paths
        bench compares the fresh and committed checksums of every CI bench.
+   * - U15
+     - README overstated the default groups' transitions and the path and ring bounds'
+       reach: paths past FO8, and a 1000 um ring, failed over 10 % fast.
+     - medium
+     - The README states each reach.
+     - Runs outside the full job, not committed.
    * - W2
      - OpenSTA passes on the largest slew over every group of the driven pin, so a ring in a
        fast state is timed with a slow state's edge.

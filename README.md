@@ -96,15 +96,27 @@ The nldm stage starts each table at the kit's own index for the cell and adds ro
 where a direct run at a grid cell's centre misses the bilinear reading by more than half the arc
 bound (5 % or 2 ps). A pin whose output follows it in several side states (a22oi_1: three on
 each of A1, A2, B1 and B2; o21ai_2 B1: three; mux2i_1 A0 and A1: two each) gets a default
-timing group, whose every entry is the slowest state there, and beside it one timing group a
+timing group, whose every entry is the delay of the state slowest in delay there with that
+state's own transition, so another state's edge can be slower at the same point (mux2i_1 A0 and
+A1, a22oi_1 A1 and A2; mux2i_1 A0 at 1.075 ns and 0.5 fF reads a fall_transition of 0.1359 ns
+in the default, from !A1&!S, and 0.1919 ns in the group A1&!S), and beside it one timing group a
 state with `when` (the state as a Boolean of the other inputs, `A2&!B1&!B2`), from runs of that
 state alone: 19 state groups. A state group starts on its default's final grid, runs its state
 at the points that lack it, and adds points by its own centre runs, so that it never has fewer
 points than the default. The states come from the kit's `function`; the writer refuses a `when`
 that names a pin the cell lacks or a state under which the output does not follow the pin.
-mux2i_1's S keeps its two `when` groups, one for each timing_sense. OpenSTA takes a state's
-group where the netlist ties the other inputs (1'b0, 1'b1) or `set_case_analysis` holds them,
-and the default where they are free; tests/test_state_arcs.py shows it on tests/cases/a22oi_tied.v.
+mux2i_1's S keeps its two `when` groups, one for each timing_sense. OpenSTA 3.1.0 takes the
+delay of a state's group where the netlist ties the other inputs (1'b0, 1'b1) or
+`set_case_analysis` holds them, and the default's delay where they are free;
+tests/test_state_arcs.py shows it on tests/cases/a22oi_tied.v. The slew it passes on from the
+output is not that group's. Where the netlist ties the side pins, it is the largest over every
+group of the driven pin, the disabled ones included; where they are free, or held by
+`set_case_analysis` on ports that carry an input transition, it is the largest over every group
+into the output, the side pins' own included. On a22oi_tied.v with the committed Liberty, 1.5 ns
+at every input and 0.5 fF (OpenSTA 3.1.0 through decks/when_arcs.tcl, run on 2026-12-21), a rise
+at A1 gives Y a fall slew of 0.2340 ns where the netlist ties A2 = 1, B1 = B2 = 0 (the group
+A2&B1&!B2; the tied state's own is 0.2025 ns), and 0.2368 ns, from B1's groups, where the side
+pins are free or held by `set_case_analysis`.
 The findings and the fan-out windows read the default groups alone, as the kit has no others.
 
 `python -m calef map` maps tests/cases/map_design.v, a small combinational design written
@@ -229,15 +241,20 @@ not run. CI runs the CI sample.
 ## Rings
 
 The rings stage (`python -m calef rings`, after the wires stage and the merge) predicts the
-period of each ring oscillator a team would build from these cells, and simulates the same
-ring. A ring is N stages of one cell on its ring pin, the side pins tied to a rail in one
-inverting state of that pin, each stage driving the next and FO - 1 dummy copies at the far
-end of its wire, their outputs open. The stages are joined by 200 um of metal1 at the close
-(0.14 um) or the wide (1 um) width, each wire the wires stage's ladder of 20 pi sections. Every
-cell gets N = 5 in every inverting state of its ring pin and N = 11 in the slowest, each at FO1
-and FO4 and with both wires (config `[rings]`): 56 rings. The builder refuses, naming the pin,
-an even or short N and a state under which the ring would not invert (mux2i_1 S with A0 = 1,
-A1 = 0).
+period of ring oscillators of these cells built as below, and simulates the same rings. A ring
+is N stages of one cell on its ring pin, the side pins tied to a rail in one inverting state of
+that pin, each stage driving the next and FO - 1 dummy copies at the far end of its wire, their
+outputs open. The stages are joined by 200 um of metal1 at the close (0.14 um) or the wide
+(1 um) width, each wire the wires stage's ladder of 20 pi sections. Every cell gets N = 5 in
+every inverting state of its ring pin and N = 11 in the slowest, each at FO1 and FO4 and with
+both wires (config `[rings]`): 56 rings. The builder refuses, naming the pin, an even or short N
+and a state under which the ring would not invert (mux2i_1 S with A0 = 1, A1 = 0). The laps are
+held to 10 % on these rings, whose wires are 200 um. Rings with 1000 um of close metal1 in place
+of 200 um were built, simulated and timed the same way on the committed Liberty in a run outside
+the full job, whose decks and figures are not committed, with every load within max_capacitance
+and every edge within 1.5 ns. nand2_4's ring on B (A = 1, N = 5, FO4) failed, its lap more than
+10 % fast; the rings of inv_2, o21ai_2 and a22oi_1 held. A team whose rings use longer wires
+reads the lap with that caveat.
 
 | figure | made by | how |
 |---|---|---|
@@ -255,40 +272,40 @@ group its `sdf_cond`, so that write_sdf keeps the state groups apart, and writes
 group after its state groups, because OpenSTA writes an instance's IOPATHs in the reverse order
 of the groups and a later IOPATH overrides an earlier one on reading.
 
-With the side pins tied, OpenSTA 3.1.0 takes the delay of the one timing group whose `when`
-holds, but passes on from the output the largest slew over every group of the driven pin, the
-disabled ones included, so a ring in a fast state is timed with a slower state's edge. Each lap
-therefore runs a second time on the ring's state view: the project Liberty in which the ring
-cell's timing groups from the ring pin are reduced to the one whose `when` holds under the
-ring's ties (the pin's only group where it has one state), every other cell and pin left as it
-is. The view is read and written through the merge's own Liberty reader and writer
-(`calef.liberty.view`), never by editing text, and is refused, naming the cell, pin and state,
-for a pin the cell lacks, a state under which the output does not follow the pin, a garbled
-state and a state that no group covers. The rings stage writes each view to
-build/lib/views/.
+Because OpenSTA 3.1.0 passes on from the output the largest slew over every group of the driven
+pin where the side pins are tied (the nldm stage, under Commands), a ring in a fast state is
+timed with a slower state's edge. Each lap therefore runs a second time on the ring's state
+view: the project Liberty in which the ring cell's timing groups from the ring pin are reduced
+to the one whose `when` holds under the ring's ties (the pin's only group where it has one
+state), every other cell and pin left as it is. The view is read and written through the merge's
+own Liberty reader and writer (`calef.liberty.view`), never by editing text, and is refused,
+naming the cell, pin and state, for a pin the cell lacks, a state under which the output does
+not follow the pin, a garbled state and a state that no group covers. The rings stage writes
+each view to build/lib/views/.
 
 The gate, in the locked signoff/calef.rings.toml: `ring_laps`, every lap on the project Liberty
 and on the ring's state view within 10 % of ngspice. The `rings` bench (`python -m
 calef.rings.gates`) prints `worst_lap_error_pct` over both laps of build/data/rings.csv and of
-every row of the committed reports/rings.csv. Before it judges, it renders every ring of the full job again without
-simulating (`calef.rings.committed`) and fails, naming the ring, on a missing or extra row and
-on a checksum that differs from the rendering or from the fresh build's row; a row whose error
-or frequency does not follow from its own periods and delays fails as it is read. A row's checksum
-is the SHA-256 of the ring's rendered inputs: the ngspice deck with its ladders and first
-window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl with its settings and
-the digests of the project Liberty, the ring's state view and the kit Liberty (comments left
-out), without the machine's paths. CI builds the inv_2 rings at N = 5 (FO1 and FO4, both
-wires), and the FO1 close ring at N = 5 of a22oi_1 in each of its three states and of mux2i_1
-(config `[ci] rings`). The fault `lap_at_stage_pin` reads each lap delay at stage 2's input
-and fails `spec:ring_laps`. The fault `view_keeps_default` keeps a pin's default group in its
-state views; because each view enters its ring's checksum, the `rings` bench refuses the
-committed rows of the changed views ("checksum differs") before it judges a lap, and
-tests/test_faults.py times the changed view's lap past the ring bound.
+every row of the committed reports/rings.csv. Before it judges, it renders every ring of the
+full job again without simulating (`calef.rings.committed`) and fails, naming the ring, on a
+missing or extra row and on a checksum that differs from the rendering or from the fresh build's
+row; a row whose error or frequency does not follow from its own periods and delays fails as it
+is read. A row's checksum is the SHA-256 of the ring's rendered inputs: the ngspice deck with
+its ladders and first window, the extracted netlist, the lap's Verilog and SPEF, decks/lap.tcl
+with its settings and the digests of the project Liberty, the ring's state view and the kit
+Liberty (comments left out), without the machine's paths. CI builds the inv_2 rings at N = 5
+(FO1 and FO4, both wires), and the FO1 close ring at N = 5 of a22oi_1 in each of its three
+states and of mux2i_1 (config `[ci] rings`). The fault `lap_at_stage_pin` reads each lap delay
+at stage 2's input and fails `spec:ring_laps`. The fault `view_keeps_default` keeps a pin's
+default group in its state views; because each view enters its ring's checksum, the `rings`
+bench refuses the committed rows of the changed views ("checksum differs") before it judges a
+lap, and tests/test_faults.py times the changed view's lap past the ring bound.
 
-The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any
-other scope writes build/data/rings.csv and `build/reports/`. A team whose own ring or path
-ties the side pins of a cell writes the state view for it from the committed library, here for
-a22oi_1 driven on A1 with A2 = 1 and B1 = B2 = 0, and reads it in place of the project Liberty:
+The full job writes `reports/rings.csv`, `reports/rings.md` and `reports/rings.png`; any other
+scope writes build/data/rings.csv and `build/reports/`. A team whose own ring or path ties the
+side pins of a cell in its netlist (1'b0, 1'b1) writes the state view for it from the committed
+library, here for a22oi_1 driven on A1 with A2 = 1 and B1 = B2 = 0, and reads it in place of the
+project Liberty:
 
     .venv/bin/python -m calef.liberty.view --cell a22oi_1 --pin A1 --when 'A2&!B1&!B2' \
         --lib liberty/calef_sky130hd_tt.lib --out a22oi_1_A1.lib
@@ -319,17 +336,23 @@ cell's output that does not follow the pin's sense fails the deck, naming its lo
 whose ngspice path measure failed fails the fan-out stage with its deck's path.
 
 The gate, in the locked signoff/calef.paths.toml: `timed_paths`, every path on the project
-Liberty within 10 % of ngspice. The `paths` bench (`python -m calef.paths.gates`) prints
-`worst_path_error_pct` over build/data/paths.csv and every row of the committed
-reports/paths.csv. Before it judges, it renders every deck of the full job again without
-simulating (`calef.paths.committed`), in the side states the committed rows hold, and fails,
-naming the bench, on a missing or extra row, on a pin sense without rows, and on a checksum that
-differs from the rendering or from the fresh build's row. A row's checksum is the SHA-256 of its
-deck's rendered inputs: the fan-out deck in its first window (written in the row as
-`window_ns`), the extracted netlist, the Verilog, decks/path.tcl with its settings and the
-digests of the project and kit Liberty, without the machine's paths. CI times the benches of
-its sample cells. The fault `path_edges_swapped` sets each STA path beside ngspice's path of
-the other edge and fails `spec:timed_paths`.
+Liberty within 10 % of ngspice. The bound is held on these benches, FO1 to FO8, and fails past
+them. The same benches at FO12, FO16 and FO24 were timed on the committed Liberty and simulated
+in a run outside the full job, whose decks and figures are not committed, with every load within
+the driver's max_capacitance and every edge within 1.5 ns. Every path held at FO12. The rising
+paths of mux2i_1 A0 (A1 = 1, S = 0) at FO16 and FO24, mux2i_1 A1 (A0 = 1, S = 1) at FO16,
+o21ai_2 A2 (A1 = 0, B1 = 1) at FO24 and nand2_4 B (A = 1) at FO24 failed, more than 10 % fast. A
+path with more loads than FO8 on these pins is not covered. The `paths` bench (`python -m
+calef.paths.gates`) prints `worst_path_error_pct` over build/data/paths.csv and every row of the
+committed reports/paths.csv. Before it judges, it renders every deck of the full job again
+without simulating (`calef.paths.committed`), in the side states the committed rows hold, and
+fails, naming the bench, on a missing or extra row, on a pin sense without rows, and on a
+checksum that differs from the rendering or from the fresh build's row. A row's checksum is the
+SHA-256 of its deck's rendered inputs: the fan-out deck in its first window (written in the row
+as `window_ns`), the extracted netlist, the Verilog, decks/path.tcl with its settings and the
+digests of the project and kit Liberty, without the machine's paths. CI times the benches of its
+sample cells. The fault `path_edges_swapped` sets each STA path beside ngspice's path of the
+other edge and fails `spec:timed_paths`.
 
 The full job writes `reports/paths.csv`, `reports/paths.md` and `reports/paths.png`; any other
 scope writes build/data/paths.csv and `build/reports/`.
@@ -382,13 +405,13 @@ fan-out, fit, findings and wires figures did not change.
   job, `make`, on a clean clone of commit 75a51ff on 2026-12-20; `signoff run` on that build
   ended SIGNOFF PASS with `spec` 5 of 5, timed_paths 7.486 and ring_laps 8.515, `faults` 6 of 6,
   `arcs` 304 of 304 and the kit median error unchanged at 3.92 %): all 272 paths on the project
-  Liberty lie within -7.49 % to +5.1 % of ngspice (bound 10 %); the worst is mux2i_1 A0 with
-  A1 = 1, S = 0, FO8, rise, 558.3 ps against 603.5 ps. By cell, the worst path and its error
-  from FO1 to FO8: inv_2 A rise +5.1 % to -1.0 %; nand2_4 B rise -0.7 % to -5.6 %; nor3_1 B
-  rise +4.1 % to +1.5 % (worst +4.9 % at FO2); a22oi_1 B2 rise -2.9 % to -6.5 %; o21ai_2 A2
-  rise -0.7 % to -6.0 %; mux2i_1 A0 rise -3.3 % to -7.5 %. The error falls with fan-out on
-  every pin but mux2i_1 S with A0 = 1, A1 = 0, whose fall path rises from +1.2 % to +4.2 %.
-  The kit's Liberty lies within -18.4 % (nor3_1 B, FO8, fall) of the same paths.
+  Liberty, FO1 to FO8, lie within -7.49 % to +5.1 % of ngspice (bound 10 %); the worst is
+  mux2i_1 A0 with A1 = 1, S = 0, FO8, rise, 558.3 ps against 603.5 ps. By cell, the worst path
+  and its error from FO1 to FO8: inv_2 A rise +5.1 % to -1.0 %; nand2_4 B rise -0.7 % to -5.6 %;
+  nor3_1 B rise +4.1 % to +1.5 % (worst +4.9 % at FO2); a22oi_1 B2 rise -2.9 % to -6.5 %;
+  o21ai_2 A2 rise -0.7 % to -6.0 %; mux2i_1 A0 rise -3.3 % to -7.5 %. The error falls with
+  fan-out on every pin but mux2i_1 S with A0 = 1, A1 = 0, whose fall path rises from +1.2 % to
+  +4.2 %. The kit's Liberty lies within -18.4 % (nor3_1 B, FO8, fall) of the same paths.
 - Cin (full job of 75a51ff): the charge to the end of the input ramp lies within -9.7 % (nor3_1
   C fall) to +6.2 % (nor3_1 B rise) of the kit's pin capacitances, where the charge from rest to
   rest lay above every shipped fall capacitance by 7.9 % to 23.9 %. The definition was chosen
@@ -462,21 +485,21 @@ fan-out, fit, findings and wires figures did not change.
 - Rings (`reports/rings.md`, `reports/rings.csv` and `reports/rings.png`, from the full job,
   `make`, on a clean clone of commit e967e2d on 2026-12-20; its rings stage took 41.6
   core-minutes, 6.7 minutes on 8 cores, and no ring ran again with a doubled window): all 56
-  laps on the project Liberty lie within -6.19 % to +3.61 % of ngspice (bound 10 %); the worst
-  is nand2_4 on B, N = 11, FO4, close wire, 3675.5 ps against 3918.2 ps. By cell: inv_2 -5.5 %
-  to -4.3 %, nand2_4 -6.2 % to -4.6 %, nor3_1 +0.4 % to +1.8 %, a22oi_1 -1.4 % to +3.6 %,
-  o21ai_2 -0.6 % to +0.4 %, mux2i_1 -2.4 % to -0.5 %. The same laps on the kit's Liberty lie
-  within -17.8 % (inv_2, N = 11, FO4, close wire) to +10.4 % (a22oi_1 with B1 = B2 = 0, N = 5,
-  FO1, close wire). The largest stage arc error is a22oi_1's tPHL with B1 = B2 = 0 at N = 5,
-  FO4, close wire, +10.6 % (373.2 ps against 337.4 ps), where the lap is +3.6 %; nand2_4's
-  tPLH lies -8.1 % to -10.4 %. a22oi_1's three states spread its period by 17.3 % to 17.8 %
-  (N = 5), and the kit's Liberty, whose a22oi_1 arcs have no state, gives one period for all
-  three. The Liberty of e967e2d differs from that of 15b2667 only in each state group's
-  `sdf_cond` and in the order of a pin's groups; `signoff run` on that build ended SIGNOFF PASS
-  with `spec` 4 of 4 (ring_laps 6.195), `faults` 5 of 5 and the kit median error unchanged at
-  3.92 %. With Cin to the end of the ramp (full job of 75a51ff), the laps lie within -8.51 %
-  (the same nand2_4 ring, 3584.6 ps) to +2.84 %, and the largest stage arc error is nand2_4's
-  tPLH, -11.7 % (N = 11, FO4, close wire).
+  laps on the project Liberty, with 200 um wires, lie within -6.19 % to +3.61 % of ngspice
+  (bound 10 %); the worst is nand2_4 on B, N = 11, FO4, close wire, 3675.5 ps against 3918.2 ps.
+  By cell: inv_2 -5.5 % to -4.3 %, nand2_4 -6.2 % to -4.6 %, nor3_1 +0.4 % to +1.8 %, a22oi_1
+  -1.4 % to +3.6 %, o21ai_2 -0.6 % to +0.4 %, mux2i_1 -2.4 % to -0.5 %. The same laps on the
+  kit's Liberty lie within -17.8 % (inv_2, N = 11, FO4, close wire) to +10.4 % (a22oi_1 with
+  B1 = B2 = 0, N = 5, FO1, close wire). The largest stage arc error is a22oi_1's tPHL with
+  B1 = B2 = 0 at N = 5, FO4, close wire, +10.6 % (373.2 ps against 337.4 ps), where the lap is
+  +3.6 %; nand2_4's tPLH lies -8.1 % to -10.4 %. a22oi_1's three states spread its period by
+  17.3 % to 17.8 % (N = 5), and the kit's Liberty, whose a22oi_1 arcs have no state, gives one
+  period for all three. The Liberty of e967e2d differs from that of 15b2667 only in each state
+  group's `sdf_cond` and in the order of a pin's groups; `signoff run` on that build ended
+  SIGNOFF PASS with `spec` 4 of 4 (ring_laps 6.195), `faults` 5 of 5 and the kit median error
+  unchanged at 3.92 %. With Cin to the end of the ramp (full job of 75a51ff), the laps lie
+  within -8.51 % (the same nand2_4 ring, 3584.6 ps) to +2.84 %, and the largest stage arc error
+  is nand2_4's tPLH, -11.7 % (N = 11, FO4, close wire).
 - State views (`reports/rings.*` now come from the rings stage run alone, `python -m calef rings`,
   at commit c8c4e79 on 2026-12-21, on the build of a full job, `make`, on a clone of 435bef8
   whose Liberty files are byte-identical to `liberty/`; the stage took 48.0 core-minutes, 7.6
