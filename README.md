@@ -95,29 +95,29 @@ again and writes each deck's half-window and settling times to build/data/fanout
 The nldm stage starts each table at the kit's own index for the cell and adds rows and columns
 where a direct run at a grid cell's centre misses the bilinear reading by more than half the arc
 bound (5 % or 2 ps). A pin whose output follows it in several side states (a22oi_1: three on
-each of A1, A2, B1 and B2; o21ai_2 B1: three; mux2i_1 A0 and A1: two each) gets a default
-timing group, whose every entry is the delay of the state slowest in delay there with that
-state's own transition, so another state's edge can be slower at the same point (mux2i_1 A0 and
-A1, a22oi_1 A1 and A2; mux2i_1 A0 at 1.075 ns and 0.5 fF reads a fall_transition of 0.1359 ns
-in the default, from !A1&!S, and 0.1919 ns in the group A1&!S), and beside it one timing group a
-state with `when` (the state as a Boolean of the other inputs, `A2&!B1&!B2`), from runs of that
-state alone: 19 state groups. A state group starts on its default's final grid, runs its state
-at the points that lack it, and adds points by its own centre runs, so that it never has fewer
-points than the default. The states come from the kit's `function`; the writer refuses a `when`
-that names a pin the cell lacks or a state under which the output does not follow the pin.
-mux2i_1's S keeps its two `when` groups, one for each timing_sense. OpenSTA 3.1.0 takes the
-delay of a state's group where the netlist ties the other inputs (1'b0, 1'b1) or
-`set_case_analysis` holds them, and the default's delay where they are free;
-tests/test_state_arcs.py shows it on tests/cases/a22oi_tied.v. The slew it passes on from the
-output is not that group's. Where the netlist ties the side pins, it is the largest over every
-group of the driven pin, the disabled ones included; where they are free, or held by
-`set_case_analysis` on ports that carry an input transition, it is the largest over every group
-into the output, the side pins' own included. On a22oi_tied.v with the committed Liberty, 1.5 ns
-at every input and 0.5 fF (OpenSTA 3.1.0 through decks/when_arcs.tcl, run on 2026-12-21), a rise
-at A1 gives Y a fall slew of 0.2340 ns where the netlist ties A2 = 1, B1 = B2 = 0 (the group
-A2&B1&!B2; the tied state's own is 0.2025 ns), and 0.2368 ns, from B1's groups, where the side
-pins are free or held by `set_case_analysis`.
-The findings and the fan-out windows read the default groups alone, as the kit has no others.
+each of A1, A2, B1 and B2; o21ai_2 B1: three; mux2i_1 A0 and A1: two each) gets a default timing
+group, whose every entry is the delay of the state slowest in delay there with that state's own
+transition, so another state's edge can be slower at the same point (mux2i_1 A0 and A1, a22oi_1
+A1 and A2; mux2i_1 A0 at 1.075 ns and 0.5 fF reads a fall_transition of 0.1359 ns in the
+default, from !A1&!S, and 0.1919 ns in the group A1&!S), and beside it one timing group a state
+with `when` (the state as a Boolean of the other inputs, `A2&!B1&!B2`), from runs of that state
+alone: 19 state groups. A state group starts on its default's final grid, runs its state at the
+points that lack it, and adds points by its own centre runs, so that it never has fewer points
+than the default. The states come from the kit's `function`; the writer refuses a `when` that
+names a pin the cell lacks or a state under which the output does not follow the pin. mux2i_1's
+S keeps its two `when` groups, one for each timing_sense. OpenSTA 3.1.0 takes the delay of a
+state's group where the netlist ties the other inputs (1'b0, 1'b1) or `set_case_analysis` holds
+them, and the default's delay where they are free; tests/test_state_arcs.py shows the ties and
+the free pins on tests/cases/a22oi_tied.v. The slew it passes on from the output is not that
+group's. Where the netlist ties the side pins, it is the largest over every group of the driven
+pin, the disabled ones included; where they are free, or held by `set_case_analysis` on ports
+that carry an input transition, it is the largest over every group into the output, the side
+pins' own included. On a22oi_tied.v with the committed Liberty, 1.5 ns at every input and 0.5 fF
+(OpenSTA 3.1.0 through decks/when_arcs.tcl, run on 2026-12-21), a rise at A1 gives Y a fall slew
+of 0.2340 ns where the netlist ties A2 = 1, B1 = B2 = 0 (the group A2&B1&!B2; the tied state's
+own is 0.2025 ns), and 0.2368 ns, from B1's groups, where the side pins are free or held by
+`set_case_analysis`. The findings and the fan-out windows read the default groups alone, as the
+kit has no others.
 
 `python -m calef map` maps tests/cases/map_design.v, a small combinational design written
 for this purpose, onto the merged library of the corner with Yosys (`abc -liberty`,
@@ -336,15 +336,15 @@ cell's output that does not follow the pin's sense fails the deck, naming its lo
 whose ngspice path measure failed fails the fan-out stage with its deck's path.
 
 The gate, in the locked signoff/calef.paths.toml: `timed_paths`, every path on the project
-Liberty within 10 % of ngspice. The bound is held on these benches, FO1 to FO8, and fails past
-them. The same benches at FO12, FO16 and FO24 were timed on the committed Liberty and simulated
-in a run outside the full job, whose decks and figures are not committed, with every load within
-the driver's max_capacitance and every edge within 1.5 ns. Every path held at FO12. The rising
-paths of mux2i_1 A0 (A1 = 1, S = 0) at FO16 and FO24, mux2i_1 A1 (A0 = 1, S = 1) at FO16,
-o21ai_2 A2 (A1 = 0, B1 = 1) at FO24 and nand2_4 B (A = 1) at FO24 failed, more than 10 % fast. A
-path with more loads than FO8 on these pins is not covered. The `paths` bench (`python -m
-calef.paths.gates`) prints `worst_path_error_pct` over build/data/paths.csv and every row of the
-committed reports/paths.csv. Before it judges, it renders every deck of the full job again
+Liberty within 10 % of ngspice. The bound is held on these benches, FO1 to FO8, and not on every
+pin past them. The same benches at FO12, FO16 and FO24 were timed on the committed Liberty and
+simulated in a run outside the full job, whose decks and figures are not committed, with every
+load within the driver's max_capacitance and every edge within 1.5 ns. Every path held at FO12.
+The rising paths of mux2i_1 A0 (A1 = 1, S = 0) at FO16 and FO24, mux2i_1 A1 (A0 = 1, S = 1) at
+FO16, o21ai_2 A2 (A1 = 0, B1 = 1) at FO24 and nand2_4 B (A = 1) at FO24 failed, more than 10 %
+fast. A path with more loads than FO8 on these pins is not covered. The `paths` bench (`python
+-m calef.paths.gates`) prints `worst_path_error_pct` over build/data/paths.csv and every row of
+the committed reports/paths.csv. Before it judges, it renders every deck of the full job again
 without simulating (`calef.paths.committed`), in the side states the committed rows hold, and
 fails, naming the bench, on a missing or extra row, on a pin sense without rows, and on a
 checksum that differs from the rendering or from the fresh build's row. A row's checksum is the
